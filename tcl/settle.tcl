@@ -148,3 +148,12 @@ proc settle::worst_min {values} {
   if {[llength $values] == 0} {error "no values"}
   return [tcl::mathfunc::min {*}$values]
 }
+
+# lowest value between two times
+proc settle::lowest {times values from to} {
+  set result [settle::at $times $values $from]
+  foreach time $times value $values {
+    if {$time > $from && $time < $to && $value < $result} {set result $value}
+  }
+  return $result
+}

@@ -74,6 +74,14 @@ foreach step $steps {
       set slope [settle::slope $times [rawfile::vector $raw v($side)] $edge $end]
       puts [format "slope_%s_%s_vus = %.1f" $side $name [expr {$slope * 1e-6}]]
     }
+    set out_cm {}
+    foreach a [rawfile::vector $raw v(outp)] b [rawfile::vector $raw v(outn)] {
+      lappend out_cm [expr {($a + $b) / 2.0}]
+    }
+    foreach {label vector} [list out_cm $out_cm vg_cm [rawfile::vector $raw vg_cm]] {
+      set lowest [settle::lowest $times $vector $edge [expr {$edge + 40e-9}]]
+      puts [format "%s_min_%s_v = %.4f" $label $name $lowest]
+    }
     set fine [settle::step $times $out $edge $end $expected 1e-4]
     lappend fine_times [expr {[dict get $fine settle] * 1e9}]
     puts [format "settle_fine_%s_ns = %.3f" $name [lindex $fine_times end]]

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 200 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
+L 4 -100 0 -80 0 {}
+T {VDDA} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 4 -100 20 -80 20 {}
+T {VSS} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=IREF dir=inout}
+L 4 -100 40 -80 40 {}
+T {IREF} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vbn dir=out}
+L 4 -100 60 -80 60 {}
+T {vbn} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vbnc dir=out}
+L 4 -100 80 -80 80 {}
+T {vbnc} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbp dir=out}
+L 4 -100 100 -80 100 {}
+T {vbp} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vbpc dir=out}
+L 4 -100 120 -80 120 {}
+T {vbpc} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vbcm dir=out}
+L 4 -100 140 -80 140 {}
+T {vbcm} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=en dir=in}
+L 4 -100 160 -80 160 {}
+T {en} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=en_b dir=in}
+L 4 -100 180 -80 180 {}
+T {en_b} -75 174 0 0 0.2 0.2 {}
+T {@symname} 0 210 0 0 0.3 0.3 {}
+T {@name} 0 -40 0 0 0.3 0.3 {}

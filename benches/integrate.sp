@@ -13,9 +13,9 @@ integrate: whole macro from power-down release through alternating 0.6 V steps
 .include $ROOT/spice/pop_slew.spice
 
 * supplies
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vddd}
-vref_supply ref_supply 0 {vdd}
+vdda VDDA 0 pwl(0 0 10n {vdd})
+vddd VDDD 0 pwl(0 0 10n {vddd})
+vref_supply ref_supply 0 pwl(0 0 10n {vdd})
 
 * reference: kit PMOS mirror on VDDA, set by a 10 uA sink on the bench's own supply
 xmref refd refd ref_supply ref_supply sg13_hv_pmos w=5u l=2u ng=1
@@ -28,7 +28,7 @@ rphi2 phi2_src phi2 100
 rpd pd_src pd 100
 rinp inp_src inp 100
 rinn inn_src inn 100
-vvcm vcm_src 0 {vcm}
+vvcm vcm_src 0 pwl(0 0 10n {vcm})
 rvcm vcm_src vcm 50
 
 xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 pd ready pop_slew

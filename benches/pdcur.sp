@@ -13,11 +13,11 @@ pdcur: power-down current with the clocks and the reference running, and again w
 .include $ROOT/spice/pop_slew.spice
 
 * supplies: one pair for the clocked macro, one for the still one
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vddd}
-vdda_still VDDA_still 0 {vdd}
-vddd_still VDDD_still 0 {vddd}
-vref_supply ref_supply 0 {vdd}
+vdda VDDA 0 pwl(0 0 10n {vdd})
+vddd VDDD 0 pwl(0 0 10n {vddd})
+vdda_still VDDA_still 0 pwl(0 0 10n {vdd})
+vddd_still VDDD_still 0 pwl(0 0 10n {vddd})
+vref_supply ref_supply 0 pwl(0 0 10n {vdd})
 
 * reference mirrors, one for each macro
 xmref refd refd ref_supply ref_supply sg13_hv_pmos w=5u l=2u ng=1
@@ -31,7 +31,7 @@ rphi2 phi2_src phi2 100
 rpd pd_src pd 100
 rinp inp_src inp 100
 rinn inn_src inn 100
-vvcm vcm_src 0 {vcm}
+vvcm vcm_src 0 pwl(0 0 10n {vcm})
 rvcm vcm_src vcm 50
 
 xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 pd ready pop_slew

@@ -9,9 +9,9 @@ settle: analog core with en static, one up and one down 0.6 V step in stretched 
 .include $ROOT/spice/pop_slew_core.spice
 
 * supplies
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vddd}
-vref_supply ref_supply 0 {vdd}
+vdda VDDA 0 pwl(0 0 10n {vdd})
+vddd VDDD 0 pwl(0 0 10n {vddd})
+vref_supply ref_supply 0 pwl(0 0 10n {vdd})
 
 * reference: kit PMOS mirror on VDDA, set by a 10 uA sink on the bench's own supply
 xmref refd refd ref_supply ref_supply sg13_hv_pmos w=5u l=2u ng=1
@@ -25,7 +25,7 @@ ren_in en_in_src en_in 100
 rrst_in rst_in_src rst_in 100
 rinp inp_src inp 100
 rinn inn_src inn 100
-vvcm vcm_src 0 {vcm}
+vvcm vcm_src 0 pwl(0 0 10n {vcm})
 rvcm vcm_src vcm 50
 
 xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 en_in rst_in pop_slew_core

@@ -1,5 +1,6 @@
 stb: differential and common-mode loop gain of the integrator frozen in phase 2, by Tian's injection
 .param vcm=1.5
+.csparam supply={vdd}
 
 * supplies and controls, frozen in phase 2
 vdda VDDA 0 {vdd}
@@ -137,5 +138,77 @@ echo "cm_pm_deg = $&cm_pm"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_loop_gain_1mhz_db = $&cm_1m_db"
 alter izc acmag=0
+
+* phase 1 (feedback through Ci alone) and reset (vg shorted to the output)
+alter vp1 dc=$&supply
+alter vp1_b dc=0
+alter vp1e dc=$&supply
+alter vp1e_b dc=0
+alter vp2 dc=0
+alter vp2_b dc=$&supply
+alter vzp acmag=1
+alter vzn acmag=1
+alter vzn acphase=180
+
+* phase 1: differential margin, printed only where the loop crosses 0 dB
+ac dec 40 100k 10g
+let tv = -(v(vgp_net)-v(vgn_net))/(v(vgp_ota)-v(vgn_ota))
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=1
+ac dec 40 100k 10g
+let ir = (i(vzp)-i(vzn))/2
+let ti = ir/(1-ir)
+let tv = ac5.tv
+let loop = (tv*ti-1)/(tv+ti+2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let top = vecmax(loop_db)
+let bottom = vecmin(loop_db)
+if top > 0
+  if bottom < 0
+    meas ac phase1_ugf when loop_db=0 fall=1
+    meas ac phase1_phase find loop_deg at=phase1_ugf
+    let phase1_margin = 180+phase1_phase
+    echo "pm_phase1_deg = $&phase1_margin"
+  end
+end
+alter izp acmag=0
+alter izn acmag=0
+alter vzp acmag=1
+alter vzn acmag=1
+
+alter vrst dc=$&supply
+alter vrst_b dc=0
+
+* reset: differential margin, printed only where the loop crosses 0 dB
+ac dec 40 100k 10g
+let tv = -(v(vgp_net)-v(vgn_net))/(v(vgp_ota)-v(vgn_ota))
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=1
+ac dec 40 100k 10g
+let ir = (i(vzp)-i(vzn))/2
+let ti = ir/(1-ir)
+let tv = ac7.tv
+let loop = (tv*ti-1)/(tv+ti+2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let top = vecmax(loop_db)
+let bottom = vecmin(loop_db)
+if top > 0
+  if bottom < 0
+    meas ac reset_ugf when loop_db=0 fall=1
+    meas ac reset_phase find loop_deg at=reset_ugf
+    let reset_margin = 180+reset_phase
+    echo "pm_reset_deg = $&reset_margin"
+  end
+end
+alter izp acmag=0
+alter izn acmag=0
+alter vzp acmag=1
+alter vzn acmag=1
 .endc
 .end

@@ -7,7 +7,7 @@ tcltest::configure -tmpdir $scratch
 set failed 0
 proc tcltest::cleanupTestsHook {} {
   variable numTests
-  incr ::failed $numTests(Failed)
+  set ::failed $numTests(Failed)
 }
 tcltest::runAllTests
 if {$failed > 0} {

@@ -1,0 +1,53 @@
+Design notes
+============
+
+Each failure met while building the macro, with its cause and the fix.
+
+Integrator polarity
+-------------------
+
+Drawn as in the first block diagram, with each half's sampling capacitor
+dumping into the vg node of the same name and Ci closing the loop to the
+opposite output, the integrator inverts: sampling INP = 2.1 V against
+INN = 0.9 V moves the differential output by -0.6 V. Charge balance gives
+the same sign. The INP half's Cs now dumps into ``vgn``, whose Ci returns
+to OUTP, and the INN half into ``vgp`` with Ci to OUTN, so OUTP - OUTN
+moves by +0.5 (INP - INN) a cycle. The settle extractor holds every step
+to that sign.
+
+Second stable state of the OTA
+------------------------------
+
+With unity DC feedback the class AB OTA has a second operating point with
+the outputs and vg near 0.35 V, the followers off and the sinks fully on.
+A DC solution can land in it. In the macro the reset holds the outputs and
+both vg nodes at VCM through the CMFB and S5 until READY, so the circuit
+leaves power-down inside the followers' window. The stability bench sets
+its DC point through its fixtures and reports their currents.
+
+No DC operating point for the whole macro
+-----------------------------------------
+
+ngspice found no operating point for the macro with its latching level
+shifters (gmin and source stepping both failed), so every transient bench
+starts from all nodes at 0 V with the supplies stepping up (``uic``) while
+PD or ``rst`` is held. That is a power-up under the datasheet's rule, and
+the sequencer's count covers it.
+
+Settling extractor accepted a ramp
+----------------------------------
+
+A record still moving linearly at the end of the window reached the band
+around its own end value only at the end, and was read as settled. The
+extractor now gives no figure when the band is entered in the second half
+of the window (tcltest ``settle-3.4``).
+
+Netlists of the leaf cells
+--------------------------
+
+xschem wrote the top cell's ``.subckt`` line commented out when
+``top_is_subckt`` was set with ``--tcl``, because the kit's rc file resets
+it; it is set with ``--preinit``. The netlist of ``clkgen`` also carried
+a copy of ``lshift``; the Makefile keeps only each cell's own subcircuit,
+since the listed cells are netlisted one by one and included together.
+The environment's ``PDK`` may name another kit, so the Makefile sets it.

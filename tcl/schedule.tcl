@@ -133,8 +133,9 @@ switch -- $bench {
     set stop [lindex $times end]
   }
   settle - gain {
-    # en static from the start; rst released in phase 1 of cycle 5 as the
-    # sequencer does, then stretched phases only
+    # en raised once the supplies are up, as after a PD release, and static
+    # from then on; rst released in phase 1 of cycle 5 as the sequencer does,
+    # then stretched phases only
     set release 5
     if {$bench eq "settle"} {
       set list [cycles [expr {$release + 2}]]
@@ -149,7 +150,7 @@ switch -- $bench {
     }
     set times [starts $list]
     lappend lines {*}[clock_sources $list]
-    lappend lines [logic_source en_in 1 {}]
+    lappend lines [logic_source en_in 0 [list [list 100e-9 1]]]
     lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
     set stop [lindex $times end]
   }

@@ -132,3 +132,19 @@ C {lab_pin.sym} 920 660 0 0 {name=l82 sig_type=std_logic lab=en}
 C {lab_pin.sym} 960 690 2 0 {name=l83 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 960 660 2 0 {name=l84 sig_type=std_logic lab=VDDA}
 T {MN1C is off while vbnc is low, so IREF lifts vbn and MN3 starts the vbpc and vbnc branches from it.} -200 -140 0 0 0.3 0.3 {}
+T {wiring estimates, to go when the cell is extracted} -400 -1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 -1200 0 0 {name=CW100 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -400 -1230 2 0 {name=lw900 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -400 -1170 2 0 {name=lw901 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -280 -1200 0 0 {name=CW101 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} -280 -1230 2 0 {name=lw902 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} -280 -1170 2 0 {name=lw903 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -160 -1200 0 0 {name=CW102 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} -160 -1230 2 0 {name=lw904 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -160 -1170 2 0 {name=lw905 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -40 -1200 0 0 {name=CW103 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} -40 -1230 2 0 {name=lw906 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -40 -1170 2 0 {name=lw907 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 80 -1200 0 0 {name=CW104 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 80 -1230 2 0 {name=lw908 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 80 -1170 2 0 {name=lw909 sig_type=std_logic lab=VSS}

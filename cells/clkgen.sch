@@ -296,3 +296,28 @@ C {lab_pin.sym} 2020 870 0 0 {name=l222 sig_type=std_logic lab=p2_b}
 C {lab_pin.sym} 1980 900 0 1 {name=l223 sig_type=std_logic lab=phi2_l_n}
 C {lab_pin.sym} 2020 930 0 0 {name=l224 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 900 0 0 {name=l225 sig_type=std_logic lab=VSS}
+T {wiring estimates, to go when the cell is extracted} -400 -1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 -1200 0 0 {name=CW100 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -400 -1230 2 0 {name=lw900 sig_type=std_logic lab=p1}
+C {lab_pin.sym} -400 -1170 2 0 {name=lw901 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -280 -1200 0 0 {name=CW101 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -280 -1230 2 0 {name=lw902 sig_type=std_logic lab=p1_b}
+C {lab_pin.sym} -280 -1170 2 0 {name=lw903 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -160 -1200 0 0 {name=CW102 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -160 -1230 2 0 {name=lw904 sig_type=std_logic lab=p1e}
+C {lab_pin.sym} -160 -1170 2 0 {name=lw905 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -40 -1200 0 0 {name=CW103 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -40 -1230 2 0 {name=lw906 sig_type=std_logic lab=p1e_b}
+C {lab_pin.sym} -40 -1170 2 0 {name=lw907 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 80 -1200 0 0 {name=CW104 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 80 -1230 2 0 {name=lw908 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 80 -1170 2 0 {name=lw909 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 -1200 0 0 {name=CW105 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 200 -1230 2 0 {name=lw910 sig_type=std_logic lab=p2_b}
+C {lab_pin.sym} 200 -1170 2 0 {name=lw911 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 -1200 0 0 {name=CW106 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 320 -1230 2 0 {name=lw912 sig_type=std_logic lab=p2e}
+C {lab_pin.sym} 320 -1170 2 0 {name=lw913 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 440 -1200 0 0 {name=CW107 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 440 -1230 2 0 {name=lw914 sig_type=std_logic lab=p2e_b}
+C {lab_pin.sym} 440 -1170 2 0 {name=lw915 sig_type=std_logic lab=VSS}

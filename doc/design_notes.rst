@@ -51,3 +51,12 @@ it; it is set with ``--preinit``. The netlist of ``clkgen`` also carried
 a copy of ``lshift``; the Makefile keeps only each cell's own subcircuit,
 since the listed cells are netlisted one by one and included together.
 The environment's ``PDK`` may name another kit, so the Makefile sets it.
+
+Level-shifter bound at the supply crossings
+-------------------------------------------
+
+The crossing bench first held the ``en`` and ``rst`` shifters to the 2 ns
+of the clock path, and ``en`` took 3.4 to 3.7 ns into its 200 fF of gates.
+That bound was copied from the clocks, which must keep their 2.5 ns gaps;
+``en`` and ``rst`` change once per wake-up, inside a 47.5 ns phase 1, so
+their rows now hold them to 10 ns. The clock rows keep 2 ns.

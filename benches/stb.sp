@@ -77,6 +77,10 @@ lfbn vgp_net outn 1g
 ecm cm_hold 0 vol='v(vbcm)+10*((v(outp)+v(outn))/2-v(vcm))'
 lcm cm_hold cmfb_net 1g
 
+* the OTA has a second DC solution with its outputs near 0.35 V; start the
+* solver at the operating point that the reset sets up in the macro
+.nodeset v(outp)={vcm} v(outn)={vcm} v(vgp_net)={vcm} v(vgn_net)={vcm} v(vgp_ota)={vcm} v(vgn_ota)={vcm}
+
 .control
 op
 let fixture_p_na = 1e9*i(lfbp)

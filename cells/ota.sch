@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 370 0 1 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 400 0 0 {name=l6 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 430 0 1 {name=l7 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 20 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M5 l=1.5u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M5 l=1.5u w=4.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {follower input, 10 uA} 520 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M6 l=1.5u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower input, 20 uA; two fingers halve its offset share} 520 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M6 l=1.5u w=4.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l13 sig_type=std_logic lab=an}
 C {lab_pin.sym} 580 400 0 0 {name=l14 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 430 0 1 {name=l15 sig_type=std_logic lab=bn}
@@ -41,23 +41,23 @@ C {lab_pin.sym} 1220 370 0 1 {name=l21 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1180 400 0 0 {name=l22 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1220 430 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=M9 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=M9 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {follower source, 1 unit} 1720 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=M10 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower source, 2 units} 1720 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=M10 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l29 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1780 400 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 430 0 1 {name=l31 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1820 400 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M11 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M11 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l33 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 2380 0 0 0 {name=l34 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2420 30 0 1 {name=l35 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 2420 0 0 1 {name=l36 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=M12 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=M12 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l37 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 2380 400 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2420 430 0 1 {name=l39 sig_type=std_logic lab=an}

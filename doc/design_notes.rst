@@ -60,3 +60,22 @@ of the clock path, and ``en`` took 3.4 to 3.7 ns into its 200 fF of gates.
 That bound was copied from the clocks, which must keep their 2.5 ns gaps;
 ``en`` and ``rst`` change once per wake-up, inside a 47.5 ns phase 1, so
 their rows now hold them to 10 ns. The clock rows keep 2 ns.
+
+Offset integrated into the step
+-------------------------------
+
+In the first 30-sample mismatch run of the settle bench at slow_cold, one
+sample gave no figure: its step was -0.5923 V against -0.6 V, and the other
+step of the same sample was 0.6073 V. Both steps moved by the same 7.5 mV,
+which is half the OTA's differential offset integrated in one cycle (the
+bottom plate samples VCM, not the offset). Over the 30 samples that shift
+had a spread of about 3 mV, so the 1% hold on the step limited the offset
+to about 2 sigma. The follower input devices (2.1/1.5 um, 10 uA) set most of
+it, since each one's threshold appears at the input one to one.
+
+A 4.2/3 um follower device (four times the area at the same W/L) passed all
+30 samples but cut the phase margin at fast_hot from 63 to 58.6 degrees,
+because the longer device slows the follower loop. The follower now has two
+2.1/1.5 um fingers at 20 uA, from two source units: the same Vgs as before,
+half the offset share and a faster follower loop (73 degrees at fast_hot),
+for 20 uA more supply current.

@@ -22,13 +22,14 @@ xmiref IREF refd VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1
 rphi1 phi1_src phi1 100
 rphi2 phi2_src phi2 100
 ren_in en_in_src en_in 100
+ramp_en_in amp_en_in_src amp_en_in 100
 rrst_in rst_in_src rst_in 100
 rinp inp_src inp 100
 rinn inn_src inn 100
 vvcm vcm_src 0 pwl(0 0 10n {vcm})
 rvcm vcm_src vcm 50
 
-xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 en_in rst_in pop_slew_core
+xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 en_in amp_en_in rst_in pop_slew_core
 
 * loads
 xloadp outp 0 cap_cmim w=25.77u l=25.77u

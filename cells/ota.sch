@@ -119,11 +119,6 @@ C {lab_pin.sym} 5420 370 0 1 {name=l77 sig_type=std_logic lab=an}
 C {lab_pin.sym} 5380 400 0 0 {name=l78 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 5420 430 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5420 400 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 0 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 -30 0 1 {name=l81 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 5980 0 0 0 {name=l82 sig_type=std_logic lab=en}
-C {lab_pin.sym} 6020 30 0 1 {name=l83 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 6020 0 0 1 {name=l84 sig_type=std_logic lab=VDDA}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=vgp}
@@ -138,6 +133,7 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=vbpc}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=en}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=en_b}
 T {vbn is unused: the sinks take their gate from the follower shunts} -600 600 0 0 0.25 0.25 {}
+T {en is unused: in power-down and reset the CMFB ties cmfb to vbcm, which the bias pulls to VDDA; a pull-up here fought vbcm} -600 650 0 0 0.25 0.25 {}
 T {wiring estimates, to go when the cell is extracted} -400 -1280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -400 -1200 0 0 {name=CW100 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -400 -1230 2 0 {name=lw900 sig_type=std_logic lab=vgp}

@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int WAKE_CYCLES = 10
+    parameter int WAKE_CYCLES = 10,
+    parameter int AMP_CYCLES  = 4
 ) (
     input  logic phi1,
     input  logic pd,
     output logic en,
+    output logic amp_en,
     output logic rst,
     output logic ready
 );
@@ -40,13 +42,16 @@ module wake_seq #(
 
   assign en = release_sync;
 
-  // reset hold count
+  // reset hold count; the amplifier is enabled once the bias has started,
+  // because enabling it against unsettled bias lines can latch its outputs low
   always_ff @(posedge gated_clock or posedge pd) begin
     if (pd) begin
-      count <= '0;
-      ready <= 1'b0;
+      count  <= '0;
+      amp_en <= 1'b0;
+      ready  <= 1'b0;
     end else if (release_sync && !ready) begin
       count <= count + 1'b1;
+      if (count == CountBits'(AMP_CYCLES - 1)) amp_en <= 1'b1;
       ready <= (count == CountBits'(WAKE_CYCLES - 1));
     end
   end

@@ -1,6 +1,6 @@
 * integrator: non-inverting, bottom-plate sampled, Cs 1 pF, Ci 2 pF a side
 .subckt integrator VDDA VSS INP INN VCM OUTP OUTN p1 p1_b p1e p1e_b p2 p2_b
-+ rst rst_b vbn vbnc vbp vbpc vbcm en en_b
++ rst rst_b vbn vbnc vbp vbpc vbcm amp_en amp_en_b
 * Each half's sampling cap dumps into the vg node whose Ci closes the loop
 * around its own output, so OUTP moves by +0.5 (INP - INN) a cycle. S2 and S3
 * are four tgate units each to stay within 250 ohm at slow_cold, S1 and S4
@@ -43,6 +43,6 @@ xs5n_1 VDDA VSS vgp OUTN rst rst_b tgate
 xs5n_2 VDDA VSS vgp OUTN rst rst_b tgate
 
 * core amplifier and common-mode loop
-xota VDDA VSS vgp vgn OUTP OUTN cmfb vbn vbnc vbp vbpc en en_b ota
+xota VDDA VSS vgp vgn OUTP OUTN cmfb vbn vbnc vbp vbpc amp_en amp_en_b ota
 xcmfb VDDA VSS OUTP OUTN cmfb VCM vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 .ends integrator

@@ -133,9 +133,9 @@ switch -- $bench {
     set stop [lindex $times end]
   }
   settle - gain {
-    # en raised once the supplies are up, as after a PD release, and static
-    # from then on; rst released in phase 1 of cycle 5 as the sequencer does,
-    # then stretched phases only
+    # en raised once the supplies are up, as after a PD release, the
+    # amplifier's enable 0.3 us later, both static from then on; rst released
+    # in phase 1 of cycle 5 as the sequencer does, then stretched phases only
     set release 5
     if {$bench eq "settle"} {
       set list [cycles [expr {$release + 2}]]
@@ -151,6 +151,7 @@ switch -- $bench {
     set times [starts $list]
     lappend lines {*}[clock_sources $list]
     lappend lines [logic_source en_in 0 [list [list 100e-9 1]]]
+    lappend lines [logic_source amp_en_in 0 [list [list 400e-9 1]]]
     lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
     set stop [lindex $times end]
   }

@@ -73,13 +73,13 @@ C {lab_pin.sym} 2220 190 2 0 {name=l37 sig_type=std_logic lab=botp}
 C {lab_pin.sym} 2180 220 0 0 {name=l38 sig_type=std_logic lab=p2_b}
 C {lab_pin.sym} 2220 250 2 0 {name=l39 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2220 220 2 0 {name=l40 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 440 0 0 {name=R1PN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 440 0 0 {name=R1PN l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 410 2 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 440 0 0 {name=l42 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 120 470 2 0 {name=l43 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 120 440 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {output reset, carries the ota common-mode error} 60 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=R1PP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output reset, carries the ota common-mode error; 4 fingers keep vcm within 20 mV at ready} 60 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=R1PP l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 2 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 440 0 0 {name=l46 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 540 470 2 0 {name=l47 sig_type=std_logic lab=VCM}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 540 850 2 0 {name=l93 sig_type=std_logic lab=botn}
 C {lab_pin.sym} 500 880 0 0 {name=l94 sig_type=std_logic lab=p2_b}
 C {lab_pin.sym} 540 910 2 0 {name=l95 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 540 880 2 0 {name=l96 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 880 0 0 {name=R1NN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 880 0 0 {name=R1NN l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 850 2 0 {name=l97 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 880 0 0 {name=l98 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 960 910 2 0 {name=l99 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 960 880 2 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 880 0 0 {name=R1NP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 880 0 0 {name=R1NP l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 850 2 0 {name=l101 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1340 880 0 0 {name=l102 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 1380 910 2 0 {name=l103 sig_type=std_logic lab=VCM}

@@ -79,3 +79,20 @@ because the longer device slows the follower loop. The follower now has two
 2.1/1.5 um fingers at 20 uA, from two source units: the same Vgs as before,
 half the offset share and a faster follower loop (73 degrees at fast_hot),
 for 20 uA more supply current.
+
+Outputs latched low at slow_hot
+-------------------------------
+
+In the first run over every corner, every bench failed at slow_hot (ss,
+85 C, 3.0 V): the outputs fell to about 0.3 V during the reset count and
+stayed there, the steps 0.036 V instead of 0.6 V. Two things acted
+together. The OTA pulled its ``cmfb`` node to VDDA while disabled, and the
+CMFB's reset switch ties that node to ``vbcm``, so the pull-up held
+``vbcm`` near VDDA and M3 and M4 nearly off. Meanwhile the follower sources
+were already on and the shunt gates rose, so the class AB sinks pulled the
+outputs down; through S5 vg followed them below the followers' window, the
+second stable state of the OTA. The pull-up is gone (the reset path already
+holds ``cmfb`` at ``vbcm``, which the bias pulls to VDDA in power-down),
+and the sequencer raises a separate amplifier enable ``amp_en`` four PHI1
+cycles after ``en``, so the shunt gates stay at VSS until the bias lines
+have settled. Both changes went in together; neither was run alone.

@@ -96,3 +96,13 @@ holds ``cmfb`` at ``vbcm``, which the bias pulls to VDDA in power-down),
 and the sequencer raises a separate amplifier enable ``amp_en`` four PHI1
 cycles after ``en``, so the shunt gates stay at VSS until the bias lines
 have settled. Both changes went in together; neither was run alone.
+
+Switch sizes
+------------
+
+``tgate`` is one fixed unit (NMOS 4 um and PMOS 8 um, 0.45 um long, about
+0.8 kohm at 1.5 V and slow_cold) rather than a cell sized by instance
+parameters, because mismatch and ``m=`` on a subcircuit of the project's
+own don't mix in ngspice. Wider switches are parallel instances in the
+integrator: four units for S2 and for S3 (about 410 ohm for the pair at
+slow_cold, within 500 ohm), two for S1, S4 and S5.

@@ -156,13 +156,13 @@ switch -- $bench {
     set stop [lindex $times end]
   }
   pdcur {
-    # PD held high, clocks running: 20 whole cycles after 1 us of settling
-    set list [cycles 31]
+    # PD held high, clocks running: 20 whole cycles after 0.5 us of settling
+    set list [cycles 26]
     set times [starts $list]
     lappend lines {*}[clock_sources $list]
     lappend lines [logic_source pd 1 {}]
-    lappend lines ".param average_start=[ns [lindex $times 10]] average_stop=[ns [lindex $times 30]]"
-    set stop [lindex $times 30]
+    lappend lines ".param average_start=[ns [lindex $times 5]] average_stop=[ns [lindex $times 25]]"
+    set stop [lindex $times 25]
   }
   startup {
     # supplies ramp in 1 us from 0.1 us in the order given by {order}; PD

@@ -21,9 +21,23 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 
 ## Results
 
-Schematic netlists (xschem leaf cells, estimated wire loads where drawn in), first-cut transistors. Every figure is from one `signoff sim signoff/pop_slew.toml BENCH --corner CORNER` run of the schematic; the corner columns of the whole `signoff run` are in the CI log and in `build/signoff/pop_slew/spec/table.md`.
+| Row | Limit | Typical (tt) | Worst corner | Bench |
+|---|---|---|---|---|
+| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 8.81 ns | 17.61 ns (slow_hot) | integrate |
+| settle: both polarities, analog core | ≤ 40 ns | 8.63 ns | 17.30 ns (slow_hot) | settle |
+| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 15.92 ns (sample 17) | settle |
+| gain: lowest over Vod −0.6 to 0.6 V | ≥ 66 dB | 76.3 dB | 74.8 dB (slow_hot) | gain |
+| phase_margin: differential loop, phase 2 | ≥ 60° | 76.0° | 73.3° (fast_hot) | stb |
+| cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 81.3° | 79.0° (slow_hot) | stb |
+| wake: PD release to READY, first step checked | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | integrate |
+| startup: both supply ramp orders | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | startup |
+| power: 10 normal cycles after READY | ≤ 3 mW | 1.99 mW | | integrate |
+| pd_current: fast_hot, clocks and reference running | ≤ 2 µA | | 0.67 µA (fast_hot) | pdcur |
+| slew (stretch): worse polarity | ≥ 150 V/µs | 234 V/µs | 209 V/µs (slow_hot) | settle |
+| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 16.0 ns | | settle |
+| model, sequencer_bench, sequencer_reset, flow_* | | not built | | |
 
-RESULTS_TABLE
+Figures from `signoff run signoff/pop_slew.toml` in CI on the schematic netlists, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 48.6° (fast_hot), output common mode at READY within 16 mV of VCM, input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the two supply crossings (`signoff run signoff/crossings.toml`).
 
 ## Ports
 

@@ -78,7 +78,7 @@ otherwise.
      - risks CI landing
      - Stretched phases of 150 ns, tight tolerances only in the gain and settle decks, coarse time steps elsewhere, per-bench CPU budgets.
      - The CI log prints the wall time of every simulation run (one ngspice thread each) and of the whole run.
-     - CI_TIME_RESULT
+     - The CI run of commit 705d905 took 843 s on 8 cores. The slowest runs were integrate (282 to 310 s a corner) and startup (251 to 279 s an order).
    * - S1
      - No run pairs high VDDA with low VDDD, the worst case for the level shifters; a shifter that just passes slow_cold can stick or delay an edge past the 2.5 ns gap while READY still rises.
      - risks function

@@ -106,3 +106,12 @@ parameters, because mismatch and ``m=`` on a subcircuit of the project's
 own don't mix in ngspice. Wider switches are parallel instances in the
 integrator: four units for S2 and for S3 (about 410 ohm for the pair at
 slow_cold, within 500 ohm), two for S1, S4 and S5.
+
+Power-down bench over its time budget
+-------------------------------------
+
+pdcur took 132 s against its 60 s budget, over twice it, because it
+simulates two macros (one with the clocks running, one with them held low)
+for 1 us of settling and 20 cycles. The settling time before the average
+was cut to 0.5 us, after which the figure was unchanged (0.669 uA at
+fast_hot) and the run took 90 s.

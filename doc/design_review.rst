@@ -5,9 +5,8 @@ The plan was reviewed once before any circuit existed, by reading and hand
 calculation only. A second reading of the plan against the specification
 followed, and its cases are the last two rows. Each finding below names the
 run or test that covers it and what that run showed. Figures come from the
-schematic netlists; the run names are the ``signoff`` runs of the models
-configuration (``signoff run signoff/pop_slew.toml``) unless a row says
-otherwise.
+schematic netlists, in the CI run of commit 6fb3f39 (``signoff run
+signoff/pop_slew.toml`` and ``signoff run signoff/crossings.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +77,7 @@ otherwise.
      - risks CI landing
      - Stretched phases of 150 ns, tight tolerances only in the gain and settle decks, coarse time steps elsewhere, per-bench CPU budgets.
      - The CI log prints the wall time of every simulation run (one ngspice thread each) and of the whole run.
-     - The CI run of commit 705d905 took 843 s on 8 cores. The slowest runs were integrate (282 to 310 s a corner) and startup (251 to 279 s an order).
+     - The CI run of commit 6fb3f39 took 632 s on 8 cores. The slowest runs were integrate (193 to 240 s a corner) and startup (174 to 204 s an order).
    * - S1
      - No run pairs high VDDA with low VDDD, the worst case for the level shifters; a shifter that just passes slow_cold can stick or delay an edge past the 2.5 ns gap while READY still rises.
      - risks function

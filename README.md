@@ -37,7 +37,7 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 | settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 16.0 ns | | settle |
 | model, sequencer_bench, sequencer_reset, flow_* | | not built | | |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit 705d905 on the schematic netlists, except pd_current, which is from `signoff sim signoff/pop_slew.toml pdcur --corner fast_hot` after the power-down bench was shortened to 2.5 µs (0.669 µA, against 0.669 µA before), at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 48.6° (fast_hot), output common mode at READY within 16 mV of VCM, input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the two supply crossings (`signoff run signoff/crossings.toml`).
+Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit 6fb3f39 on the schematic netlists, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 48.6° (fast_hot), output common mode at READY within 16 mV of VCM, input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the two supply crossings (`signoff run signoff/crossings.toml`).
 
 ## Ports
 
@@ -69,16 +69,16 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
 
 ## Run time
 
-The CI run of commit 705d905 took 843 s on 8 cores, 823 s of it in `signoff run signoff/pop_slew.toml` (the crossings configuration 17 s, the tcltest suite a few seconds). Each simulation run is one ngspice thread; its wall time in that run, which is close to its CPU time, was:
+The CI run of commit 6fb3f39 took 632 s on 8 cores: 619 s in `signoff run signoff/pop_slew.toml`, 12 s in the crossings configuration and a few seconds in the tcltest suite. Each simulation run is one ngspice thread. Its wall time in that run, which is close to its CPU time, was:
 
 | Bench | Time a corner | Budget |
 |---|---|---|
-| integrate | 282 to 310 s | 300 s |
-| startup | 251 to 279 s an order | 300 s |
-| settle | 58 to 66 s; mismatch samples 56 to 80 s | 60 s |
-| gain | 91 to 114 s | 60 s |
-| pdcur | 132 s; 90 s since it was shortened | 60 s |
+| integrate | 193 to 240 s | 300 s |
+| startup | 174 to 204 s an order | 300 s |
+| settle | 51 to 53 s; mismatch samples 46 to 57 s | 60 s |
+| gain | 78 to 93 s | 60 s |
+| pdcur | 86 s | 60 s |
 | stb | 2 to 3 s | 5 s |
-| clocks (crossings) | under 20 s for both corners | |
+| clocks (crossings) | 10 to 11 s | |
 
-The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and pdcur simulates two macros (clocks running and held) for the power-down comparison; both are over their budgets but within twice them. `.ci/run` prints every run's time.
+The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. Both are over their budgets but within twice them. `.ci/run` prints every run's time.

@@ -13,10 +13,7 @@ if {$path eq "" || ![info exists env(SIGNOFF_VDDD)]} {
 }
 set raw [rawfile::read $path]
 set times [rawfile::vector $raw time]
-set out {}
-foreach a [rawfile::vector $raw v(outp)] b [rawfile::vector $raw v(outn)] {
-  lappend out [expr {$a - $b}]
-}
+set out [rawfile::difference $raw v(outp) v(outn)]
 set vg [rawfile::vector $raw vg_diff]
 
 # output and virtual ground 1 ns before each stretched phase ends

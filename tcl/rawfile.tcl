@@ -139,3 +139,12 @@ proc rawfile::vector {raw name} {
   }
   return [dict get $raw vectors $name]
 }
+
+# point by point difference of two vectors
+proc rawfile::difference {raw plus minus} {
+  set result {}
+  foreach a [rawfile::vector $raw $plus] b [rawfile::vector $raw $minus] {
+    lappend result [expr {$a - $b}]
+  }
+  return $result
+}

@@ -101,7 +101,6 @@ proc logic_source {name level0 steps} {
   return "v$name ${name}_src 0 [pwl [expr {$level0 ? "{vddd}" : 0}] $converted]"
 }
 
-
 set bench [lindex $argv 0]
 set wake_cycles 10
 
@@ -139,7 +138,6 @@ switch -- $bench {
     set release 5
     if {$bench eq "settle"} {
       set list [cycles [expr {$release + 2}]]
-      set levels {}
     } else {
       # output -0.6, -1.2, -0.6, 0, 0.6, 1.2 V differential
       set list [cycles $release]
@@ -176,10 +174,6 @@ switch -- $bench {
     lappend lines {*}[clock_sources $list]
     lappend lines [logic_source pd 1 [list [list $pd_fall 0]]]
     set stop [lindex $times end]
-  }
-  default {
-    puts stderr "usage: schedule.tcl integrate|settle|gain|pdcur|startup"
-    exit 2
   }
 }
 lappend lines ".tran ${step}n [ns $stop] uic"

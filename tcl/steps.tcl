@@ -18,16 +18,8 @@ set half [expr {$env(SIGNOFF_VDDD) / 2.0}]
 set raw [rawfile::read $path]
 set times [rawfile::vector $raw time]
 
-proc difference {raw plus minus} {
-  set result {}
-  foreach a [rawfile::vector $raw $plus] b [rawfile::vector $raw $minus] {
-    lappend result [expr {$a - $b}]
-  }
-  return $result
-}
-
-set out [difference $raw v(outp) v(outn)]
-set in [difference $raw v(inp) v(inn)]
+set out [rawfile::difference $raw v(outp) v(outn)]
+set in [rawfile::difference $raw v(inp) v(inn)]
 set phi1_edges [settle::edges $times [rawfile::vector $raw v(phi1)] $half]
 set phi2_edges [settle::edges $times [rawfile::vector $raw v(phi2)] $half]
 

@@ -2,6 +2,13 @@ package provide settle 1.0
 
 namespace eval settle {}
 
+# A circuit that fails at its job raises this error code, so the bench
+# scripts can print the reason and no figure and still exit 0. Every other
+# error is a record that can't be read, and ends the script non-zero.
+proc settle::fail {message} {
+  throw {SETTLE CIRCUIT} $message
+}
+
 # linear interpolation of y at time
 proc settle::at {times values time} {
   set count [llength $times]
@@ -50,7 +57,7 @@ proc settle::step {times values edge end expected {band 1e-3} {tolerance 0.01}} 
   set final [settle::at $times $values $end]
   set step [expr {$final - $initial}]
   if {abs($step - $expected) > $tolerance * abs($expected)} {
-    error [format "step %.4g V against %.4g V expected" $step $expected]
+    settle::fail [format "step %.4g V against %.4g V expected" $step $expected]
   }
 
   set limit [expr {$band * abs($step)}]
@@ -69,9 +76,9 @@ proc settle::step {times values edge end expected {band 1e-3} {tolerance 0.01}} 
     set previous_time $time
     set previous_error $error_now
   }
-  if {$last eq ""} {error "record does not settle inside the band before the window ends"}
+  if {$last eq ""} {settle::fail "record does not settle inside the band before the window ends"}
   if {$last - $edge > 0.5 * ($end - $edge)} {
-    error "record does not settle inside the first half of the window"
+    settle::fail "record does not settle inside the first half of the window"
   }
 
   return [dict create settle [expr {$last - $edge}] step $step initial $initial final $final \
@@ -120,7 +127,7 @@ proc settle::slope {times values edge end {min_step 0.01}} {
   set initial [settle::at $times $values $edge]
   set final [settle::at $times $values $end]
   set step [expr {$final - $initial}]
-  if {abs($step) < $min_step} {error [format "no edge: step %.3g V" $step]}
+  if {abs($step) < $min_step} {settle::fail [format "no edge: step %.3g V" $step]}
   set crossings {}
   foreach fraction {0.2 0.8} {
     set level [expr {$initial + $fraction * $step}]
@@ -131,11 +138,11 @@ proc settle::slope {times values edge end {min_step 0.01}} {
         break
       }
     }
-    if {$found eq ""} {error "no crossing of [expr {$fraction * 100}]% of the step"}
+    if {$found eq ""} {settle::fail "no crossing of [expr {$fraction * 100}]% of the step"}
     lappend crossings $found
   }
   lassign $crossings t20 t80
-  if {$t80 <= $t20} {error "80% crossed before 20%"}
+  if {$t80 <= $t20} {settle::fail "80% crossed before 20%"}
   return [expr {0.6 * $step / ($t80 - $t20)}]
 }
 

@@ -82,6 +82,12 @@ test settle-3.5 {window outside the record fails} -body {
   settle::step $times [exponential $times 10e-9 0.3 2e-9] 10e-9 200e-9 0.3
 } -returnCodes error -match glob -result {time * outside the record}
 
+test settle-3.6 {a failed step is the circuit's, a window outside the record is not} -body {
+  catch {settle::step $times [exponential $times 10e-9 -0.3 2e-9 0.3] 10e-9 150e-9 0.3} message step_options
+  catch {settle::step $times [exponential $times 10e-9 0.3 2e-9] 10e-9 200e-9 0.3} message window_options
+  list [dict get $step_options -errorcode] [expr {[dict get $window_options -errorcode] eq {SETTLE CIRCUIT}}]
+} -result {{SETTLE CIRCUIT} 0}
+
 # slope between 20% and 80%
 proc slewed {times start rate size} {
   set result {}

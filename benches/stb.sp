@@ -24,39 +24,10 @@ iref refd 0 10u
 xmiref IREF refd VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1
 xbias VDDA 0 IREF vbn vbnc vbp vbpc vbcm en en_b bias
 
-* the integrator's netlist with each vg node and the cmfb node split for a probe
-xcsp topp botp cap_cmim w=25.77u l=25.77u
-xcip vgn_net outp cap_cmim w=36.46u l=36.46u
-xs1p_1 VDDA 0 vcm topp p1 p1_b tgate
-xs1p_2 VDDA 0 vcm topp p1 p1_b tgate
-xs2p_1 VDDA 0 topp vcm p2 p2_b tgate
-xs2p_2 VDDA 0 topp vcm p2 p2_b tgate
-xs2p_3 VDDA 0 topp vcm p2 p2_b tgate
-xs2p_4 VDDA 0 topp vcm p2 p2_b tgate
-xs3p_1 VDDA 0 botp vgn_net p2 p2_b tgate
-xs3p_2 VDDA 0 botp vgn_net p2 p2_b tgate
-xs3p_3 VDDA 0 botp vgn_net p2 p2_b tgate
-xs3p_4 VDDA 0 botp vgn_net p2 p2_b tgate
-xs4p_1 VDDA 0 botp vcm p1e p1e_b tgate
-xs4p_2 VDDA 0 botp vcm p1e p1e_b tgate
-xs5p_1 VDDA 0 vgn_net outp rst rst_b tgate
-xs5p_2 VDDA 0 vgn_net outp rst rst_b tgate
-xcsn topn botn cap_cmim w=25.77u l=25.77u
-xcin vgp_net outn cap_cmim w=36.46u l=36.46u
-xs1n_1 VDDA 0 vcm topn p1 p1_b tgate
-xs1n_2 VDDA 0 vcm topn p1 p1_b tgate
-xs2n_1 VDDA 0 topn vcm p2 p2_b tgate
-xs2n_2 VDDA 0 topn vcm p2 p2_b tgate
-xs2n_3 VDDA 0 topn vcm p2 p2_b tgate
-xs2n_4 VDDA 0 topn vcm p2 p2_b tgate
-xs3n_1 VDDA 0 botn vgp_net p2 p2_b tgate
-xs3n_2 VDDA 0 botn vgp_net p2 p2_b tgate
-xs3n_3 VDDA 0 botn vgp_net p2 p2_b tgate
-xs3n_4 VDDA 0 botn vgp_net p2 p2_b tgate
-xs4n_1 VDDA 0 botn vcm p1e p1e_b tgate
-xs4n_2 VDDA 0 botn vcm p1e p1e_b tgate
-xs5n_1 VDDA 0 vgp_net outn rst rst_b tgate
-xs5n_2 VDDA 0 vgp_net outn rst rst_b tgate
+* the integrator's halves, with each vg node and the cmfb node split for a probe
+.include $ROOT/spice/integrator.spice
+xhalfp VDDA 0 vcm vcm vgn_net outp p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
+xhalfn VDDA 0 vcm vcm vgp_net outn p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xota VDDA 0 vgp_ota vgn_ota outp outn cmfb_gate vbn vbnc vbp vbpc en en_b ota
 xcmfb VDDA 0 outp outn cmfb_net vcm vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
@@ -186,7 +157,8 @@ alter vzn acmag=1
 alter vrst dc=$&supply
 alter vrst_b dc=0
 
-* reset: differential margin, printed only where the loop crosses 0 dB
+* reset: the CMFB's reset switches hold the outputs at VCM, so the loop
+* never reaches 0 dB; its peak gain is printed in place of a margin
 ac dec 40 100k 10g
 let tv = -(v(vgp_net)-v(vgn_net))/(v(vgp_ota)-v(vgn_ota))
 alter vzp acmag=0
@@ -199,20 +171,7 @@ let ti = ir/(1-ir)
 let tv = ac7.tv
 let loop = (tv*ti-1)/(tv+ti+2)
 let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let top = vecmax(loop_db)
-let bottom = vecmin(loop_db)
-if top > 0
-  if bottom < 0
-    meas ac reset_ugf when loop_db=0 fall=1
-    meas ac reset_phase find loop_deg at=reset_ugf
-    let reset_margin = 180+reset_phase
-    echo "pm_reset_deg = $&reset_margin"
-  end
-end
-alter izp acmag=0
-alter izn acmag=0
-alter vzp acmag=1
-alter vzn acmag=1
+let reset_peak = vecmax(loop_db)
+echo "reset_loop_peak_db = $&reset_peak"
 .endc
 .end

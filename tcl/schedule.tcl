@@ -106,7 +106,7 @@ set wake_cycles 10
 
 # largest time step: the settle bench resolves the 0.01% band, the others
 # read ends of phases or averages
-set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5}
+set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5 recover 0.25}
 if {![dict exists $steps $bench]} {
   puts stderr "usage: schedule.tcl [join [dict keys $steps] |]"
   exit 2
@@ -161,6 +161,19 @@ switch -- $bench {
     lappend lines [logic_source pd 1 {}]
     lappend lines ".param average_start=[ns [lindex $times 5]] average_stop=[ns [lindex $times 25]]"
     set stop [lindex $times 25]
+  }
+  recover {
+    # as integrate up to the first measured step after READY, for the
+    # benches that start from a forced state or probe device currents
+    set release 2
+    set ready [expr {$release + $wake_cycles + 2}]
+    set list [cycles [expr {$ready + 1}]]
+    set list [stretch $list $ready]
+    set times [starts $list]
+    set pd_fall [expr {[lindex $times $release] + 75e-9}]
+    lappend lines {*}[clock_sources $list]
+    lappend lines [logic_source pd 1 [list [list $pd_fall 0]]]
+    set stop [lindex $times end]
   }
   startup {
     # supplies ramp in 1 us from 0.1 us in the order given by {order}; PD

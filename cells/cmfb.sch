@@ -175,10 +175,6 @@ C {lab_pin.sym} 540 1070 2 0 {name=l117 sig_type=std_logic lab=botn}
 C {lab_pin.sym} 500 1100 0 0 {name=l118 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 540 1130 2 0 {name=l119 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 540 1100 2 0 {name=l120 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/cap_cpara.sym} 940 1100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 940 1070 2 0 {name=l121 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 940 1130 2 0 {name=l122 sig_type=std_logic lab=VSS}
-T {wiring estimate} 900 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1100 0 0 {name=R4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1070 2 0 {name=l123 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1340 1100 0 0 {name=l124 sig_type=std_logic lab=rst}

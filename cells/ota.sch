@@ -134,37 +134,3 @@ C {ipin.sym} -400 440 0 0 {name=p12 lab=en}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=en_b}
 T {vbn is unused: the sinks take their gate from the follower shunts} -600 600 0 0 0.25 0.25 {}
 T {en is unused: in power-down and reset the CMFB ties cmfb to vbcm, which the bias pulls to VDDA; a pull-up here fought vbcm} -600 650 0 0 0.25 0.25 {}
-T {wiring estimates, to go when the cell is extracted} -400 -1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -400 -1200 0 0 {name=CW100 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -400 -1230 2 0 {name=lw900 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} -400 -1170 2 0 {name=lw901 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -280 -1200 0 0 {name=CW101 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -280 -1230 2 0 {name=lw902 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} -280 -1170 2 0 {name=lw903 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -160 -1200 0 0 {name=CW102 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -160 -1230 2 0 {name=lw904 sig_type=std_logic lab=xp}
-C {lab_pin.sym} -160 -1170 2 0 {name=lw905 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -40 -1200 0 0 {name=CW103 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -40 -1230 2 0 {name=lw906 sig_type=std_logic lab=xn}
-C {lab_pin.sym} -40 -1170 2 0 {name=lw907 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 80 -1200 0 0 {name=CW104 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 80 -1230 2 0 {name=lw908 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 80 -1170 2 0 {name=lw909 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 -1200 0 0 {name=CW105 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 -1230 2 0 {name=lw910 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 -1170 2 0 {name=lw911 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 -1200 0 0 {name=CW106 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 -1230 2 0 {name=lw912 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 320 -1170 2 0 {name=lw913 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 -1200 0 0 {name=CW107 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 440 -1230 2 0 {name=lw914 sig_type=std_logic lab=an}
-C {lab_pin.sym} 440 -1170 2 0 {name=lw915 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 -1200 0 0 {name=CW108 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 560 -1230 2 0 {name=lw916 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 560 -1170 2 0 {name=lw917 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 -1200 0 0 {name=CW109 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 680 -1230 2 0 {name=lw918 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 680 -1170 2 0 {name=lw919 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 -1200 0 0 {name=CW110 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 -1230 2 0 {name=lw920 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 800 -1170 2 0 {name=lw921 sig_type=std_logic lab=VSS}

@@ -1,0 +1,68 @@
+ota_ac: open-loop differential gain of the OTA alone, 2.4 pF on each output
+.param vcm=1.5
+
+* supplies and controls
+vdda VDDA 0 {vdd}
+ven en 0 {vdd}
+ven_b en_b 0 0
+vvcm vcm 0 {vcm}
+
+* bias lines: diode-connected kit devices at the bias cell's unit currents
+xmbp vbp vbp VDDA VDDA sg13_hv_pmos w=5u l=1u ng=1
+ibp vbp 0 10u
+xmbpc vbpc vbpc VDDA VDDA sg13_hv_pmos w=5u l=7u ng=1
+ibpc vbpc 0 10u
+xmbnc vbnc vbnc 0 0 sg13_hv_nmos w=2u l=7.5u ng=1
+ibnc VDDA vbnc 10u
+xmbn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1
+ibn VDDA vbn 10u
+xmbcm vbcm vbcm VDDA VDDA sg13_hv_pmos w=5u l=1u ng=1
+ibcm vbcm 0 10u
+
+xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b ota
+
+* effective load of the integrator, scaled with the corner like the real one
+xloadp outp 0 cap_cmim w=39.94u l=39.94u
+xloadn outn 0 cap_cmim w=39.94u l=39.94u
+
+* DC fixtures, open circuits at 10 Hz: each output returns to the opposite
+* input, and an ideal loop on cmfb sets the output common mode. The 1 F on
+* cmfb keeps that loop out of the AC result.
+lfbp vgn outp 1g
+lfbn vgp outn 1g
+ecm cm_hold 0 vol='v(vbcm)+10*((v(outp)+v(outn))/2-v(vcm))'
+lcm cm_hold cmfb 1g
+ccm cmfb 0 1
+
+* input drive through 1 F, a short above a few microhertz
+vinp inp 0 dc 0 ac 0.5
+vinn inn 0 dc 0 ac 0.5 180
+cinp inp vgp 1
+cinn inn vgn 1
+
+* the OTA has a second DC solution with its outputs near 0.35 V
+.nodeset v(outp)={vcm} v(outn)={vcm} v(vgp)={vcm} v(vgn)={vcm}
+
+.control
+save outp outn vgp vgn cmfb lfbp#branch lfbn#branch
+op
+let fixture_p_na = 1e9*lfbp#branch
+let fixture_n_na = 1e9*lfbn#branch
+let out_cm = (v(outp)+v(outn))/2
+echo "fixture_p_na = $&fixture_p_na"
+echo "fixture_n_na = $&fixture_n_na"
+echo "out_cm_v = $&out_cm"
+
+ac dec 20 10 10g
+let gain = (v(outp)-v(outn))/(v(vgp)-v(vgn))
+let gain_db_v = db(gain)
+let phase_v = 180/pi*cph(gain)
+meas ac gain_db find gain_db_v at=10
+meas ac ugf_hz when gain_db_v=0 fall=1
+meas ac phase_at find phase_v at=ugf_hz
+let ugf_mhz = ugf_hz/1e6
+let phase_margin = 180+phase_at
+echo "ugf_mhz = $&ugf_mhz"
+echo "phase_margin_deg = $&phase_margin"
+.endc
+.end

@@ -5,11 +5,13 @@ STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 TCLSH ?= tclsh
 CELLS := ota cmfb bias tgate lshift clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startup)
+SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startup recover)
+LAYOUTS := ota cmfb
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules run test signoff clean
+.PHONY: all netlists logic schedules layout pictures run test signoff crossings currents clean
 
-all: netlists logic schedules
+all: netlists logic schedules layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +33,23 @@ build/logic/wake_seq.spice: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 	TMPDIR=/tmp OUT=$@ LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 	  CELLS=$(STDCELL)/spice/sg13g2_stdcell.spice yosys -q -c scripts/synth_wake_seq.tcl
 
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# each drawn cell from its Magic script, run in build/layout, which writes
+# CELL.mag and CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -n 20 build/layout/$*.log; exit 1; }
+
+# layout pictures for the documentation, committed with this rule
+PYTHON_EXE ?= python3
+pictures: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $< $@
+
 schedules: $(SCHEDULES)
 
 # pin waveforms of the transient benches
@@ -47,6 +66,20 @@ test: all
 
 signoff: all
 	signoff run signoff/pop_slew.toml
+
+# outside CI: each block's shortest benches at the crossings of the
+# specification's ranges, and the OTA's device currents on the schematic
+crossings: all
+	signoff run signoff/sweeps/corners.toml | tee build/corners.log
+
+CURRENT_CORNERS := tt slow_cold slow_hot fast_hot
+currents: all
+	@rm -f build/currents.log
+	for corner in $(CURRENT_CORNERS); do \
+	  for bench in currents_ready currents_step; do \
+	    signoff sim signoff/sweeps/currents.toml $$bench --schematic --corner $$corner | tee -a build/currents.log || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

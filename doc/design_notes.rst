@@ -115,3 +115,94 @@ simulates two macros (one with the clocks running, one with them held low)
 for 1 us of settling and 20 cycles. The settling time before the average
 was cut to 0.5 us, after which the figure was unchanged (0.669 uA at
 fast_hot) and the run took 90 s.
+
+Forced start of the recovery bench
+----------------------------------
+
+The R2 case with OUTP, OUTN and both vg nodes at VDDA before PD falls was
+first set with ``.ic`` on those nodes. With the supplies ramping from 0 V
+the junctions of the output devices discharged the nodes into VDDA before
+the supply reached them, so the case started nowhere near VDDA; with the
+supplies at their full value from the start ngspice stopped with "timestep
+too small" at the first step. The recovery bench now holds OUTP and OUTN at
+VDDA through two bench-only switches until 200 ns, and vg follows through
+the closed S5, so the forced state is there when the switches open
+(3.29 V at tt) and the macro recovers from it under its own reset.
+
+OTA layout: metal spacing at the drain straps
+---------------------------------------------
+
+The first cut of the OTA broke Magic's Metal2 spacing rule for wide lines
+(M2.e, 0.24 um beside lines wider than 0.39 um) between the input pair's
+drain straps, which were wider than 0.39 um. The straps were narrowed to
+0.38 um at most, below the wide-line width, and DRC came to zero.
+
+OTA layout: dummies left floating
+---------------------------------
+
+LVS first counted 16 device groups on the layout side against 12 on the
+schematic side: the dummies at the ends of the rows were not tied to VSS,
+so each stood as a device of its own. The outer dummy strips are now tied
+to the substrate ring's side bar, and the lower dummies' gates reach VSS
+through the upper ones' strips. LVS then matched (20 devices).
+
+OTA layout: folding-node capacitance
+------------------------------------
+
+The first extraction gave 47 fF on each folding node (``xp``, ``xn``) and 28
+to 30 fF on the cascode sources (``bp``, ``bn``). The plan budgets 30 fF a
+node. Reordering the straps so that ``xp`` and ``xn`` no longer ran over the
+pair's gate lines, narrowing them and trimming their ends brought the
+folding nodes to 44 fF and the cascode sources to 19 fF. The folding nodes
+are still over the budget: each collects the drains of twelve input-pair
+fingers and of the M3/M4 and M13/M14 rows, and 44 fF of it is device
+junction and gate overlap that the budget did not count. The extracted
+``cmfb`` node reads 52 fF against 30 fF, mostly the M3/M4 gate area,
+which the extraction also counts as poly over well. The extracted OTA still
+meets every row (see the README); the phase margin at fast_hot fell from
+73.3 to 71.9 degrees.
+
+CMFB layout: gate contacts of the reset switches
+------------------------------------------------
+
+DRC flagged the Metal2 spacing rule M2.b at the gate bar of the
+four-finger reset switches, next to their source and drain straps. The
+generator now draws no gate via (``viagate 0``), and a short Metal1 stub
+takes the gate bar to its route.
+
+CMFB layout: NWell enclosure of the well ties
+---------------------------------------------
+
+DRC flagged NW.e1 at the well ties: their diffusion sat 0.6 um inside the
+NWell edge, where the rule wants 0.7 um. The enclosure is now 0.7 um.
+
+CMFB layout: ideal element in LVS
+---------------------------------
+
+The CMFB schematic still held its estimated wire load (``XCW1``, a kit
+capacitor standing in for the routing), which has no device in the
+layout, so LVS failed on a count. Drawn cells drop their estimated loads
+(the extraction gives the real ones), and ``XCW1`` was removed from
+``cmfb``. The same was done for the OTA's loads CW100 to CW110.
+
+CMFB layout: stale generated cells
+----------------------------------
+
+A second build in the same folder picked up the device cells of the first
+one, which Magic had written beside the top cell, so a changed generator
+call had no effect. The script now deletes its old outputs, draws in a
+scratch cell and flattens the result, so the build leaves only the top
+cell and depends on its script alone.
+
+CMFB layout: bottom plate of Ccr
+--------------------------------
+
+The first extraction read ``cm_error`` 19 mV against the 20 mV of the
+cell's row (8.8 mV on the schematic): the bottom plates of the Ccr
+capacitors, drawn over the routing of the output nodes, picked up 9 fF,
+which cut the divider's transfer by 12%. Moving Ccr clear of the output
+tracks, setting its bottom plate on a Metal4 shield on the top-plate net
+and running its track between two top-plate tracks brought that
+parasitic to 6.4 fF and ``cm_error`` to 11.7 mV. The ``cmfb`` net also coupled 6.2 fF to
+one output and 1.4 fF to the other; a ``vbcm`` track between them evened
+that out.

@@ -1,0 +1,290 @@
+Corner crossings
+================
+
+The specification's corners tie process, supply and temperature together
+(slow at 3.0 V, fast at 3.6 V). Its ranges also allow the combinations in
+between, and the capacitor and resistor corners can fall against the MOS
+ones. Before the corners were taken as closed, each block's shortest
+benches were run once at those crossings, outside CI, with the limits of
+the specification's rows. ``make crossings`` runs them
+(``signoff run signoff/sweeps/corners.toml``).
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - MOS
+     - VDDA
+     - Temperature
+     - Passives (res, cap)
+     - VDDD
+   * - slow_cold_3v6
+     - ss
+     - 3.6 V
+     - -20 C
+     - wcs
+     - 1.32 V
+   * - fast_hot_3v0
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+     - 1.08 V
+   * - fast_cold_3v6
+     - ff
+     - 3.6 V
+     - -20 C
+     - bcs
+     - 1.32 V
+   * - sf_cold_3v0, sf_hot_3v0
+     - sf
+     - 3.0 V
+     - -20 C, 85 C
+     - typical
+     - 1.08 V
+   * - fs_cold_3v0, fs_hot_3v0
+     - fs
+     - 3.0 V
+     - -20 C, 85 C
+     - typical
+     - 1.08 V
+   * - slow_hot_bcs
+     - ss
+     - 3.0 V
+     - 85 C
+     - bcs
+     - 1.08 V
+   * - fast_hot_wcs
+     - ff
+     - 3.6 V
+     - 85 C
+     - wcs
+     - 1.32 V
+
+The benches are settle (the analog core, both step polarities), gain, stb
+(both loops) and clocks (the clock generator and the ``en`` and ``rst``
+level shifters). The slow and cold corner at 3.0 V is a corner of the
+specification and runs in CI.
+
+Results
+-------
+
+Run 1, before the layout: the OTA and CMFB from their schematics with
+their estimated wire loads, every other cell from its schematic (``make
+crossings``, 605 s on three cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold_3v6
+     - fast_hot_3v0
+     - fast_cold_3v6
+     - sf_cold_3v0
+     - sf_hot_3v0
+     - fs_cold_3v0
+     - fs_hot_3v0
+     - slow_hot_bcs
+     - fast_hot_wcs
+   * - settle, ns (at most 40), schematic
+     - 9.344
+     - 11.931
+     - 8.894
+     - 12.317
+     - 14.574
+     - 12.187
+     - 14.542
+     - 14.077
+     - 11.677
+   * - gain, dB (at least 66), schematic
+     - 77.11
+     - 75.0
+     - 77.05
+     - 76.89
+     - 74.97
+     - 76.81
+     - 74.98
+     - 74.82
+     - 75.35
+   * - phase_margin, deg (at least 60), schematic
+     - 76.86
+     - 74.94
+     - 73.88
+     - 77.50
+     - 76.49
+     - 77.33
+     - 76.89
+     - 75.18
+     - 76.06
+   * - cm_phase_margin, deg (at least 60), schematic
+     - 80.90
+     - 82.55
+     - 82.80
+     - 81.04
+     - 79.79
+     - 82.17
+     - 81.57
+     - 78.24
+     - 83.11
+
+Run 2, the tree as committed with this table: the OTA and CMFB extracted
+from their drawn layouts (Magic), every other cell from its schematic
+(``make crossings``, 492 s on five cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold_3v6
+     - fast_hot_3v0
+     - fast_cold_3v6
+     - sf_cold_3v0
+     - sf_hot_3v0
+     - fs_cold_3v0
+     - fs_hot_3v0
+     - slow_hot_bcs
+     - fast_hot_wcs
+   * - settle, ns (at most 40), extracted
+     - 10.277
+     - 12.824
+     - 9.664
+     - 12.724
+     - 15.685
+     - 12.304
+     - 15.273
+     - 15.543
+     - 10.511
+   * - gain, dB (at least 66), extracted
+     - 77.12
+     - 75.0
+     - 77.06
+     - 76.89
+     - 74.97
+     - 76.81
+     - 74.98
+     - 74.83
+     - 75.36
+   * - phase_margin, deg (at least 60), extracted
+     - 75.85
+     - 73.46
+     - 72.71
+     - 76.32
+     - 74.98
+     - 76.25
+     - 75.50
+     - 73.07
+     - 75.21
+   * - cm_phase_margin, deg (at least 60), extracted
+     - 80.72
+     - 81.94
+     - 82.25
+     - 80.64
+     - 79.53
+     - 81.73
+     - 81.18
+     - 77.96
+     - 82.81
+
+The clock generator and the shifters are not drawn, so both runs gave the
+same clock figures, from the schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold_3v6
+     - fast_hot_3v0
+     - fast_cold_3v6
+     - sf_cold_3v0
+     - sf_hot_3v0
+     - fs_cold_3v0
+     - fs_hot_3v0
+     - slow_hot_bcs
+     - fast_hot_wcs
+   * - clock_delay_p2, ns (at most 2)
+     - 1.060
+     - 1.237
+     - 0.782
+     - 1.299
+     - 1.532
+     - 1.195
+     - 1.435
+     - 1.767
+     - 0.963
+   * - clock_delay_p1, ns (at most 2)
+     - 1.073
+     - 1.233
+     - 0.778
+     - 1.297
+     - 1.528
+     - 1.189
+     - 1.421
+     - 1.773
+     - 0.959
+   * - non_overlap_12, ns (at least 0.5)
+     - 1.316
+     - 1.013
+     - 1.577
+     - 1.324
+     - 0.922
+     - 1.220
+     - 0.798
+     - 0.655
+     - 1.264
+   * - non_overlap_21, ns (at least 0.5)
+     - 1.179
+     - 0.952
+     - 1.497
+     - 1.228
+     - 0.841
+     - 1.103
+     - 0.683
+     - 0.521
+     - 1.201
+   * - early_lead, ns (at least 0.5)
+     - 0.788
+     - 1.063
+     - 0.631
+     - 0.842
+     - 1.139
+     - 0.888
+     - 1.192
+     - 1.293
+     - 0.861
+   * - shift_en, ns (at most 10)
+     - 3.353
+     - 3.469
+     - 2.318
+     - 3.115
+     - 3.847
+     - 3.528
+     - 4.346
+     - 4.879
+     - 2.877
+   * - shift_rst, ns (at most 10)
+     - 0.850
+     - 0.979
+     - 0.616
+     - 1.026
+     - 1.229
+     - 0.946
+     - 1.156
+     - 1.450
+     - 0.761
+
+Every row was met at every crossing in both runs. The tightest case is the
+phase-2 to phase-1 gap at slow_hot_bcs: slow MOS at 85 C with the small
+capacitor corner, where the shifters' outputs are slowest against the
+gating edge. That crossing was added to the supply-crossing configuration
+(``signoff/crossings.toml``), so CI keeps it under a row. The stb deck's operating point converged only through ngspice's transient
+fallback (gmin and source stepping failed) at sf_cold_3v0 in run 1 and at
+fs_cold_3v0 in run 2; the margins it gave agree with the neighbouring
+crossings.
+
+Against run 1, the extracted cells added up to 1.5 ns to the settling time
+(slow_hot_bcs, 14.08 to 15.54 ns; at fast_hot_wcs it fell by 1.2 ns) and
+took up to 2.1 degrees from the differential phase margin (slow_hot_bcs,
+75.2 to 73.1 degrees); the gain moved by 0.01 dB at most.

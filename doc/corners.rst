@@ -72,9 +72,10 @@ specification and runs in CI.
 Results
 -------
 
-Run 1, before the layout: the OTA and CMFB from their schematics with
-their estimated wire loads, every other cell from its schematic (``make
-crossings``, 605 s on three cores).
+Run 1, before the layout (the circuits of commit 6fb3f39 with the
+crossing sweep added): the OTA and CMFB from their schematics with their
+estimated wire loads, every other cell from its schematic (605 s on three
+cores).
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +131,9 @@ crossings``, 605 s on three cores).
      - 78.24
      - 83.11
 
-Run 2, the tree as committed with this table: the OTA and CMFB extracted
-from their drawn layouts (Magic), every other cell from its schematic
-(``make crossings``, 492 s on five cores).
+Run 2, on the circuits and layouts of commit dec6f67: the OTA and CMFB
+extracted from their drawn layouts (Magic), every other cell from its
+schematic (``make crossings``, 492 s on five cores).
 
 .. list-table::
    :header-rows: 1

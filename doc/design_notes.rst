@@ -154,11 +154,13 @@ to 30 fF on the cascode sources (``bp``, ``bn``). The plan budgets 30 fF a
 node. Reordering the straps so that ``xp`` and ``xn`` no longer ran over the
 pair's gate lines, narrowing them and trimming their ends brought the
 folding nodes to 44 fF and the cascode sources to 19 fF. The folding nodes
-are still over the budget: each collects the drains of twelve input-pair
-fingers and of the M3/M4 and M13/M14 rows, and 44 fF of it is device
-junction and gate overlap that the budget did not count. The extracted
-``cmfb`` node reads 52 fF against 30 fF, mostly the M3/M4 gate area,
-which the extraction also counts as poly over well. The extracted OTA still
+are still over the budget: each runs from the input pair up to the M3/M4
+and M13/M14 rows, with about 10 fF to the VDDA well under the M3/M4 row,
+6.2 fF to the other folding node and 3 to 6 fF each to ``cmfb``, vg, the
+output and the cascode lines. The extracted ``cmfb`` net reads 52 fF
+against 30 fF, 40 fF of it to VDDA where its gate lines cross the M3/M4
+well. No second attempt was made on either; both stay in the pending
+list. The extracted OTA still
 meets every row (see the README); the phase margin at fast_hot fell from
 73.3 to 71.9 degrees.
 
@@ -206,3 +208,28 @@ and running its track between two top-plate tracks brought that
 parasitic to 6.4 fF and ``cm_error`` to 11.7 mV. The ``cmfb`` net also coupled 6.2 fF to
 one output and 1.4 fF to the other; a ``vbcm`` track between them evened
 that out.
+
+Settle bench over twice its time budget with the extracted cells
+----------------------------------------------------------------
+
+In the first CI run with the extracted OTA and CMFB (commit dec6f67) the
+settle runs took 87 to 123 s against a 60 s budget, three mismatch samples
+just over twice it. The cause is the extraction: about 250 wiring
+capacitors, many of them coupling between nodes, in the two cells. Alone
+on an idle core the same tt run took 95 s extracted and 56 s on the
+schematics. CI as a whole stayed at 1437 s, within its 30 minutes. No fix
+was tried; the deck's tolerances were left as they are, since the 0.1%
+band needs them.
+
+Common mode of vg at READY at slow_hot
+--------------------------------------
+
+With the extracted cells, vg sits 22.3 mV below VCM at READY at slow_hot,
+in the recovery bench and in both start-up orders, over the 20 mV that the
+design review's R2 case asks; the outputs sit 16.1 mV low. While ``rst``
+is high the outputs are held at VCM only through the CMFB's reset
+switches, which carry the OTA's common-mode current error, and vg follows
+through S5. The first step after READY still settles to 0.1% (wake
+1125.6 ns), because the CMFB takes the output over when ``rst`` falls. The
+cause of the further 6 mV between vg and the outputs was not looked into,
+and no fix was tried; the figure stays in the pending list.

@@ -2,11 +2,17 @@ Design review
 =============
 
 The plan was reviewed once before any circuit existed, by reading and hand
-calculation only. A second reading of the plan against the specification
-followed, and its cases are the last two rows. Each finding below names the
-run or test that covers it and what that run showed. Figures come from the
-schematic netlists, in the CI run of commit 6fb3f39 (``signoff run
-signoff/pop_slew.toml`` and ``signoff run signoff/crossings.toml``).
+calculation only (R1 to R10), and a second time after the first circuit
+(R11 to R15). A reading of the plan against the specification added S1
+and S2. Each finding below names the run or test that covers it and what
+that run showed. Unless a row says otherwise, figures come from the CI run
+of commit dec6f67 (``.ci/run``: ``signoff run`` of signoff/pop_slew.toml,
+signoff/crossings.toml, signoff/ota.toml and signoff/cmfb.toml), with the
+OTA and the CMFB extracted from their drawn layouts and every other cell
+from its schematic. Device currents come from ``make currents`` (commit
+dec6f67), a run on the schematics alone, since the extracted devices are
+renumbered; those schematics no longer carry the OTA's and CMFB's estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -23,70 +29,100 @@ signoff/pop_slew.toml`` and ``signoff run signoff/crossings.toml``).
      - blocks pd_current
      - ``clkgen`` gates PHI1 and PHI2 with ``en_in`` in kit gates at the pins, ahead of any shifter; the VDDA ``en`` still holds every phase low when VDDD is missing.
      - pdcur at fast_hot: a clocked macro and a second one with PHI1 and PHI2 held low, VDDA and VDDD printed apart.
-     - 0.669 uA at fast_hot (VDDA 0.197 uA, VDDD 0.472 uA); with the clocks held low 0.510 uA, a difference of 0.158 uA, under the 0.2 uA of the finding.
+     - 0.666 uA at fast_hot (VDDA 0.194 uA, VDDD 0.472 uA); with the clocks held low 0.508 uA, a difference of 0.158 uA, under the 0.2 uA of the finding.
    * - R2
      - Outputs, vg and the CMFB capacitors start from an undefined state, and the output common mode is 0.15 to 0.5 V off at READY.
      - blocks wake, startup
      - While ``rst`` is high the CMFB switches OUTP and OUTN to VCM and ``cmfb`` to the live ``vbcm``, and Cc and Ccr hold VCM - vbcm. The output reset switches were widened to four fingers to carry the OTA's common-mode error.
-     - startup in both supply orders at every corner prints the output and vg common mode at READY. Every transient bench starts with all nodes at 0 V (the VSS case).
-     - Output common mode at READY 1.484 to 1.501 V, vg 1.478 to 1.500 V (slow_hot is the worst, 15.6 and 21.8 mV low). Not run: the case with OUTP, OUTN and vg forced to VDDA, and the follower currents at READY; both are in the pending list.
+     - startup in both supply orders at every corner prints the output and vg common mode at READY. Every transient bench starts with all nodes at 0 V (the VSS case). The recover bench at every corner holds OUTP and OUTN at VDDA (vg follows through S5) until 200 ns, with PD high, then prints the common mode at READY and the wake figure (project row ``recover_wake``). ``make currents`` prints the follower, shunt, sink and folding currents at READY at tt, slow_cold, slow_hot and fast_hot.
+     - startup: output common mode at READY 1.4839 to 1.5001 V, vg 1.4778 to 1.4992 V. recover: forced to 3.29, 3.00, 3.00 and 3.59 V (tt, slow_cold, slow_hot, fast_hot); at READY the outputs are 0.1, 0.0, 16.1 and 1.6 mV below VCM and vg 0.8, 2.0, 22.3 and 2.2 mV below; wake 1125.3 to 1125.6 ns. slow_hot is the worst in both benches: vg is 22.3 mV low, over the 20 mV of the finding (pending list and design notes); the first step after READY still settles. Follower input devices M5/M6 at READY: 20.31 uA at tt, 20.33, 19.92 and 20.34 uA at the others (within 2% of typical, against 25%); shunts M7/M8 122.7 to 129.3 uA (126.7 at tt), sinks M17/M18 115.8 to 119.1 uA.
    * - R3
      - A dead or latched OTA passes the settling figure: charge sharing gives a 0.30 V step of the wrong sign that a band around its own end value reads as settled.
      - voids settle, function, wake, startup
      - The extractor holds each settled step to 0.5 times the sampled input step, sign included, within 1%, and gives no figure for a wrong, inverted or flat step, or for one still moving in the second half of its window.
-     - tcltest ``settle-3.1`` to ``settle-3.5`` and ``steps-2.1``; the planted fault that holds the IREF switch open is not built yet.
-     - All tcltest cases pass (34 of 34). The check caught a real failure: at slow_hot the outputs latched low and every bench gave no figure (see the design notes) until the circuit was fixed.
+     - tcltest ``settle-3.1`` to ``settle-3.6`` and ``steps-2.1`` to ``steps-2.5``; the planted fault ``iref_open`` (tests/faults/iref_open.patch, the IREF switch's gates swapped so it is open whenever the macro is enabled), aimed at the settle row.
+     - All 79 tcltest cases pass. The fault was caught in CI: at all four corners the settle run gave no figure, each with a step of the wrong sign and about half size (0.31 to 0.33 V against -0.6 V expected), the case of the finding. The check also caught a real failure: at slow_hot the outputs latched low and every bench gave no figure (see the design notes) until the circuit was fixed.
    * - R4
      - The common-mode stability probe at vg opens the follower pair's rejection loop, never the CMFB loop.
      - blocks cm_phase_margin
      - The common-mode loop is broken at ``cmfb`` between the Cc/Ccr junction and the M3/M4 gates; the differential probe stays at vg. A loop with no 0 dB crossing gives no figure.
-     - stb at every corner prints the common-mode loop gain at 1 MHz beside ``cm_pm_deg``. The planted CMFB fault (Ccr on the wrong phase) is not built yet.
-     - cm_pm_deg 79.0 to 82.8 degrees, crossover 34 to 38 MHz, loop gain at 1 MHz 21.7 to 29.6 dB.
+     - stb at every corner prints the common-mode loop gain at 1 MHz beside ``cm_pm_deg``. The planted CMFB fault (Ccr on the wrong phase) was dropped after R14, which showed it fails no row; the circuit fault that moves a model figure replaces it and comes with the model.
+     - cm_pm_deg 79.0 to 82.3 degrees, loop gain at 1 MHz 22.4 to 30.5 dB.
    * - R5
      - The settling budget misses 40 ns at the slow corners: wcs caps, 500 ohm of switches and 60 degrees of margin give 42.4 ns.
      - blocks settle, function
      - gm at least 1.25 mS at the slow corners, S2 + S3 at most 500 ohm (four tgate units each, about 410 ohm at slow_cold), phase margin aimed at 70 degrees.
      - settle at slow_cold and slow_hot prints the fitted tail time constant beside ``settle_ns``.
-     - settle_ns 14.6 ns at slow_cold and 17.3 ns at slow_hot, tail tau 2.7 to 2.9 ns and 3.2 to 3.8 ns.
+     - settle_ns 15.3 ns at slow_cold and 18.5 ns at slow_hot, tail tau 4.0 to 4.3 ns and 5.5 to 6.0 ns. On the schematics with estimated wire loads (commit 6fb3f39) the taus were 2.7 to 2.9 ns and 3.2 to 3.8 ns; with the extracted cells slow_hot is over the 3.8 ns of the budget (pending list), while settle keeps 21 ns of margin.
    * - R6
      - Each output rises on the folding current alone; with I_F from the gm line the rising side slews at 21 V/us and the common mode dips past the follower window.
      - risks settle, settle_mismatch, slew
      - I_F at least 200 uA a side at the slow corners within the OTA budget; common-mode dip during a step under 0.25 V.
-     - settle at every corner prints each output's slope, and the lowest output and vg common mode in the first 40 ns of each step. The peak current of M3 and M4 is not printed (pending list).
-     - Rising output 31.9 to 47.9 V/us, falling 153 to 170 V/us, differential 209 to 242 V/us. Lowest output common mode 1.356 V and vg 1.406 V (slow_hot), a dip of 144 mV and 94 mV.
+     - settle at every corner prints each output's slope, and the lowest output and vg common mode in the first 40 ns of each step. ``make currents`` prints the peak current of M3 and M4 during each of the settle schedule's two steps and in the first step after READY.
+     - Rising output 34.9 to 54.8 V/us, falling 151.7 to 173.7 V/us, differential 210.1 to 242.6 V/us. Lowest output common mode 1.360 V and vg 1.408 V (slow_hot), a dip of 140 mV and 92 mV, within 0.25 V. M3/M4 peak 275.5 to 306.8 uA against 218.5 to 227.1 uA quiescent (slow_hot lowest, slow_cold highest).
    * - R7
      - Poles at 3 times the crossover give 56 degrees with two of them; phase 1 and reset cross over higher than phase 2.
      - risks phase_margin
      - Poles at 5 times the phase-2 crossover; stb prints the phase-1 and reset margins as figures that gate nothing.
      - stb at every corner, held in phase 2 (row), phase 1 and reset (printed where the loop crosses 0 dB).
-     - Phase 2: 73.3 to 79.3 degrees at 75 to 88 MHz. Phase 1: 48.6 to 54.2 degrees, below the 60 degrees of the row, which does not apply to it; it is left as a risk for the held output. Reset: the loop gain does not cross 0 dB between 100 kHz and 10 GHz, so no figure was printed; the cause was not looked into.
+     - Phase 2: 71.9 to 78.3 degrees. Phase 1: 46.2 to 52.3 degrees, below the 60 degrees of the row, which does not apply to it; it is left as a risk for the held output. Reset: the reset switches hold the outputs at VCM, so the loop gain stays below 0 dB and has no margin; stb prints its peak instead, -11.2 to -5.0 dB (``reset_loop_peak_db``).
    * - R8
      - One gain number can't hold the model within 1 mV; the integrator leaks 0.5 Vod/A a cycle and integrates its offset.
      - risks model
      - The gain bench measures Vod at -1.2, -0.6, 0, 0.6 and 1.2 V and prints the gain between neighbours and the offset; the row is the lowest gain over -0.6 to 0.6 V.
      - gain at every corner. The model and its ramp bench are not built yet.
-     - Inner gain 74.8 to 76.9 dB, edge gains 69.7 to 75.2 dB (slow_hot lowest), offset 0.02 to 0.04 uV without mismatch.
+     - Inner gain 74.8 to 76.9 dB, edge gains 69.7 to 75.2 dB (slow_hot lowest), offset 0.02 to 0.04 uV without mismatch. The model is not built yet.
    * - R9
      - The wake figure ended at the end of a stretched phase, and the count had no room for CMFB convergence.
      - risks wake
      - The figure runs from PD's falling edge to READY and is given only if the first step after READY settles to 0.1% within 40 ns with the expected size; the reset holds the CMFB at its operating charge.
      - integrate and startup (both orders) at every corner; each prints ``wake_margin_ns``.
-     - wake_ns 1125.3 to 1125.6 ns, a margin of 874 ns, in integrate and in startup.
+     - wake_ns 1125.3 to 1125.6 ns, a margin of 874 ns, in integrate, startup and recover.
    * - R10
      - CI time near the limit, and a global tight tolerance would double it.
      - risks CI landing
      - Stretched phases of 150 ns, tight tolerances only in the gain and settle decks, coarse time steps elsewhere, per-bench CPU budgets.
      - The CI log prints the wall time of every simulation run (one ngspice thread each) and of the whole run.
-     - The CI run of commit 6fb3f39 took 632 s on 8 cores. The slowest runs were integrate (193 to 240 s a corner) and startup (174 to 204 s an order).
+     - The CI run of commit dec6f67 took 1437 s on 8 cores (632 s at commit 6fb3f39, on the schematics and without the recover bench). The slowest runs were integrate (293 to 327 s a corner), startup (282 to 320 s an order) and recover (236 to 273 s).
    * - S1
      - No run pairs high VDDA with low VDDD, the worst case for the level shifters; a shifter that just passes slow_cold can stick or delay an edge past the 2.5 ns gap while READY still rises.
      - risks function
-     - The project's configuration ``crossings`` runs ``clkgen`` and the ``en`` and ``rst`` shifters at ss, -20 C, VDDA 3.6 V, VDDD 1.08 V and at ff, 85 C, VDDA 3.0 V, VDDD 1.32 V, with rows on the clock delay, both non-overlap gaps, the early-phase lead and the shifter delays.
+     - The project's configuration ``crossings`` runs ``clkgen`` and the ``en`` and ``rst`` shifters at ss, -20 C, VDDA 3.6 V, VDDD 1.08 V, at ff, 85 C, VDDA 3.0 V, VDDD 1.32 V and at ss, 85 C, 3.0 V with the bcs passives (the tightest of the crossing sweep in doc/corners.rst), with rows on the clock delay, both non-overlap gaps, the early-phase lead and the shifter delays.
      - ``signoff run signoff/crossings.toml`` in CI.
-     - All seven rows met at both crossings: clock delay 1.02 to 1.53 ns (at most 2), gaps 0.62 to 1.46 ns (at least 0.5), lead of p1e 0.68 to 0.87 ns, ``en`` 3.4 to 3.7 ns and ``rst`` 0.8 to 1.2 ns (at most 10).
+     - All seven rows met at the three crossings: clock delay 1.06 to 1.77 ns (at most 2), gaps 0.52 to 1.37 ns (at least 0.5), lead of p1e 0.79 to 1.29 ns, ``en`` 3.4 to 4.9 ns and ``rst`` 0.8 to 1.5 ns (at most 10).
    * - S2
      - Power averaged over stretched cycles runs at about half the clock rate and reads about 0.2 mW low.
      - risks power
      - The integrate bench averages VDDA and VDDD power over ten whole normal 100 ns cycles after READY, with the full alternating steps and no stretched phase in the window.
      - integrate at tt (row) and at every corner (printed).
-     - 1.994 mW at tt (VDDA 603 uA, VDDD 2.6 uA, the reference included), 2.25 mW at fast_hot.
+     - 1.999 mW at tt (VDDA 605 uA, VDDD 2.7 uA, the reference included), 2.26 mW at fast_hot.
+   * - R11
+     - The model's d_cosim input has no clock and reads the next cycle's input; e_gain taken from the settle step counts the 1/A term twice.
+     - blocks model
+     - PHI1 and PHI2 in the input vector, vin latched when phase 1 ends, v updated when phase 2 ends, every bridge delay set, the model read in the middle of the next phase 1, e_gain net of the 1/A term.
+     - A model test with an input step in the middle of phase 2 and a 10-cycle constant dwell; the model row at every corner.
+     - Not built yet: the model, its bench and the test come with the model (pending list).
+   * - R12
+     - Device-current figures break every extracted run, since the extracted OTA is flat and renumbered.
+     - breaks CI
+     - Device currents are printed only by ``make currents``, which runs ``signoff sim signoff/sweeps/currents.toml ... --schematic`` outside CI; no deck that signoff runs in CI probes a device.
+     - The make target's run (``make currents``, commit dec6f67) and CI with the extracted cells.
+     - ``make currents`` ran at tt, slow_cold, slow_hot and fast_hot (figures under R2 and R6). In CI every row of pop_slew ran on the extracted OTA and CMFB and gave its figure at every corner.
+   * - R13
+     - The CPU budget underestimates the model bench and ignores the run order.
+     - risks CI
+     - Model bench budget 1 ks a corner, one transient a corner; the lock lists the longest benches first; one full run on 8 cores timed before landing.
+     - The CI log's run times; the README's record.
+     - 1437 s on 8 cores without the model bench (README, "Run time"). The settle runs took 87 to 123 s against 60 s, three of them just over twice it (design notes). The model bench's time is not known yet.
+   * - R14
+     - An extractor that raises an error makes a dead circuit a crash, not a failed row; the Ccr fault fails no row.
+     - breaks CI
+     - steps.tcl and gain.tcl print "no figure for NAME: reason" and exit 0 when the circuit fails at its job (wrong, inverted, flat or unsettled step, no stretched phase), and exit 1 only for a missing, truncated or garbled record. The second circuit fault is one that fails a row and moves a model parameter.
+     - tcltest ``steps-2.1`` to ``steps-2.5`` and ``gain-2.*`` (exit 0, no figure), ``steps-3.1`` to ``steps-3.4`` and ``gain-3.*`` (exit 1); the two circuit faults in CI.
+     - All cases pass. ``iref_open`` was caught in CI by the settle row at all four corners, as a row with no figure and not as a crash (see R3). The second circuit fault (M15/M16 gates on the wrong bias, failing gain) comes with the model (pending list).
+   * - R15
+     - The rule script's tests can't tell a right script from a wrong one: a nearest-edge LU.b reads 0 um for a strip tied at one end, and spacing cases fail whether or not width and run are applied.
+     - risks layout-rules
+     - LU.b is measured from every point of N+ outside NWell to the nearest contacted substrate tie; the wide-metal tiers apply width and parallel run.
+     - tcltest ``layout_rules-*`` (26 cases) in CI, and the rule script on both drawn cells in CI.
+     - All 26 cases pass: Metal1 widths 0.29/0.31 um, Metal2 0.38/0.40 um, runs 0.9/1.1 um, the 10 um tier at 0.5 um spacing, TopMetal2 runs of 49/51 um, a 40 um N+ strip tied at one end (fails, 40.5 um) and beside its middle (passes), the unequal cases in both orders and sides, placed cells rotated, mirrored and arrayed, and missing, truncated and garbled files (exit 2). On the drawn cells: LU.b worst 3.50 um in ``ota`` and 3.15 um in ``cmfb`` (at most 20), no wide-metal spacing violation in either.

@@ -23,21 +23,41 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 
 | Row | Limit | Typical (tt) | Worst corner | Bench |
 |---|---|---|---|---|
-| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 8.81 ns | 17.61 ns (slow_hot) | integrate |
-| settle: both polarities, analog core | ≤ 40 ns | 8.63 ns | 17.30 ns (slow_hot) | settle |
-| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 15.92 ns (sample 17) | settle |
+| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 9.88 ns | 19.04 ns (slow_hot) | integrate |
+| settle: both polarities, analog core | ≤ 40 ns | 9.80 ns | 18.51 ns (slow_hot) | settle |
+| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 16.18 ns (sample 16) | settle |
 | gain: lowest over Vod −0.6 to 0.6 V | ≥ 66 dB | 76.3 dB | 74.8 dB (slow_hot) | gain |
-| phase_margin: differential loop, phase 2 | ≥ 60° | 76.0° | 73.3° (fast_hot) | stb |
-| cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 81.3° | 79.0° (slow_hot) | stb |
+| phase_margin: differential loop, phase 2 | ≥ 60° | 74.7° | 71.9° (fast_hot) | stb |
+| cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 80.9° | 79.0° (slow_hot) | stb |
 | wake: PD release to READY, first step checked | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | integrate |
 | startup: both supply ramp orders | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | startup |
-| power: 10 normal cycles after READY | ≤ 3 mW | 1.99 mW | | integrate |
+| recover_wake (project row): as wake, from OUTP, OUTN and vg forced to VDDA | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | recover |
+| power: 10 normal cycles after READY | ≤ 3 mW | 2.00 mW | | integrate |
 | pd_current: fast_hot, clocks and reference running | ≤ 2 µA | | 0.67 µA (fast_hot) | pdcur |
-| slew (stretch): worse polarity | ≥ 150 V/µs | 234 V/µs | 209 V/µs (slow_hot) | settle |
-| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 16.0 ns | | settle |
+| slew (stretch): worse polarity | ≥ 150 V/µs | 234 V/µs | 210 V/µs (slow_hot) | settle |
+| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 17.1 ns | | settle |
 | model, sequencer_bench, sequencer_reset, flow_* | | not built | | |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit 6fb3f39 on the schematic netlists, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 48.6° (fast_hot), output common mode at READY within 16 mV of VCM, input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the two supply crossings (`signoff run signoff/crossings.toml`).
+Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit dec6f67, with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). signoff's own table calls these rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output common mode at READY within 16.2 mV of VCM, vg within 22.3 mV (slow_hot, over the 20 mV that the design review asks, see signoff/pending), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst).
+
+Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the extracted cells moved the settling figures at tt by more than 10% (settle 8.63 to 9.80 ns, function_tt 8.81 to 9.88 ns) and the worst corner by 7 to 8% (settle 17.30 to 18.51 ns, function 17.61 to 19.04 ns); the fast_hot phase margin fell from 73.3° to 71.9°. Every other row moved by 2% or less.
+
+## Layout
+
+`ota` and `cmfb` are drawn by one Magic Tcl script each (layout/ota.tcl, layout/cmfb.tcl), which places the kit's device generators and draws every wire by coordinates; `make layout` builds the .mag and GDS under build/layout. The pictures are made by `make pictures` (scripts/layout_png.py, KLayout's Python module) from those builds.
+
+| Cell | Size | Area | DRC | LVS | Row on the extracted cell (tt, slow_cold, fast_hot) |
+|---|---|---|---|---|---|
+| ota | 70.0 × 56.1 µm | 3925.6 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 76.2, 76.8, 75.2 dB (signoff/ota.toml) |
+| cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.7, 10.8, 13.4 mV (signoff/cmfb.toml) |
+
+![OTA layout](doc/ota_layout.png)
+
+![CMFB layout](doc/cmfb_layout.png)
+
+The input pair is a two-row common centroid (ABBAABBA over BAABBAAB) with a dummy at each row end; the follower groups are interleaved ABBA, the folding sources and cascodes ABAB. Every NMOS group sits in a substrate tie ring and every PMOS group in an NWell ring of well ties. The device rows are centred on one axis, but the routing is not a mirror image: both folding-node lanes run on the left and both vg lanes on the right. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 3.50 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
+
+Wiring capacitance of each net, summed over every extracted capacitor on it (to the supplies and to other nets; the device junctions are in the transistor models), against twice the schematic's estimate (the plan's budget): vgp/vgn 29.4/28.2 fF (40), outp/outn 21.2/21.8 fF in `ota` (60), ap/an 16.7/15.8 fF and bp/bn 19.2/18.6 fF (20), but xp/xn 43.9/44.1 fF (30) and the `cmfb` net 51.9 fF in `ota` plus 24.0 fF in `cmfb` (30). Each folding node runs from the input pair up to the M3/M4 and M13/M14 rows: about 10 fF of it is to the VDDA well under the M3/M4 row, 6.2 fF to the other folding node and 3 to 6 fF each to `cmfb`, vg, the output and the cascode lines. The `cmfb` net has 40 fF to VDDA, its gate lines over the M3/M4 well. Both overruns stand in signoff/pending. Read from the extracted netlists of the CI run of commit dec6f67 (build/signoff/pop_slew/netlists).
 
 ## Ports
 
@@ -60,25 +80,33 @@ The leaf cells keep the ports of the architecture, with two changes. `vbn` of `b
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, xschem, Yosys with `read_slang`, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every item still failing is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, xschem, Yosys with `read_slang`, Magic and netgen (layout, extraction, LVS), KLayout (DRC; its Python module for the layout pictures), Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every item still failing is listed in `signoff/pending`.
 
     make run     # builds from source and runs the whole macro at typical: wake-up, steps, power
     make test    # builds from source and runs the tcltest suite of the extractors
 
-`make signoff` runs every bench at every corner (`signoff run signoff/pop_slew.toml`), and `.ci/run` does what CI does.
+`make signoff` runs every bench at every corner (`signoff run signoff/pop_slew.toml`), and `.ci/run` does what CI does: the tcltest suite, the rule script on both drawn cells and every configuration in signoff/. Outside CI:
+
+    make layout     # the drawn cells' .mag and GDS under build/layout
+    make pictures   # doc/ota_layout.png and doc/cmfb_layout.png from those builds ($PYTHON_EXE with KLayout's module)
+    make crossings  # the analog rows and the clocks at nine crossings of the specification's ranges (doc/corners.rst)
+    make currents   # the OTA's device currents on the schematic at four corners (doc/design_review.rst, R2 and R6)
 
 ## Run time
 
-The CI run of commit 6fb3f39 took 632 s on 8 cores: 619 s in `signoff run signoff/pop_slew.toml`, 12 s in the crossings configuration and a few seconds in the tcltest suite. Each simulation run is one ngspice thread. Its wall time in that run, which is close to its CPU time, was:
+The CI run of commit dec6f67 (`.ci/run` on a clean clone, empty HOME) took 1437 s on 8 cores: 1396 s in `signoff run signoff/pop_slew.toml` (its IREF fault 109 s of that), 16 s in the crossings configuration, 8 s each in signoff/ota.toml and signoff/cmfb.toml (DRC, LVS, extraction, the cell's row and the layout fault), under a second for the rule script and a few seconds for the tcltest suite. Each simulation run is one ngspice thread, and the runs shared the 8 cores. Its wall time in that run was:
 
 | Bench | Time a corner | Budget |
 |---|---|---|
-| integrate | 193 to 240 s | 300 s |
-| startup | 174 to 204 s an order | 300 s |
-| settle | 51 to 53 s; mismatch samples 46 to 57 s | 60 s |
-| gain | 78 to 93 s | 60 s |
-| pdcur | 86 s | 60 s |
-| stb | 2 to 3 s | 5 s |
-| clocks (crossings) | 10 to 11 s | |
+| integrate | 293 to 327 s | 300 s |
+| startup | 282 to 320 s an order | 300 s |
+| recover | 236 to 273 s | (as integrate) 300 s |
+| settle | 98 to 112 s; mismatch samples 87 to 123 s | 60 s |
+| gain | 154 to 185 s | 100 s |
+| pdcur | 138 s | 90 s |
+| stb | 8 to 10 s | 5 s |
+| ota_ac (signoff/ota.toml) | 1 s | |
+| cmfb_sense (signoff/cmfb.toml) | 6 to 7 s | |
+| clocks (crossings) | 14 to 15 s | |
 
-The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. Both are over their budgets but within twice them. `.ci/run` prints every run's time.
+The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics (`signoff sim signoff/pop_slew.toml settle --corner tt --samples 0`, with and without `--schematic`). Three mismatch samples of settle (122 to 123 s) ran just over twice their budget; the design notes hold that failure. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -101,6 +101,20 @@ proc logic_source {name level0 steps} {
   return "v$name ${name}_src 0 [pwl [expr {$level0 ? "{vddd}" : 0}] $converted]"
 }
 
+# PD falls in the phase 2 of cycle release and READY rises on the PHI1
+# edge after the synchroniser and the count; the phase 2 after it is
+# stretched and measured, and the record ends with it. Returns the source
+# lines and the stop time.
+proc wake_up {release} {
+  set ready [expr {$release + $::wake_cycles + 2}]
+  set list [stretch [cycles [expr {$ready + 1}]] $ready]
+  set times [starts $list]
+  set pd_fall [expr {[lindex $times $release] + 75e-9}]
+  set lines [clock_sources $list]
+  lappend lines [logic_source pd 1 [list [list $pd_fall 0]]]
+  return [list $lines [lindex $times end]]
+}
+
 set bench [lindex $argv 0]
 set wake_cycles 10
 
@@ -165,28 +179,14 @@ switch -- $bench {
   recover {
     # as integrate up to the first measured step after READY, for the
     # benches that start from a forced state or probe device currents
-    set release 2
-    set ready [expr {$release + $wake_cycles + 2}]
-    set list [cycles [expr {$ready + 1}]]
-    set list [stretch $list $ready]
-    set times [starts $list]
-    set pd_fall [expr {[lindex $times $release] + 75e-9}]
-    lappend lines {*}[clock_sources $list]
-    lappend lines [logic_source pd 1 [list [list $pd_fall 0]]]
-    set stop [lindex $times end]
+    lassign [wake_up 2] wake stop
+    lappend lines {*}$wake
   }
   startup {
     # supplies ramp in 1 us from 0.1 us in the order given by {order}; PD
     # released 0.5 us after both are up; clocks run throughout
-    set release 26
-    set ready [expr {$release + $wake_cycles + 2}]
-    set list [cycles [expr {$ready + 1}]]
-    set list [stretch $list $ready]
-    set times [starts $list]
-    set pd_fall [expr {[lindex $times $release] + 75e-9}]
-    lappend lines {*}[clock_sources $list]
-    lappend lines [logic_source pd 1 [list [list $pd_fall 0]]]
-    set stop [lindex $times end]
+    lassign [wake_up 26] wake stop
+    lappend lines {*}$wake
   }
 }
 lappend lines ".tran ${step}n [ns $stop] uic"

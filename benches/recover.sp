@@ -65,5 +65,20 @@ echo "out_cm_ready_v = $&out_cm_ready"
 echo "vg_cm_ready_v = $&vg_cm_ready"
 echo "out_cm_error_mv = $&out_cm_error"
 echo "vg_cm_error_mv = $&vg_cm_error"
+* the PHI1 edge that raises READY switches Cs and the CMFB capacitors and
+* kicks the common mode for about 2 ns; 1 ns before that edge is the state
+* that the reset hands over
+meas tran ready_at when v(ready)=$&half_vddd rise=1
+let search_from = ready_at - 5e-9
+meas tran phi1_ready when v(phi1)=$&half_vddd rise=1 td=$&search_from
+let held_at = phi1_ready - 1e-9
+meas tran out_cm_held find out_cm at=$&held_at
+meas tran vg_cm_held find vg_cm at=$&held_at
+echo "out_cm_held_v = $&out_cm_held"
+echo "vg_cm_held_v = $&vg_cm_held"
+let out_cm_held_error = 1e3*(out_cm_held-vcm_level)
+let vg_cm_held_error = 1e3*(vg_cm_held-vcm_level)
+echo "out_cm_held_error_mv = $&out_cm_held_error"
+echo "vg_cm_held_error_mv = $&vg_cm_held_error"
 .endc
 .end

@@ -224,12 +224,17 @@ band needs them.
 Common mode of vg at READY at slow_hot
 --------------------------------------
 
-With the extracted cells, vg sits 22.3 mV below VCM at READY at slow_hot,
+With the extracted cells, vg read 22.3 mV below VCM at READY at slow_hot,
 in the recovery bench and in both start-up orders, over the 20 mV that the
-design review's R2 case asks; the outputs sit 16.1 mV low. While ``rst``
-is high the outputs are held at VCM only through the CMFB's reset
-switches, which carry the OTA's common-mode current error, and vg follows
-through S5. The first step after READY still settles to 0.1% (wake
-1125.6 ns), because the CMFB takes the output over when ``rst`` falls. The
-cause of the further 6 mV between vg and the outputs was not looked into,
-and no fix was tried; the figure stays in the pending list.
+design review's R2 case asks, and the outputs 16.1 mV low. The recorded
+waveform of the recovery bench at slow_hot showed the cause: READY's 50%
+crossing comes 0.6 ns after the PHI1 edge that raises it, and that edge
+switches Cs and the CMFB capacitors, which kicks the output common mode
+down by about 15 mV for some 2 ns. 1 ns before the edge the outputs sat
+4.5 mV low and steady. The reading at READY's edge therefore measured the
+switching kick that every PHI1 edge gives, not the state that the reset
+hands over. The start-up and recovery benches now also print the common
+mode 1 ns before that PHI1 edge (``out_cm_held_v``, ``vg_cm_held_v``):
+at slow_hot 4.5 mV low for the outputs and 4.3 mV for vg
+(``signoff sim signoff/pop_slew.toml recover --corner slow_hot``). The
+reading at READY's edge is still printed. The circuit was not changed.

@@ -217,7 +217,8 @@ settle runs took 87 to 123 s against a 60 s budget, three mismatch samples
 just over twice it. The cause is the extraction: about 250 wiring
 capacitors, many of them coupling between nodes, in the two cells. Alone
 on an idle core the same tt run took 95 s extracted and 56 s on the
-schematics. CI as a whole stayed at 1437 s, within its 30 minutes. No fix
+schematics. CI as a whole stayed at 1437 s, within its 30 minutes; in the next CI run
+(commit 99c365a, 1314 s) the settle runs took 77 to 97 s. No fix
 was tried; the deck's tolerances were left as they are, since the 0.1%
 band needs them.
 
@@ -236,5 +237,7 @@ switching kick that every PHI1 edge gives, not the state that the reset
 hands over. The start-up and recovery benches now also print the common
 mode 1 ns before that PHI1 edge (``out_cm_held_v``, ``vg_cm_held_v``):
 at slow_hot 4.5 mV low for the outputs and 4.3 mV for vg
-(``signoff sim signoff/pop_slew.toml recover --corner slow_hot``). The
-reading at READY's edge is still printed. The circuit was not changed.
+(``signoff sim signoff/pop_slew.toml recover --corner slow_hot``), and at
+most 11.9 mV low at any corner in the CI run of commit 99c365a (vg at
+fast_hot, where the reading at the edge was 2.2 mV). The reading at READY's
+edge is still printed. The circuit was not changed.

@@ -5,8 +5,8 @@ The plan was reviewed once before any circuit existed, by reading and hand
 calculation only (R1 to R10), and a second time after the first circuit
 (R11 to R15). A reading of the plan against the specification added S1
 and S2. Each finding below names the run or test that covers it and what
-that run showed. Unless a row says otherwise, figures come from the CI run
-of commit dec6f67 (``.ci/run``: ``signoff run`` of signoff/pop_slew.toml,
+that run showed. Unless a row says otherwise, figures come from the CI runs
+of commits dec6f67 and 99c365a, which gave the same figures (``.ci/run``: ``signoff run`` of signoff/pop_slew.toml,
 signoff/crossings.toml, signoff/ota.toml and signoff/cmfb.toml), with the
 OTA and the CMFB extracted from their drawn layouts and every other cell
 from its schematic. Device currents come from ``make currents`` (commit
@@ -34,8 +34,8 @@ wire loads.
      - Outputs, vg and the CMFB capacitors start from an undefined state, and the output common mode is 0.15 to 0.5 V off at READY.
      - blocks wake, startup
      - While ``rst`` is high the CMFB switches OUTP and OUTN to VCM and ``cmfb`` to the live ``vbcm``, and Cc and Ccr hold VCM - vbcm. The output reset switches were widened to four fingers to carry the OTA's common-mode error.
-     - startup in both supply orders at every corner prints the output and vg common mode at READY. Every transient bench starts with all nodes at 0 V (the VSS case). The recover bench at every corner holds OUTP and OUTN at VDDA (vg follows through S5) until 200 ns, with PD high, then prints the common mode at READY and the wake figure (project row ``recover_wake``). ``make currents`` prints the follower, shunt, sink and folding currents at READY at tt, slow_cold, slow_hot and fast_hot.
-     - startup: output common mode at READY 1.4839 to 1.5001 V, vg 1.4778 to 1.4992 V. recover: forced to 3.29, 3.00, 3.00 and 3.59 V (tt, slow_cold, slow_hot, fast_hot); at READY the outputs are 0.1, 0.0, 16.1 and 1.6 mV below VCM and vg 0.8, 2.0, 22.3 and 2.2 mV below; wake 1125.3 to 1125.6 ns. slow_hot is the worst in both benches: vg is 22.3 mV low, over the 20 mV of the finding (pending list and design notes); the first step after READY still settles. Follower input devices M5/M6 at READY: 20.31 uA at tt, 20.33, 19.92 and 20.34 uA at the others (within 2% of typical, against 25%); shunts M7/M8 122.7 to 129.3 uA (126.7 at tt), sinks M17/M18 115.8 to 119.1 uA.
+     - startup in both supply orders at every corner prints the output and vg common mode at READY. Every transient bench starts with all nodes at 0 V (the VSS case). The recover bench at every corner holds OUTP and OUTN at VDDA (vg follows through S5) until 200 ns, with PD high, then prints the common mode at READY and the wake figure (project row ``recover_wake``). Both benches print the common mode at READY's 50% crossing and 1 ns before the PHI1 edge that raises READY (the held state; commit 99c365a). ``make currents`` prints the follower, shunt, sink and folding currents at READY at tt, slow_cold, slow_hot and fast_hot.
+     - Held state 1 ns before the PHI1 edge, the same to 0.05 mV in recover and in both start-up orders: outputs 2.5, 2.2, 4.5 and 9.3 mV below VCM and vg 2.4, 2.1, 4.3 and 11.9 mV below (tt, slow_cold, slow_hot, fast_hot), within the 20 mV of the finding. At READY's 50% crossing, 0.6 ns into that edge's switching kick, startup reads the outputs at 1.4839 to 1.5001 V and vg at 1.4778 to 1.4992 V, recover 0.1, 0.0, 16.1 and 1.6 mV low for the outputs and 0.8, 2.0, 22.3 and 2.2 mV for vg: slow_hot's vg is over 20 mV there (design notes). recover forced the outputs to 3.29, 3.00, 3.00 and 3.59 V; wake 1125.3 to 1125.6 ns. Follower input devices M5/M6 at READY: 20.31 uA at tt, 20.33, 19.92 and 20.34 uA at the others (within 2% of typical, against 25%); shunts M7/M8 122.7 to 129.3 uA (126.7 at tt), sinks M17/M18 115.8 to 119.1 uA.
    * - R3
      - A dead or latched OTA passes the settling figure: charge sharing gives a 0.30 V step of the wrong sign that a band around its own end value reads as settled.
      - voids settle, function, wake, startup
@@ -83,7 +83,7 @@ wire loads.
      - risks CI landing
      - Stretched phases of 150 ns, tight tolerances only in the gain and settle decks, coarse time steps elsewhere, per-bench CPU budgets.
      - The CI log prints the wall time of every simulation run (one ngspice thread each) and of the whole run.
-     - The CI run of commit dec6f67 took 1437 s on 8 cores (632 s at commit 6fb3f39, on the schematics and without the recover bench). The slowest runs were integrate (293 to 327 s a corner), startup (282 to 320 s an order) and recover (236 to 273 s).
+     - The CI run of commit 99c365a took 1314 s on 8 cores, that of dec6f67 1437 s (632 s at commit 6fb3f39, on the schematics and without the recover bench). The slowest runs were startup (291 to 326 s an order), integrate (272 to 308 s a corner) and recover (211 to 233 s).
    * - S1
      - No run pairs high VDDA with low VDDD, the worst case for the level shifters; a shifter that just passes slow_cold can stick or delay an edge past the 2.5 ns gap while READY still rises.
      - risks function
@@ -113,7 +113,7 @@ wire loads.
      - risks CI
      - Model bench budget 1 ks a corner, one transient a corner; the lock lists the longest benches first; one full run on 8 cores timed before landing.
      - The CI log's run times; the README's record.
-     - 1437 s on 8 cores without the model bench (README, "Run time"). The settle runs took 87 to 123 s against 60 s, three of them just over twice it (design notes). The model bench's time is not known yet.
+     - 1314 s on 8 cores without the model bench (commit 99c365a; README, "Run time"). The settle runs took 77 to 97 s against 60 s; in the dec6f67 run 87 to 123 s, three of them just over twice it (design notes). The model bench's time is not known yet.
    * - R14
      - An extractor that raises an error makes a dead circuit a crash, not a failed row; the Ccr fault fails no row.
      - breaks CI

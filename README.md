@@ -38,7 +38,7 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 | settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 17.1 ns | | settle |
 | model, sequencer_bench, sequencer_reset, flow_* | | not built | | |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit dec6f67, with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). signoff's own table calls these rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output common mode at READY within 16.2 mV of VCM, vg within 22.3 mV (slow_hot, over the 20 mV that the design review asks, see signoff/pending), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst).
+Figures from `signoff run signoff/pop_slew.toml` in the CI runs of commits dec6f67 and 99c365a (the same figures in both), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). signoff's own table calls these rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst).
 
 Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the extracted cells moved the settling figures at tt by more than 10% (settle 8.63 to 9.80 ns, function_tt 8.81 to 9.88 ns) and the worst corner by 7 to 8% (settle 17.30 to 18.51 ns, function 17.61 to 19.04 ns); the fast_hot phase margin fell from 73.3° to 71.9°. Every other row moved by 2% or less.
 
@@ -57,7 +57,7 @@ Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the
 
 The input pair is a two-row common centroid (ABBAABBA over BAABBAAB) with a dummy at each row end; the follower groups are interleaved ABBA, the folding sources and cascodes ABAB. Every NMOS group sits in a substrate tie ring and every PMOS group in an NWell ring of well ties. The device rows are centred on one axis, but the routing is not a mirror image: both folding-node lanes run on the left and both vg lanes on the right. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 3.50 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
 
-Wiring capacitance of each net, summed over every extracted capacitor on it (to the supplies and to other nets; the device junctions are in the transistor models), against twice the schematic's estimate (the plan's budget): vgp/vgn 29.4/28.2 fF (40), outp/outn 21.2/21.8 fF in `ota` (60), ap/an 16.7/15.8 fF and bp/bn 19.2/18.6 fF (20), but xp/xn 43.9/44.1 fF (30) and the `cmfb` net 51.9 fF in `ota` plus 24.0 fF in `cmfb` (30). Each folding node runs from the input pair up to the M3/M4 and M13/M14 rows: about 10 fF of it is to the VDDA well under the M3/M4 row, 6.2 fF to the other folding node and 3 to 6 fF each to `cmfb`, vg, the output and the cascode lines. The `cmfb` net has 40 fF to VDDA, its gate lines over the M3/M4 well. Both overruns stand in signoff/pending. Read from the extracted netlists of the CI run of commit dec6f67 (build/signoff/pop_slew/netlists).
+Wiring capacitance of each net, summed over every extracted capacitor on it (to the supplies and to other nets; the device junctions are in the transistor models), against twice the schematic's estimate (the plan's budget): vgp/vgn 29.4/28.2 fF (40), outp/outn 21.2/21.8 fF in `ota` (60), ap/an 16.7/15.8 fF and bp/bn 19.2/18.6 fF (20), but xp/xn 43.9/44.1 fF (30) and the `cmfb` net 51.9 fF in `ota` plus 24.0 fF in `cmfb` (30). Each folding node runs from the input pair up to the M3/M4 and M13/M14 rows: about 10 fF of it is to the VDDA well under the M3/M4 row, 6.2 fF to the other folding node and 3 to 6 fF each to `cmfb`, vg, the output and the cascode lines. The `cmfb` net has 40 fF to VDDA, its gate lines over the M3/M4 well. Both overruns stand in signoff/pending. Read from the extracted netlists of the CI runs of commits dec6f67 and 99c365a (build/signoff/pop_slew/netlists).
 
 ## Ports
 
@@ -94,19 +94,19 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
 
 ## Run time
 
-The CI run of commit dec6f67 (`.ci/run` on a clean clone, empty HOME) took 1437 s on 8 cores: 1396 s in `signoff run signoff/pop_slew.toml` (its IREF fault 109 s of that), 16 s in the crossings configuration, 8 s each in signoff/ota.toml and signoff/cmfb.toml (DRC, LVS, extraction, the cell's row and the layout fault), under a second for the rule script and a few seconds for the tcltest suite. Each simulation run is one ngspice thread, and the runs shared the 8 cores. Its wall time in that run was:
+The CI run of commit 99c365a (`.ci/run` on a clean clone, empty HOME) took 1314 s on 8 cores: 1277 s in `signoff run signoff/pop_slew.toml` (its IREF fault 98 s of that), 15 s in the crossings configuration, 10 s in signoff/ota.toml and 6 s in signoff/cmfb.toml (DRC, LVS, extraction, the cell's row and, for the OTA, the layout fault), under a second for the rule script and a few seconds for the tcltest suite. The run of commit dec6f67 before it took 1437 s. Each simulation run is one ngspice thread, and the runs shared the 8 cores. Its wall time in the 99c365a run was:
 
 | Bench | Time a corner | Budget |
 |---|---|---|
-| integrate | 293 to 327 s | 300 s |
-| startup | 282 to 320 s an order | 300 s |
-| recover | 236 to 273 s | (as integrate) 300 s |
-| settle | 98 to 112 s; mismatch samples 87 to 123 s | 60 s |
-| gain | 154 to 185 s | 100 s |
-| pdcur | 138 s | 90 s |
-| stb | 8 to 10 s | 5 s |
-| ota_ac (signoff/ota.toml) | 1 s | |
-| cmfb_sense (signoff/cmfb.toml) | 6 to 7 s | |
-| clocks (crossings) | 14 to 15 s | |
+| integrate | 272 to 308 s | 300 s |
+| startup | 291 to 326 s an order | 300 s |
+| recover | 211 to 233 s | (as integrate) 300 s |
+| settle | 77 to 81 s; mismatch samples 79 to 97 s | 60 s |
+| gain | 138 to 171 s | 100 s |
+| pdcur | 125 s | 90 s |
+| stb | 6 to 8 s | 5 s |
+| ota_ac (signoff/ota.toml) | 1 to 2 s | |
+| cmfb_sense (signoff/cmfb.toml) | 4 to 5 s | |
+| clocks (crossings) | 12 to 14 s | |
 
-The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics (`signoff sim signoff/pop_slew.toml settle --corner tt --samples 0`, with and without `--schematic`). Three mismatch samples of settle (122 to 123 s) ran just over twice their budget; the design notes hold that failure. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics (`signoff sim signoff/pop_slew.toml settle --corner tt --samples 0`, with and without `--schematic`). In the dec6f67 run three mismatch samples of settle (122 to 123 s) ran just over twice their budget; the design notes hold that failure. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -158,8 +158,12 @@ are still over the budget: each runs from the input pair up to the M3/M4
 and M13/M14 rows, with about 10 fF to the VDDA well under the M3/M4 row,
 6.2 fF to the other folding node and 3 to 6 fF each to ``cmfb``, vg, the
 output and the cascode lines. The extracted ``cmfb`` net reads 52 fF
-against 30 fF, 40 fF of it to VDDA where its gate lines cross the M3/M4
-well. No second attempt was made on either; both stay in the pending
+against 30 fF, 40 fF of it to VDDA. 18 fF of that is the M3/M4 channel
+area: the kit's Magic extraction rules count poly over well for transistor
+gates too, on top of the transistor model's own gate capacitance (one hv
+PMOS, 5 um wide, extracted alone in a one-off Magic run gave 0.60, 1.14 and 2.21 fF from gate to
+well at l = 1, 2 and 4 um, 87 aF/um2 of channel). Every extracted row
+therefore carries that extra gate load, which errs on the slow side. No second attempt was made on either; both stay in the pending
 list. The extracted OTA still
 meets every row (see the README); the phase margin at fast_hot fell from
 73.3 to 71.9 degrees.

@@ -38,8 +38,8 @@ xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
 * the forced state: both outputs tied to VDDA while PD is high, and with
-* them both vg nodes through the closed reset switches; released 100 ns
-* before PD falls. An .ic at VDDA can't serve, since the output junctions
+* them both vg nodes through the closed reset switches; released at 200 ns,
+* about 100 ns before PD falls. An .ic at VDDA can't serve, since the output junctions
 * would discharge it into VDDA while the supply ramps.
 vforce force 0 pwl(0 1 200n 1 200.2n 0)
 sforcep VDDA outp force 0 force_switch

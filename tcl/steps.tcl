@@ -12,6 +12,11 @@ proc no_figure {names reason} {
   foreach name $names {puts "no figure for $name: $reason"}
 }
 
+# the figures that a whole record gives, beside those of each step
+proc totals {mode} {
+  expr {$mode eq "settle" ? {settle_ns slew_vus settle_fine_ns} : {settle_ns wake_ns}}
+}
+
 proc measure {mode path half} {
   set raw [rawfile::read $path]
   set times [rawfile::vector $raw time]
@@ -19,7 +24,6 @@ proc measure {mode path half} {
   set in [rawfile::difference $raw v(inp) v(inn)]
   set phi1_edges [settle::edges $times [rawfile::vector $raw v(phi1)] $half]
   set phi2_edges [settle::edges $times [rawfile::vector $raw v(phi2)] $half]
-  set totals [expr {$mode eq "settle" ? {settle_ns slew_vus settle_fine_ns} : {settle_ns wake_ns}}]
   if {$mode eq "settle"} {
     set outp [rawfile::vector $raw v(outp)]
     set outn [rawfile::vector $raw v(outn)]
@@ -99,7 +103,7 @@ proc measure {mode path half} {
       if {![dict exists $first_of $name]} {lappend failures "no $name step in the record"}
     }
     if {[llength $failures] > 0} {
-      no_figure $totals [join $failures "; "]
+      no_figure [totals $mode] [join $failures "; "]
       return
     }
     puts [format "settle_ns = %.3f" [settle::worst_max $settle_times]]
@@ -159,7 +163,7 @@ if {![info exists env(SIGNOFF_VDDD)]} {
 try {
   measure $mode $path [expr {$env(SIGNOFF_VDDD) / 2.0}]
 } trap {SETTLE CIRCUIT} {message} {
-  no_figure [expr {$mode eq "settle" ? {settle_ns slew_vus settle_fine_ns} : {settle_ns wake_ns}}] $message
+  no_figure [totals $mode] $message
 } on error {message} {
   puts stderr "steps.tcl: $message"
   exit 1

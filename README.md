@@ -94,7 +94,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
 
 ## Run time
 
-The CI run of commit 99c365a (`.ci/run` on a clean clone, empty HOME) took 1314 s on 8 cores: 1277 s in `signoff run signoff/pop_slew.toml` (its IREF fault 98 s of that), 15 s in the crossings configuration, 10 s in signoff/ota.toml and 6 s in signoff/cmfb.toml (DRC, LVS, extraction, the cell's row and, for the OTA, the layout fault), under a second for the rule script and a few seconds for the tcltest suite. The run of commit dec6f67 before it took 1437 s. Each simulation run is one ngspice thread, and the runs shared the 8 cores. Its wall time in the 99c365a run was:
+The CI run of commit 99c365a (`.ci/run` on a clean clone, empty HOME) took 1314 s on 8 cores: 1277 s in `signoff run signoff/pop_slew.toml` (its IREF fault 98 s of that), 15 s in the crossings configuration, 10 s in signoff/ota.toml and 6 s in signoff/cmfb.toml (DRC, LVS, extraction, the cell's row and, for the OTA, the layout fault), under a second for the rule script and a few seconds for the tcltest suite. The run of commit dec6f67 before it took 1437 s, and the run of commit 03cf11a after it 1396 s; all three gave the same figures. Each simulation run is one ngspice thread, and the runs shared the 8 cores. Its wall time in the 99c365a run was:
 
 | Bench | Time a corner | Budget |
 |---|---|---|

@@ -172,6 +172,14 @@ module wake_seq_tb;
     #(offset) pd = 1'b0;
   endtask
 
+  real worst_step_error = 0.0;
+
+  function automatic real step_error(input real value, input real expected);
+    real error;
+    error = (value - expected) / (StepGain * StepInput);
+    return error < 0.0 ? -error : error;
+  endfunction
+
   // each phi1 rise after the release, numbered from 1, sampled 1 ns later
   task automatic watch(input int rises);
     int ready_rise;
@@ -200,13 +208,13 @@ module wake_seq_tb;
       if (ready !== 1'b1) begin
         expect_owned(ReadySettled, v == 0.0, $sformatf("model output %g V before READY", v));
       end else if (rise == ready_rise + 1) begin
-        expect_owned(ReadySettled, v > 0.0 && (v - StepGain * StepInput) <= Tolerance * StepGain * StepInput
-                     && (StepGain * StepInput - v) <= Tolerance * StepGain * StepInput,
+        expect_owned(ReadySettled, step_error(v, StepGain * StepInput) <= Tolerance,
                      $sformatf("first step after READY %.6f V, expected %.3f V", v, StepGain * StepInput));
+        if (step_error(v, StepGain * StepInput) > worst_step_error) worst_step_error = step_error(v, StepGain * StepInput);
         vin = -StepInput;
       end else if (rise == ready_rise + 2) begin
-        expect_owned(ReadySettled, v <= Tolerance * StepGain * StepInput && -v <= Tolerance * StepGain * StepInput,
-                     $sformatf("return step %.6f V, expected 0", v));
+        expect_owned(ReadySettled, step_error(v, 0.0) <= Tolerance, $sformatf("return step %.6f V, expected 0", v));
+        if (step_error(v, 0.0) > worst_step_error) worst_step_error = step_error(v, 0.0);
         vin = 0.0;
       end
     end
@@ -293,6 +301,7 @@ module wake_seq_tb;
         $display("%s pass (%0d)", check_names[index], checked[index]);
       end
     end
+    $display("model steps after READY within %.4f%% of %.1f V", 100.0 * worst_step_error, StepGain * StepInput);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -33,16 +33,20 @@ module wake_seq_reset_tb;
     end
   end
 
-  // flop bits of one case that hold a 0 or 1
+  // flop bits of one case that hold a 0 or 1; synthesis merges release_sync
+  // into en and splits the count
+`ifdef NETLIST
+  `define FLOPS(dut) {dut.release_meta, dut.en, dut.amp_en, dut.ready, dut.count_3, dut.count_2, dut.count_1, dut.count_0}
+`else
+  `define FLOPS(dut) {dut.release_meta, dut.release_sync, dut.amp_en, dut.ready, dut.count}
+`endif
+
   function automatic int known_flops(input int index);
     logic [7:0] state;
     case (index)
-      0: state = {cases[0].dut.release_meta, cases[0].dut.release_sync, cases[0].dut.amp_en, cases[0].dut.ready,
-                  cases[0].dut.count};
-      1: state = {cases[1].dut.release_meta, cases[1].dut.release_sync, cases[1].dut.amp_en, cases[1].dut.ready,
-                  cases[1].dut.count};
-      default: state = {cases[2].dut.release_meta, cases[2].dut.release_sync, cases[2].dut.amp_en,
-                        cases[2].dut.ready, cases[2].dut.count};
+      0: state = `FLOPS(cases[0].dut);
+      1: state = `FLOPS(cases[1].dut);
+      default: state = `FLOPS(cases[2].dut);
     endcase
     known_flops = 0;
     for (int bit_index = 0; bit_index < 8; bit_index++) begin

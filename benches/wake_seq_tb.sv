@@ -172,13 +172,16 @@ module wake_seq_tb;
     #(offset) pd = 1'b0;
   endtask
 
+  // model output against the ideal Cs/Ci step, as a share of the step
   real worst_step_error = 0.0;
 
-  function automatic real step_error(input real value, input real expected);
+  task automatic check_step(input real expected, input string what);
     real error;
-    error = (value - expected) / (StepGain * StepInput);
-    return error < 0.0 ? -error : error;
-  endfunction
+    error = (v - expected) / (StepGain * StepInput);
+    if (error < 0.0) error = -error;
+    if (error > worst_step_error) worst_step_error = error;
+    expect_owned(ReadySettled, error <= Tolerance, $sformatf("%s %.6f V, expected %.3f V", what, v, expected));
+  endtask
 
   // each phi1 rise after the release, numbered from 1, sampled 1 ns later
   task automatic watch(input int rises);
@@ -208,13 +211,10 @@ module wake_seq_tb;
       if (ready !== 1'b1) begin
         expect_owned(ReadySettled, v == 0.0, $sformatf("model output %g V before READY", v));
       end else if (rise == ready_rise + 1) begin
-        expect_owned(ReadySettled, step_error(v, StepGain * StepInput) <= Tolerance,
-                     $sformatf("first step after READY %.6f V, expected %.3f V", v, StepGain * StepInput));
-        if (step_error(v, StepGain * StepInput) > worst_step_error) worst_step_error = step_error(v, StepGain * StepInput);
+        check_step(StepGain * StepInput, "first step after READY");
         vin = -StepInput;
       end else if (rise == ready_rise + 2) begin
-        expect_owned(ReadySettled, step_error(v, 0.0) <= Tolerance, $sformatf("return step %.6f V, expected 0", v));
-        if (step_error(v, 0.0) > worst_step_error) worst_step_error = step_error(v, 0.0);
+        check_step(0.0, "step back");
         vin = 0.0;
       end
     end
@@ -301,7 +301,8 @@ module wake_seq_tb;
         $display("%s pass (%0d)", check_names[index], checked[index]);
       end
     end
-    $display("model steps after READY within %.4f%% of %.1f V", 100.0 * worst_step_error, StepGain * StepInput);
+    $display("model steps after READY within %.4f%% of %.1f V, common mode %.4f V", 100.0 * worst_step_error,
+             StepGain * StepInput, c);
     $display("failures = %0d", failures);
     $finish;
   end

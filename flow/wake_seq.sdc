@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks phi1]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# late and early derates of the corner runs
+# 5% derate, late and early, on cells and nets
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 

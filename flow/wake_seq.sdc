@@ -1,6 +1,7 @@
-set period 100.0
+# the stock flow reads clk_period for its synthesis target
+set clk_period 100.0
 
-create_clock -name phi1 -period $period [get_ports phi1]
+create_clock -name phi1 -period $clk_period [get_ports phi1]
 set_clock_uncertainty -setup 0.2 [get_clocks phi1]
 set_clock_uncertainty -hold 0.05 [get_clocks phi1]
 
@@ -18,5 +19,5 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 
 # outputs settle within 40 ns of the phi1 rise, inside phase 1
-set_output_delay -max [expr {$period - 40.0}] -clock phi1 [all_outputs]
+set_output_delay -max [expr {$clk_period - 40.0}] -clock phi1 [all_outputs]
 set_output_delay -min 0.0 -clock phi1 [all_outputs]

@@ -84,7 +84,8 @@ module wake_seq_reset_tb;
       if (known_flops(index) != 0) $fatal(1, "case %0d starts with %0d known flop bits", index, known_flops(index));
     end
 
-    // pd unknown for two cycles, then asserted in phase 1
+    // pd unknown for two cycles, then asserted in phase 1. It must rise from
+    // unknown, not start high, because the RTL's reset acts on the pd edge.
     #210 pd = 1'b1;
     #1 sample();
     repeat (10) begin

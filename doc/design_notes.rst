@@ -245,3 +245,19 @@ at slow_hot 4.5 mV low for the outputs and 4.3 mV for vg
 most 11.9 mV low at any corner in the CI run of commit 99c365a (vg at
 fast_hot, where the reading at the edge was 2.2 mV). The reading at READY's
 edge is still printed. The circuit was not changed.
+
+Synthesis target of the flow
+----------------------------
+
+The stock flow takes its ABC target from the SDC by text, from a line
+``set clk_period N`` or ``-period N``. With the period held in a variable
+of another name it read ``-period $period`` and ran ABC with ``-D 0``. The
+SDC now sets ``clk_period``, and ABC runs with ``-D 100000``.
+
+Reset of the RTL in simulation
+------------------------------
+
+The RTL's asynchronous reset acts on the edge of PD, so flops whose PD
+starts high at time zero stay unknown in Icarus. The sequencer benches
+raise PD from unknown to high. The kit-cell netlist resets on the level,
+and the reset test runs on both.

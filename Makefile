@@ -9,7 +9,7 @@ SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startu
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules layout pictures run test signoff crossings currents clean
+.PHONY: all netlists logic schedules layout pictures plots noise class-a run test signoff crossings currents clean
 
 all: netlists logic schedules layout
 
@@ -79,6 +79,71 @@ currents: all
 	  for bench in currents_ready currents_step; do \
 	    signoff sim signoff/sweeps/currents.toml $$bench --schematic --corner $$corner | tee -a build/currents.log || exit 1; \
 	  done; \
+	done
+
+# datasheet curves, outside CI: each plot's runs under build/runs, one
+# bench at one corner a run, on the extracted ota and cmfb
+PLOT_CORNERS := tt slow_cold slow_hot fast_hot
+RUNS := build/runs
+BUILT := $(NETLISTS) build/logic/wake_seq.spice $(SCHEDULES) $(LAYOUTS:%=build/layout/%.gds)
+raw = $(RUNS)/$(1)_$(2)/spec/$(1)/$(2)/$(1).raw
+
+define run_rule
+$(call raw,$(1),$(2)): benches/$(1).sp $(BUILT)
+	signoff sim $(3) $(1) --corner $(2) --samples 0 -j 1 --out $(RUNS)/$(1)_$(2)
+	@test -s $$@ || { echo "$$@ was not written"; exit 1; }
+endef
+$(foreach corner,$(PLOT_CORNERS),$(eval $(call run_rule,settle,$(corner),signoff/pop_slew.toml)))
+$(foreach corner,$(PLOT_CORNERS),$(eval $(call run_rule,stb,$(corner),signoff/pop_slew.toml)))
+$(foreach corner,$(PLOT_CORNERS),$(eval $(call run_rule,gain_sweep,$(corner),signoff/sweeps/datasheet.toml)))
+$(eval $(call run_rule,gain,tt,signoff/pop_slew.toml))
+$(eval $(call run_rule,integrate,tt,signoff/pop_slew.toml))
+
+PLOTS := doc/step_response.png doc/loop_gain.png doc/gain_level.png doc/wake_up.png
+plots: $(PLOTS) pictures
+
+doc/step_response.png: scripts/plots.tcl $(foreach corner,$(PLOT_CORNERS),$(call raw,settle,$(corner)))
+	$(TCLSH) scripts/plots.tcl step $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call raw,settle,$(corner)))
+
+doc/loop_gain.png: scripts/plots.tcl $(foreach corner,$(PLOT_CORNERS),$(call raw,stb,$(corner)))
+	$(TCLSH) scripts/plots.tcl loop $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call raw,stb,$(corner)))
+
+doc/gain_level.png: scripts/plots.tcl $(foreach corner,$(PLOT_CORNERS),$(call raw,gain_sweep,$(corner))) $(call raw,gain,tt)
+	$(TCLSH) scripts/plots.tcl gain $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call raw,gain_sweep,$(corner))) \
+	  "bench_levels_tt=$(call raw,gain,tt)"
+
+doc/wake_up.png: scripts/plots.tcl $(call raw,integrate,tt)
+	$(TCLSH) scripts/plots.tcl wake $@ "integrate_tt=$(call raw,integrate,tt)"
+
+# input-referred noise estimate of the integrator frozen in phase 2, and
+# the kT/C check of the switches that it rests on
+noise: all
+	@rm -f build/noise.log
+	for corner in $(PLOT_CORNERS); do \
+	  for bench in switch_noise noise; do \
+	    signoff sim signoff/sweeps/datasheet.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      --out $(RUNS)/$${bench}_$$corner | tee -a build/noise.log || exit 1; \
+	  done; \
+	done
+
+# class AB against the class A copy of the OTA (tests/cases/ota_class_a.patch)
+# at equal quiescent current, both from their schematics. The copy's sink
+# gate voltage is the one measured on the class AB schematic at each corner.
+CLASS_A_CORNERS := tt slow_hot
+class-a: all
+	@rm -f build/class_a.log
+	for corner in $(CLASS_A_CORNERS); do \
+	  signoff sim signoff/sweeps/datasheet.toml sink_bias --schematic --corner $$corner --samples 0 -j 1 \
+	    --out $(RUNS)/sink_bias_ab_$$corner | tee -a build/class_a.log || exit 1; \
+	  gate=$$(sed -n 's/^sink_gate_v = //p' $(RUNS)/sink_bias_ab_$$corner/spec/sink_bias/$$corner/run.log); \
+	  test -n "$$gate" || { echo "no quiescent sink gate voltage at $$corner"; exit 1; }; \
+	  rm -rf build/class_a/$$corner && mkdir -p build/class_a/$$corner && cp $(NETLISTS) build/class_a/$$corner/; \
+	  patch -s build/class_a/$$corner/ota.spice tests/cases/ota_class_a.patch || exit 1; \
+	  sed -i "s/{sink_gate_v}/$$gate/" build/class_a/$$corner/ota.spice; \
+	  signoff sim signoff/sweeps/class_a.toml sink_bias settle -D copy=$$corner --schematic --corner $$corner \
+	    --samples 0 -j 1 --out $(RUNS)/class_a_$$corner | tee -a build/class_a.log || exit 1; \
+	  signoff sim signoff/pop_slew.toml settle --schematic --corner $$corner --samples 0 -j 1 \
+	    --out $(RUNS)/settle_ab_$$corner | tee -a build/class_a.log || exit 1; \
 	done
 
 clean:

@@ -173,5 +173,15 @@ let loop = (tv*ti-1)/(tv+ti+2)
 let loop_db = db(loop)
 let reset_peak = vecmax(loop_db)
 echo "reset_loop_peak_db = $&reset_peak"
+
+* both phase-2 loops as real curves, for the datasheet's plots
+setplot new
+let frequency = real(ac2.frequency)
+let dm_db = ac2.loop_db
+let dm_deg = ac2.loop_deg
+let cm_db = ac4.loop_db
+let cm_deg = ac4.loop_deg
+setscale frequency
+write stb.raw frequency dm_db dm_deg cm_db cm_deg
 .endc
 .end

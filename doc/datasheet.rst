@@ -1,0 +1,465 @@
+pop-slew switched-capacitor integrator
+======================================
+
+pop-slew is a fully differential switched-capacitor integrator for IHP
+SG13G2, made as the first stage of a sensor hub's readout ADC. Each 10 MHz
+cycle it samples the differential input on 1 pF and adds half of it to the
+charge on 2 pF, so the differential output moves by 0.5 Vin,diff a cycle.
+A 0.6 V differential output step settles to 0.1% within 40 ns of the PHI2
+edge at every corner.
+
+The amplifier is a class AB folded cascode. Its NMOS input pair is driven
+at the sources by two flipped-voltage followers of the opposite input, and
+the gates of the output sinks are tied to the followers' shunt gates, so a
+large input both steers the pair and drives the falling output through its
+sink. A switched-capacitor loop holds the output common mode at VCM, and
+transmission-gate switches, a wide-swing cascode bias, level shifters, a
+clock generator and a wake-up sequencer complete the macro. The analog part
+runs from VDDA on sg13_hv devices, the sequencer from VDDD on
+sg13g2_stdcell.
+
+Block diagram
+-------------
+
+::
+
+ PD ────────►┌──────────┐ en_in, amp_en_in,┌────────┐ en, amp_en, rst (VDDA level)
+ PHI1 ──────►│ wake_seq │ rst_in ─────────►│ lshift │──────────────────────┐
+             │  (VDDD)  │──► READY         └────────┘                      │
+             └──────────┘                                                  ▼
+ PHI1, PHI2 ►┌────────┐ p1 p1e p2 p2e and complements  ┌──────────────────────────────┐
+             │ clkgen │───────────────────────────────►│ integrator                   │
+             └────────┘                                │  INP ─S1(p1)─┐   ┌─S3(p2)─ vgn│
+ IREF ──────►┌──────┐ vbnc vbp vbpc vbcm               │  VCM ─S2(p2)─┴Cs─┴─S4(p1e)─ VCM│
+             │ bias │────────────────────────────────► │  vgn ──┬─ Ci ─┬── OUTP       │
+             └──────┘                                  │        └─S5(rst)┘            │
+                                                       │  ota, cmfb; the INN half is   │
+ VCM ────────────────────────────────────────────────► │  the mirror image (vgp, OUTN) │
+                                                       └──────────────┬───────────────┘
+                                                             OUTP, OUTN ──► 1 pF each
+
+Cs is sampled between the input and VCM in phase 1 and dumped into Ci in
+phase 2. The vg-side switch S4 opens on the early phase, so the sampling is
+bottom-plate and insensitive to the parasitic at vg. The reset switch S5
+shorts each Ci while the sequencer holds ``rst``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer, pin gates and level-shifter inputs
+   * - VSS
+     - ground
+     - 0 V
+     - one ground for both domains
+   * - INP, INN
+     - input
+     - VCM ± 0.6 V
+     - differential input, sampled on Cs
+   * - VCM
+     - input
+     - 1.5 V
+     - common mode of input, virtual ground and output
+   * - OUTP, OUTN
+     - output
+     - VCM ± 0.6 V linear
+     - integrator output, 1 pF load each
+   * - IREF
+     - input
+     - 10 µA into the pin
+     - reference current, blocked in power-down
+   * - PHI1, PHI2
+     - input
+     - VDDD logic
+     - non-overlapping 10 MHz phases
+   * - PD
+     - input
+     - VDDD logic
+     - power-down, active high, also the sequencer's reset
+   * - READY
+     - output
+     - VDDD logic
+     - high when the integrator is usable
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - −20
+     - 27
+     - 85
+     - °C
+   * - VCM
+     -
+     - 1.5
+     -
+     - V
+   * - IREF
+     -
+     - 10
+     -
+     - µA
+   * - Load on each output
+     -
+     - 1
+     -
+     - pF
+
+PHI1 and PHI2 run at 10 MHz, each high for 47.5 ns with 2.5 ns gaps between
+them. The benches drive them, PD and the inputs with 0.2 ns edges through
+100 Ω, and VCM through 50 Ω.
+
+PD must be high while the supplies ramp. The supplies may then come up in
+either order, which the startup bench checks with 1 µs ramps and PD
+released 0.5 µs after both are up. With PD high every bias node is
+pulled to its off rail, IREF is blocked, the clocks are stopped at the pins,
+the sampling switches are open and the reset switches hold the outputs, vg
+and every CMFB capacitor at their operating charge. The level shifters hold
+the analog part off whenever VDDD is absent.
+
+The corners are those of the specification. Each ties process, supply and
+temperature together, with the resistor, capacitor and HBT corners of the
+kit set to match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDDA
+     - VDDD
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - −20 °C
+     - wcs
+   * - slow_hot
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 85 °C
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 °C
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed at each corner where it is set.
+Min and Max are the extremes over the corners (and over the samples or the
+supply ramp orders where a row has them), and Typical is the value at tt,
+or the mean of the samples for the mismatch row. The last column names the
+bench and the netlist. In every figure below the OTA and the CMFB are
+simulated from their extraction by Magic (wiring capacitance included) and
+every other cell from its schematic, which signoff's own table calls "met on
+the schematic". A row with no figure is not built yet.
+
+.. include:: datasheet_table.rst
+
+Further figures printed by the same benches, from the runs of the plots
+below (extracted OTA and CMFB): the differential loop in phase 2 crosses
+0 dB at 86.5 MHz at tt (74.1 MHz at slow_hot), the phase-1 margin is 49.1°
+at tt and 46.2° at fast_hot, and at tt the macro draws 604.7 µA from VDDA
+(the reference included) and 2.7 µA from VDDD while integrating.
+
+Step response
+-------------
+
+.. figure:: step_response.png
+
+   Differential output during the up step of the settle bench (−0.6 to
+   0 V, 1.2 V sampled) at the four corners, and its distance from the
+   settled value. Runs ``signoff sim signoff/pop_slew.toml settle --corner
+   C --samples 0`` on the circuits of commit 03cf11a, OTA and CMFB
+   extracted (settle 9.80, 15.27, 18.51 and 9.92 ns at tt, slow_cold,
+   slow_hot and fast_hot, the worse of both polarities).
+
+The output first moves against the step for about 2 ns. The charge that Cs
+delivers reaches the output through Ci before the amplifier responds. The
+falling output then slews on its class AB sink and the rising one on the
+folding current, so the two sides move at about 170 and 48 V/µs at tt and
+the differential slew is 234 V/µs. The output common mode dips by at most
+0.14 V during a step (1.360 V at slow_hot).
+
+Loop gain
+---------
+
+.. figure:: loop_gain.png
+
+   Differential loop (solid) and common-mode loop through the CMFB (dashed)
+   of the integrator frozen in phase 2, by Tian's injection. Runs
+   ``signoff sim signoff/pop_slew.toml stb --corner C --samples 0``,
+   OTA and CMFB extracted. Phase margins 74.7°, 78.3°, 76.9° and 71.9°
+   (differential) and 80.9°, 80.6°, 79.0° and 82.3° (common mode) at tt,
+   slow_cold, slow_hot and fast_hot.
+
+Gain against output level
+-------------------------
+
+.. figure:: gain_level.png
+
+   Open-loop DC gain of the OTA against the differential output, from a DC
+   sweep of the integrator frozen in phase 2 with the output common mode
+   held by an ideal loop (``signoff sim signoff/sweeps/datasheet.toml
+   gain_sweep --corner C --samples 0``), and the gains between the gain
+   bench's five levels in the clocked macro at tt (``signoff sim
+   signoff/pop_slew.toml gain --corner tt --samples 0``: 74.21, 76.34,
+   76.36 and 74.34 dB). OTA and CMFB extracted. The dashed lines bound the
+   range of the gain row.
+
+Wake-up
+-------
+
+PD high resets the sequencer asynchronously and holds ``en`` and ``amp_en``
+low, ``rst`` high and READY low. After PD falls, two PHI1 rising edges
+synchronise the release and ``en`` rises, which starts the bias and lets the
+clocks through. ``amp_en`` follows on the fourth PHI1 edge after ``en``, so
+the class AB sinks stay off until the bias lines have settled. On the tenth
+edge after ``en`` the sequencer drops ``rst`` and raises READY together,
+during phase 1, and the next integrate phase is a valid step. Because the
+reset held the outputs, vg and the CMFB capacitors at their operating
+charge, the common-mode loop needs no cycles to converge after READY. PD
+falling to READY rising takes 1125.3 to 1125.6 ns over the corners.
+
+.. figure:: wake_up.png
+
+   PD, READY and PHI1 at the pins, and the outputs, through the wake-up and
+   the alternating steps that follow it. Run ``signoff sim
+   signoff/pop_slew.toml integrate --corner tt --samples 0``, OTA and CMFB
+   extracted (wake 1125.4 ns, first step settled in 9.86 ns).
+
+Offset and gain error
+---------------------
+
+The macro has no trim. OFFSET_PENDING
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise of the clocked
+integrator is an estimate. It adds two parts, each referred to the
+differential input of one sample. The sampling in phase 1 leaves 2kT/Cs on
+the two 1 pF sampling capacitors. The noise of phase 2 is taken from
+``.noise`` of the integrator frozen in phase 2 (as in the stb bench, with
+1 TH DC fixtures), integrated at the differential output from 1 kHz to
+100 GHz, as the output holds it at the end of the phase, and divided by the
+0.5 V/V of a cycle. The reference input of the analysis sits where S2
+returns one half's Cs to VCM, so its input-referred density has the gain of
+a differential input. Runs ``make noise`` (``signoff sim
+signoff/sweeps/datasheet.toml noise --corner C --samples 0``), OTA and CMFB
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Density at 10 kHz
+     - Density at 1 MHz
+     - Phase 2, rms
+     - Sampling 2kT/Cs, rms
+     - Total, rms
+   * - tt
+     - 364 nV/√Hz
+     - 57.0 nV/√Hz
+     - 584 µV
+     - 91 µV
+     - 591 µV
+   * - slow_cold
+     - 345 nV/√Hz
+     - 51.6 nV/√Hz
+     - 508 µV
+     - 84 µV
+     - 515 µV
+   * - slow_hot
+     - 416 nV/√Hz
+     - 67.0 nV/√Hz
+     - 630 µV
+     - 99 µV
+     - 638 µV
+   * - fast_hot
+     - 395 nV/√Hz
+     - 64.5 nV/√Hz
+     - 681 µV
+     - 99 µV
+     - 689 µV
+
+The amplifier's noise dominates. In a schematic run at tt the largest
+contributions at 1 MHz come from the follower devices M5/M6 and their
+current sources M9/M10, whose noise moves the shunt nodes and with them
+the gates of the output sinks. The sinks M17/M18 come next. No device gave a negative or
+missing contribution. The phase-2 figure includes the whole closed-loop
+bandwidth of about 100 MHz, because nothing filters the noise before the
+output is held.
+
+The kit's switches make their thermal noise. The switch_noise bench
+(``make noise``) puts one tgate unit, and its NMOS and PMOS alone, fully on
+at VCM into an ideal 1 pF and integrates the output noise: 64.4, 64.6 and
+64.4 µV against 64.4 µV for kT/C at tt, and within 0.6% of kT/C at the
+other three corners.
+
+Class AB output stage
+---------------------
+
+The class AB sinks are compared with a copy of the same OTA whose sinks
+M17/M18 take their gates from one ideal source at the quiescent voltage of
+the shunt-gate nodes, measured on the class AB schematic at the same
+corner. Both amplifiers then draw the same quiescent current (each sink
+115.5 µA, each folding source 221.7 µA, VDDA 535.5 µA in the frozen
+phase-2 operating point at tt, and 119.1, 223.1 and 537.6 µA at slow_hot),
+and only the sinks' drive during a step differs. The copy is a patch of the
+netlisted schematic (tests/cases/ota_class_a.patch) for this comparison
+alone. Both are simulated from their schematics through the settle bench,
+so the comparison is like for like, and its class AB figures differ from the
+extracted ones of the table. Runs ``make class-a``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Class AB, tt
+     - Sinks held, tt
+     - Class AB, slow_hot
+     - Sinks held, slow_hot
+   * - slew, down step
+     - 230.5 V/µs
+     - 92.3 V/µs
+     - 216.2 V/µs
+     - 71.7 V/µs
+   * - slew, up step
+     - 233.4 V/µs
+     - 92.8 V/µs
+     - 215.2 V/µs
+     - 72.5 V/µs
+   * - falling output, down step
+     - −170.0 V/µs
+     - −51.6 V/µs
+     - −162.0 V/µs
+     - −48.9 V/µs
+   * - rising output, down step
+     - 47.9 V/µs
+     - 39.5 V/µs
+     - 33.3 V/µs
+     - 27.6 V/µs
+   * - settle to 0.1%, down step
+     - 12.47 ns
+     - 26.16 ns
+     - 18.02 ns
+     - 35.51 ns
+   * - settle to 0.1%, up step
+     - 12.15 ns
+     - 25.92 ns
+     - 17.30 ns
+     - 35.06 ns
+   * - tail time constant, down step
+     - 2.01 ns
+     - 3.21 ns
+     - 3.09 ns
+     - 4.48 ns
+   * - settle to 0.01%, worse step
+     - 17.00 ns
+     - 33.68 ns
+     - 26.34 ns
+     - 46.05 ns
+   * - lowest output common mode, down step
+     - 1.385 V
+     - 1.463 V
+     - 1.352 V
+     - 1.444 V
+
+With its sinks held, the OTA slews at 40% of the class AB rate at tt and
+33% at slow_hot, and takes about twice as long to settle. The tail time
+constant grows as well, since the class AB sinks follow the shunt nodes for
+small signals too and add their transconductance to the output. The held
+sinks leave the output common mode steadier during a step. At slow_hot the
+held copy still settles within 40 ns, with 4.5 ns to spare against 22 ns
+for the class AB OTA.
+
+Layout
+------
+
+The OTA and the CMFB are drawn by one Magic Tcl script each, which places
+the kit's device generators and draws every wire by coordinates. The other
+cells are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - DRC
+     - LVS
+   * - ota
+     - 70.0 × 56.1 µm
+     - 3925.6 µm²
+     - 0 errors
+     - match
+   * - cmfb
+     - 93.0 × 38.9 µm
+     - 3617.7 µm²
+     - 0 errors
+     - match
+
+.. figure:: ota_layout.png
+
+   ``ota``: the input pair in a two-row common centroid in the middle, the
+   follower groups interleaved ABBA, the folding sources and cascodes ABAB,
+   each NMOS group in a substrate tie ring and each PMOS group in an NWell
+   ring.
+
+.. figure:: cmfb_layout.png
+
+   ``cmfb``: the sense and refresh capacitors of both sides with their
+   transmission gates.
+
+Model
+-----
+
+MODEL_PENDING: the parameters of the real-number model at each corner (gain
+curve, offset, slew rates of each side, tail time constant, static gain
+error, common-mode error and Cp), and its agreement with the transistors
+over the 100-cycle ramp (the model row).

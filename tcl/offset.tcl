@@ -1,0 +1,103 @@
+# tclsh tcl/offset.tcl RAWFILE...
+# Input-referred offset and static gain error of the integrator from the
+# settled up and down steps of settle bench records, one record a mismatch
+# sample. Each step is the differential output from the PHI2 edge to 1 ns
+# before the end of its stretched phase, against the differential input
+# 1 ns before the PHI1 edge that sampled it. With step = g (vin + offset)
+# for both polarities, g = (up - down) / (vin_up - vin_down) and
+# offset = up / g - vin_up; the gain error is g / 0.5 - 1. Prints each
+# record's figures and the mean, sigma and worst of the offset and gain
+# error. A record without one up and one down stretched step exits 1.
+set here [file dirname [file normalize [info script]]]
+source [file join $here rawfile.tcl]
+source [file join $here settle.tcl]
+
+proc steps {path half} {
+  set raw [rawfile::read $path]
+  set times [rawfile::vector $raw time]
+  set out [rawfile::difference $raw v(outp) v(outn)]
+  set in [rawfile::difference $raw v(inp) v(inn)]
+  set phi1_edges [settle::edges $times [rawfile::vector $raw v(phi1)] $half]
+  set result [dict create]
+  set rise ""
+  foreach {direction time} [settle::edges $times [rawfile::vector $raw v(phi2)] $half] {
+    if {$direction eq "rise"} {
+      set rise $time
+      continue
+    }
+    if {$rise eq "" || $time - $rise <= 100e-9} continue
+    set sampled ""
+    foreach {direction1 time1} $phi1_edges {
+      if {$direction1 eq "fall" && $time1 < $rise} {set sampled $time1}
+    }
+    if {$sampled eq ""} {error "$path: no phase 1 before the phase 2 edge at $rise"}
+    set vin [settle::at $times $in [expr {$sampled - 1e-9}]]
+    set step [expr {[settle::at $times $out [expr {$time - 1e-9}]] - [settle::at $times $out $rise]}]
+    set name [expr {$vin > 0 ? "up" : "down"}]
+    if {[dict exists $result $name]} {error "$path: more than one $name step"}
+    dict set result $name [list $vin $step]
+  }
+  foreach name {up down} {
+    if {![dict exists $result $name]} {error "$path: no stretched $name step"}
+  }
+  return $result
+}
+
+proc figures {path half} {
+  set record [steps $path $half]
+  lassign [dict get $record up] vin_up up
+  lassign [dict get $record down] vin_down down
+  if {$up <= 0 || $down >= 0} {
+    error [format "%s: steps of %.4g and %.4g V do not follow the input" $path $up $down]
+  }
+  set gain [expr {($up - $down) / ($vin_up - $vin_down)}]
+  list [expr {$up / $gain - $vin_up}] [expr {$gain / 0.5 - 1}]
+}
+
+proc statistics {values} {
+  set count [llength $values]
+  set sum 0.0
+  foreach value $values {set sum [expr {$sum + $value}]}
+  set mean [expr {$sum / $count}]
+  set squares 0.0
+  foreach value $values {set squares [expr {$squares + ($value - $mean) ** 2}]}
+  set sigma [expr {$count > 1 ? sqrt($squares / ($count - 1)) : 0.0}]
+  set worst [lindex $values 0]
+  foreach value $values {if {abs($value) > abs($worst)} {set worst $value}}
+  list $mean $sigma $worst
+}
+
+if {[llength $argv] == 0} {
+  puts stderr "usage: offset.tcl RAWFILE..."
+  exit 2
+}
+if {![info exists env(SIGNOFF_VDDD)]} {
+  puts stderr "SIGNOFF_VDDD is not set"
+  exit 2
+}
+set half [expr {$env(SIGNOFF_VDDD) / 2.0}]
+
+try {
+  set offsets {}
+  set errors {}
+  set index 0
+  foreach path $argv {
+    incr index
+    lassign [figures $path $half] offset error
+    lappend offsets $offset
+    lappend errors $error
+    puts [format "record%d_offset_uv = %.1f" $index [expr {$offset * 1e6}]]
+    puts [format "record%d_gain_error_pct = %.4f" $index [expr {$error * 100}]]
+  }
+  lassign [statistics $offsets] mean sigma worst
+  puts [format "offset_mean_uv = %.1f" [expr {$mean * 1e6}]]
+  puts [format "offset_sigma_uv = %.1f" [expr {$sigma * 1e6}]]
+  puts [format "offset_worst_uv = %.1f" [expr {$worst * 1e6}]]
+  lassign [statistics $errors] mean sigma worst
+  puts [format "gain_error_mean_pct = %.4f" [expr {$mean * 100}]]
+  puts [format "gain_error_sigma_pct = %.4f" [expr {$sigma * 100}]]
+  puts [format "gain_error_worst_pct = %.4f" [expr {$worst * 100}]]
+} on error {message} {
+  puts stderr "offset.tcl: $message"
+  exit 1
+}

@@ -9,7 +9,7 @@ SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startu
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules layout pictures plots noise class-a run test signoff crossings currents clean
+.PHONY: all netlists logic schedules layout pictures plots noise offset class-a run test signoff crossings currents clean
 
 all: netlists logic schedules layout
 
@@ -126,6 +126,11 @@ noise: all
 	  done; \
 	done
 
+# untrimmed offset and gain error over the settle bench's mismatch samples
+offset: all
+	signoff sim signoff/pop_slew.toml settle --corner slow_cold --samples 30 -j 1 --out $(RUNS)/settle_mismatch
+	$(TCLSH) tcl/offset.tcl $(RUNS)/settle_mismatch/spec/settle/slow_cold_sample_*/settle.raw | tee build/offset.log
+
 # class AB against the class A copy of the OTA (tests/cases/ota_class_a.patch)
 # at equal quiescent current, both from their schematics. The copy's sink
 # gate voltage is the one measured on the class AB schematic at each corner.
@@ -145,6 +150,8 @@ class-a: all
 	  signoff sim signoff/pop_slew.toml settle --schematic --corner $$corner --samples 0 -j 1 \
 	    --out $(RUNS)/settle_ab_$$corner | tee -a build/class_a.log || exit 1; \
 	done
+	$(TCLSH) scripts/plots.tcl step doc/class_ab_step.png \
+	  $(foreach corner,$(CLASS_A_CORNERS),class_AB_$(corner)=$(RUNS)/settle_ab_$(corner)/spec/settle/$(corner)/settle.raw sinks_held_$(corner)=$(RUNS)/class_a_$(corner)/spec/settle/$(corner)/settle.raw)
 
 clean:
 	rm -rf build

@@ -353,8 +353,11 @@ phase-2 operating point at tt, and 119.1, 223.1 and 537.6 µA at slow_hot),
 and only the sinks' drive during a step differs. The copy is a patch of the
 netlisted schematic (tests/cases/ota_class_a.patch) for this comparison
 alone. Both are simulated from their schematics through the settle bench,
-so the comparison is like for like, and its class AB figures differ from the
-extracted ones of the table. Runs ``make class-a``.
+so the comparison is like for like. Its class AB figures differ from the
+extracted ones of the table: on the schematic the response approaches its
+settled value without overshoot and leaves the 0.1% band at 12.5 ns at tt,
+while the extracted one passes through the settled value near 10 ns and
+stays inside the band from 9.8 ns. Runs ``make class-a``.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +412,12 @@ extracted ones of the table. Runs ``make class-a``.
      - 1.463 V
      - 1.352 V
      - 1.444 V
+
+.. figure:: class_ab_step.png
+
+   The up step of the settle bench with class AB sinks and with the sinks
+   held at their quiescent bias, at tt and slow_hot, both from their
+   schematics (``make class-a``).
 
 With its sinks held, the OTA slews at 40% of the class AB rate at tt and
 33% at slow_hot, and takes about twice as long to settle. The tail time

@@ -174,8 +174,10 @@ foreach row $rows {
     set text [number $worst]
     if {[llength $list] > 1 && [dict exists $row samples]} {
       append text " (worst of [llength $list], sample [dict get $samples $worst])"
-    } elseif {[llength $list] > 1} {
+    } elseif {[llength $list] > 1 && [dict size $swept] > 0} {
       append text " (worst over [join [dict keys $swept] {, }])"
+    } elseif {[llength $list] > 1} {
+      append text " (worst of [llength $list])"
     }
     puts "     - $text"
   }

@@ -7,20 +7,24 @@
 # for both polarities, g = (up - down) / (vin_up - vin_down) and
 # offset = up / g - vin_up; the gain error is g / 0.5 - 1. Prints each
 # record's figures and the mean, sigma and worst of the offset and gain
-# error. A record without one up and one down stretched step exits 1.
+# error. Each record's figures are named after the sample in its path
+# (sample_N) or else by its place. A record without one up and one down
+# stretched step exits 1.
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here settle.tcl]
 
-proc steps {path half} {
+proc steps {path} {
   set raw [rawfile::read $path]
   set times [rawfile::vector $raw time]
+  set phi2 [rawfile::vector $raw v(phi2)]
+  set half [expr {[tcl::mathfunc::max {*}$phi2] / 2.0}]
   set out [rawfile::difference $raw v(outp) v(outn)]
   set in [rawfile::difference $raw v(inp) v(inn)]
   set phi1_edges [settle::edges $times [rawfile::vector $raw v(phi1)] $half]
   set result [dict create]
   set rise ""
-  foreach {direction time} [settle::edges $times [rawfile::vector $raw v(phi2)] $half] {
+  foreach {direction time} [settle::edges $times $phi2 $half] {
     if {$direction eq "rise"} {
       set rise $time
       continue
@@ -43,8 +47,8 @@ proc steps {path half} {
   return $result
 }
 
-proc figures {path half} {
-  set record [steps $path $half]
+proc figures {path} {
+  set record [steps $path]
   lassign [dict get $record up] vin_up up
   lassign [dict get $record down] vin_down down
   if {$up <= 0 || $down >= 0} {
@@ -71,23 +75,19 @@ if {[llength $argv] == 0} {
   puts stderr "usage: offset.tcl RAWFILE..."
   exit 2
 }
-if {![info exists env(SIGNOFF_VDDD)]} {
-  puts stderr "SIGNOFF_VDDD is not set"
-  exit 2
-}
-set half [expr {$env(SIGNOFF_VDDD) / 2.0}]
-
 try {
   set offsets {}
   set errors {}
   set index 0
   foreach path $argv {
     incr index
-    lassign [figures $path $half] offset error
+    set name record$index
+    if {[regexp {sample_(\d+)} $path -> sample]} {set name sample$sample}
+    lassign [figures $path] offset error
     lappend offsets $offset
     lappend errors $error
-    puts [format "record%d_offset_uv = %.1f" $index [expr {$offset * 1e6}]]
-    puts [format "record%d_gain_error_pct = %.4f" $index [expr {$error * 100}]]
+    puts [format "%s_offset_uv = %.1f" $name [expr {$offset * 1e6}]]
+    puts [format "%s_gain_error_pct = %.4f" $name [expr {$error * 100}]]
   }
   lassign [statistics $offsets] mean sigma worst
   puts [format "offset_mean_uv = %.1f" [expr {$mean * 1e6}]]

@@ -2,7 +2,6 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set ::env(SIGNOFF_VDDD) 1.2
 set script [file join $root tcl offset.tcl]
 
 # two stretched integrate phases, +1.2 V sampled then -1.2 V, each output
@@ -71,6 +70,12 @@ test offset-3.2 {garbled record fails} -body {
   close $channel
   catch {exec tclsh $script [scratch garbled.raw]}
 } -result 1
+
+test offset-2.2 {a sample's figures carry its number} -body {
+  file mkdir [scratch slow_cold_sample_7]
+  set text [exec tclsh $script [offset_record [scratch slow_cold_sample_7/settle.raw] 0.5 0]]
+  list [regexp -line {^sample7_offset_uv = } $text] [regexp -line {^record1_} $text]
+} -result {1 0}
 
 test offset-3.3 {a record without a stretched down step fails} -body {
   catch {exec tclsh $script [offset_record [scratch short.raw] 0.5 0 0]}

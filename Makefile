@@ -9,7 +9,7 @@ SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startu
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules layout pictures plots noise offset class-a run test signoff crossings currents clean
+.PHONY: all netlists logic schedules layout pictures plots table noise offset class-a run test signoff crossings currents clean
 
 all: netlists logic schedules layout
 
@@ -114,6 +114,13 @@ doc/gain_level.png: scripts/plots.tcl $(foreach corner,$(PLOT_CORNERS),$(call ra
 
 doc/wake_up.png: scripts/plots.tcl $(call raw,integrate,tt)
 	$(TCLSH) scripts/plots.tcl wake $@ "integrate_tt=$(call raw,integrate,tt)"
+
+# the datasheet's electrical table from one signoff run's spec/values.csv
+TABLE_RUN ?= build/signoff/pop_slew
+TABLE_LABEL ?= signoff run in $(TABLE_RUN)
+table:
+	$(TCLSH) scripts/datasheet_table.tcl $(TABLE_RUN) "$(TABLE_LABEL)" > doc/datasheet_table.rst.tmp
+	mv doc/datasheet_table.rst.tmp doc/datasheet_table.rst
 
 # input-referred noise estimate of the integrator frozen in phase 2, and
 # the kT/C check of the switches that it rests on

@@ -193,10 +193,10 @@ Every row of the specification is listed at each corner where it is set.
 Min and Max are the extremes over the corners (and over the samples or the
 supply ramp orders where a row has them), and Typical is the value at tt,
 or the mean of the samples for the mismatch row. The last column names the
-bench and the netlist. In every figure below the OTA and the CMFB are
-simulated from their extraction by Magic (wiring capacitance included) and
-every other cell from its schematic, which signoff's own table calls "met on
-the schematic". A row with no figure is not built yet.
+bench and the netlist. In every figure of the table the OTA and the CMFB
+are simulated from their extraction by Magic (wiring capacitance included)
+and every other cell from its schematic, which signoff's own table calls
+"met on the schematic". A row with no figure is not built yet.
 
 .. include:: datasheet_table.rst
 

@@ -275,7 +275,47 @@ falling to READY rising takes 1125.3 to 1125.6 ns over the corners.
 Offset and gain error
 ---------------------
 
-The macro has no trim. OFFSET_PENDING
+The macro has no trim. Its offset and static gain error are measured on
+the settle bench's 30 fixed-seed mismatch samples at slow_cold (the
+specification's mismatch run), with the OTA and the CMFB extracted. In each
+sample the settled up and down steps, the differential output from the
+PHI2 edge at the pin to 1 ns before the end of the 150 ns stretched phase,
+are set against the differential input 1 ns before the PHI1 edge that
+sampled it (+1.2 and −1.2 V). With step = g (vin + Vos) for both
+polarities, g and Vos follow, and the gain error is g/0.5 − 1. Runs ``make
+offset`` (``signoff sim signoff/pop_slew.toml settle --corner slow_cold
+--samples 30``, then tcl/offset.tcl over the samples' records).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst of 30
+     - Without mismatch
+   * - offset, referred to the differential input
+     - −0.94 mV
+     - 3.45 mV
+     - −7.84 mV (sample 27)
+     - +0.11 mV
+   * - static gain error
+     - −0.029%
+     - 0.027%
+     - −0.090% (sample 24)
+     - −0.036%
+
+Vos is the offset of the whole integrator. It holds the OTA's own offset,
+which a bottom-plate integrator without offset storage passes to its input
+one to one, the mismatch of the charge that the switches inject when
+phase 1 ends, and the finite-gain leak between the two steps' starting
+levels (0 and −0.6 V), about +90 µV. The charge injected when S3 opens at
+the end of phase 2 falls after the measured window and is left out. The
+gain bench reads the OTA's input offset without mismatch as 0.02 µV at tt.
+
+Note that the settle and integrate benches accept a step within 1% of the
+expected one, which admits an offset of up to 12 mV with the ±1.2 V input.
+The worst sample uses 65% of that.
 
 Noise
 -----

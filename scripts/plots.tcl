@@ -88,20 +88,25 @@ proc sweep_rows {path} {
   return $rows
 }
 
-# gain between neighbouring levels of a gain bench record, as gain.tcl reads them
+# gain between neighbouring levels of a gain bench record, as gain.tcl
+# reads them: the last phase ending near each of the five levels
 proc bench_rows {path} {
   set raw [rawfile::read $path]
   set times [rawfile::vector $raw time]
   set out [rawfile::difference $raw v(outp) v(outn)]
   set vg [rawfile::vector $raw vg_diff]
-  set levels {}
+  set levels [dict create]
   foreach phase [stretched $times [rawfile::vector $raw v(phi2)]] {
     set at [expr {[lindex $phase 1] - 1e-9}]
-    lappend levels [list [settle::at $times $out $at] [settle::at $times $vg $at]]
+    set vod [settle::at $times $out $at]
+    dict set levels [expr {round($vod / 0.6)}] [list $vod [settle::at $times $vg $at]]
   }
-  if {[llength $levels] != 5} {error "$path: [llength $levels] stretched phases, not 5"}
+  if {[lsort -integer [dict keys $levels]] ne {-2 -1 0 1 2}} {
+    error "$path: stretched phases do not end near the five levels"
+  }
   set rows {}
-  foreach level [lsort -real -index 0 $levels] {
+  foreach key {-2 -1 0 1 2} {
+    set level [dict get $levels $key]
     if {[info exists previous]} {
       lassign $previous vod0 vg0
       lassign $level vod vg

@@ -313,10 +313,6 @@ levels (0 and −0.6 V), about +90 µV. The charge injected when S3 opens at
 the end of phase 2 falls after the measured window and is left out. The
 gain bench reads the OTA's input offset without mismatch as 0.02 µV at tt.
 
-Note that the settle and integrate benches accept a step within 1% of the
-expected one, which admits an offset of up to 12 mV with the ±1.2 V input.
-The worst sample uses 65% of that.
-
 Noise
 -----
 
@@ -367,13 +363,14 @@ extracted.
      - 99 µV
      - 689 µV
 
-The amplifier's noise dominates. In a schematic run at tt the largest
-contributions at 1 MHz come from the follower devices M5/M6 and their
-current sources M9/M10, whose noise moves the shunt nodes and with them
-the gates of the output sinks. The sinks M17/M18 come next. No device gave a negative or
-missing contribution. The phase-2 figure includes the whole closed-loop
-bandwidth of about 100 MHz, because nothing filters the noise before the
-output is held.
+The amplifier's noise dominates. In a one-off run of the noise deck on the
+schematic at tt that listed each device's contribution (not kept in the
+project), the largest contributions at 1 MHz came from the follower devices
+M5/M6 and their current sources M9/M10, whose noise moves the shunt nodes
+and with them the gates of the output sinks. The sinks M17/M18 came next,
+and no device gave a negative or missing contribution. The phase-2 figure
+includes the whole closed-loop bandwidth of about 100 MHz, because nothing
+filters the noise before the output is held.
 
 The kit's switches make their thermal noise. The switch_noise bench
 (``make noise``) puts one tgate unit, and its NMOS and PMOS alone, fully on
@@ -508,7 +505,59 @@ cells are simulated from their schematics.
 Model
 -----
 
-MODEL_PENDING: the parameters of the real-number model at each corner (gain
-curve, offset, slew rates of each side, tail time constant, static gain
-error, common-mode error and Cp), and its agreement with the transistors
-over the 100-cycle ramp (the model row).
+The real-number model of the integrator works cycle by cycle on the
+differential output and the common mode, with the parameters below taken
+from block simulations at the same corner. It runs in ngspice through
+d_cosim for long ramp records.
+
+GAP: the parameters and the agreement are not filled in yet, because the
+model and its bench are not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gain at Vod −1.2, −0.6, 0, 0.6, 1.2 V
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - offset Vos
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - slew rates SR+ and SR−
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - tail time constant
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - static gain error e_gain
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - common-mode error
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - parasitic at vg, Cp
+     - GAP
+     - GAP
+     - GAP
+     - GAP
+   * - worst difference from the transistors over 100 cycles (model row, at most 1 mV)
+     - GAP
+     - GAP
+     - GAP
+     - GAP

@@ -122,6 +122,10 @@ table:
 	$(TCLSH) scripts/datasheet_table.tcl $(TABLE_RUN) "$(TABLE_LABEL)" > doc/datasheet_table.rst.tmp
 	mv doc/datasheet_table.rst.tmp doc/datasheet_table.rst
 
+# a failed run must stop these loops, not the tee behind it
+noise offset class-a: SHELL := /bin/bash
+noise offset class-a: .SHELLFLAGS := -o pipefail -c
+
 # input-referred noise estimate of the integrator frozen in phase 2, and
 # the kT/C check of the switches that it rests on
 noise: all

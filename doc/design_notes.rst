@@ -261,3 +261,19 @@ The RTL's asynchronous reset acts on the edge of PD, so flops whose PD
 starts high at time zero stay unknown in Icarus. The sequencer benches
 raise PD from unknown to high. The kit-cell netlist resets on the level,
 and the reset test runs on both.
+
+Time step of the settle bench
+-----------------------------
+
+With the extracted cells the settle deck ran 77 to 97 s a corner against
+its 60 s budget, and its 34 runs (four corners and 30 mismatch samples)
+were the largest share of CI. Its largest time step was 0.1 ns, chosen for
+the 0.01% band. Near the band crossings the integrator's own error control
+already takes shorter steps, and linear interpolation over 0.25 ns of a
+tail with a 2 ns time constant shifts a crossing by a few picoseconds. At
+tt alone on an idle core (``signoff sim signoff/pop_slew.toml settle
+--corner tt --samples 0``) the deck took 95 s at 0.1 ns and 71 s at
+0.25 ns. The figures moved by at most 0.08 ns: settle 9.795 to 9.781 ns,
+settle_fine 17.122 to 17.039 ns, slew 233.7 to 233.2 V/µs, tail time
+constants 2.108/1.863 to 2.084/1.907 ns. The largest step is now 0.25 ns,
+as in the integrate bench.

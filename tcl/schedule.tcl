@@ -118,9 +118,9 @@ proc wake_up {release} {
 set bench [lindex $argv 0]
 set wake_cycles 10
 
-# largest time step: the settle bench resolves the 0.01% band, the others
-# read ends of phases or averages
-set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5 recover 0.25}
+# largest time step: the benches that time a band crossing take 0.25 ns,
+# the others read ends of phases or averages
+set steps {integrate 0.25 settle 0.25 gain 0.5 pdcur 1 startup 0.5 recover 0.25}
 if {![dict exists $steps $bench]} {
   puts stderr "usage: schedule.tcl [join [dict keys $steps] |]"
   exit 2

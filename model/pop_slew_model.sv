@@ -39,6 +39,7 @@ module pop_slew_model #(
 
   real sampled = 0.0;
   real phase2_start = 0.0;
+  real held = 0.0;
 
   initial begin
     v = 0.0;
@@ -68,7 +69,10 @@ module pop_slew_model #(
 
   always @(posedge phi2) phase2_start = $realtime;
 
-  always @(posedge rst) v = 0.0;
+  always @(posedge rst) begin
+    v = 0.0;
+    held = 0.0;
+  end
 
   // charge transfer of one phase 2
   always @(negedge phi2) begin
@@ -76,18 +80,19 @@ module pop_slew_model #(
     real linear_range, slewing, residual, settling, width;
     if (rst) begin
       v = 0.0;
+      held = 0.0;
     end else begin
-      amplifier_gain = gain(v);
+      amplifier_gain = gain(held);
       loading = 1.0 / (amplifier_gain * integrating_capacitance);
       alpha = (1.0 + (integrating_capacitance + parasitic_capacitance) * loading)
             / (1.0 + (integrating_capacitance + sampling_capacitance + parasitic_capacitance) * loading);
       g = sampling_capacitance / integrating_capacitance * (1.0 + gain_error)
         / (1.0 + (integrating_capacitance + sampling_capacitance + parasitic_capacitance) * loading);
-      target = alpha * v + g * (sampled + input_offset);
+      target = alpha * held + g * (sampled + input_offset);
 
       // slewing beyond the linear range, then the exponential tail
       width = ($realtime - phase2_start) * 1.0e-9;
-      error = target - v;
+      error = target - held;
       slew_rate = error >= 0.0 ? slew_rate_up : slew_rate_down;
       linear_range = slew_rate * tail_time_constant;
       slewing = 0.0;
@@ -99,8 +104,14 @@ module pop_slew_model #(
       settling = width - delay - slewing;
       if (settling >= 0.0)
         v = target - residual * $exp(-settling / tail_time_constant);
-      else if (width > delay)
-        v = v + (error >= 0.0 ? 1.0 : -1.0) * slew_rate * (width - delay);
+      else
+        v = held + (error >= 0.0 ? 1.0 : -1.0) * slew_rate * (width > delay ? width - delay : 0.0);
+
+      // Phase 1 finishes the settling with Cs cut off, so it recovers the
+      // share (Ci + Cp)/(Ci + Cs + Cp) of what phase 2 left; v keeps the
+      // value at the end of phase 2, and the next transfer starts from held.
+      held = target + (v - target) * sampling_capacitance
+           / (integrating_capacitance + sampling_capacitance + parasitic_capacitance);
     end
     c = common_mode_voltage + common_mode_error;
   end

@@ -120,7 +120,7 @@ set wake_cycles 10
 
 # largest time step: the settle bench resolves the 0.01% band, the others
 # read ends of phases or averages
-set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5 recover 0.25}
+set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5 recover 0.25 model 0.5}
 if {![dict exists $steps $bench]} {
   puts stderr "usage: schedule.tcl [join [dict keys $steps] |]"
   exit 2
@@ -159,6 +159,27 @@ switch -- $bench {
     }
     for {set index $release} {$index < [llength $list]} {incr index} {
       set list [stretch $list $index]
+    }
+    set times [starts $list]
+    lappend lines {*}[clock_sources $list]
+    lappend lines [logic_source en_in 0 [list [list 100e-9 1]]]
+    lappend lines [logic_source amp_en_in 0 [list [list 400e-9 1]]]
+    lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
+    set stop [lindex $times end]
+  }
+  model {
+    # start and reset as settle and gain; stretched phases end at output
+    # 0.6 (the up step), 1.2, 0 (the down step), -0.6 and -1.2 V, with
+    # normal phases in between, and the output is back at 0 V for a ramp of
+    # 100 normal cycles: up to 1.0 V, 10 cycles of dwell, down to -1.0 V,
+    # 10 cycles of dwell and back to 0 V
+    set release 5
+    set list [cycles $release]
+    foreach {width level} {150 1.2 150 1.2 47.5 -1.2 150 -1.2 150 -1.2 150 -1.2 47.5 1.2 47.5 1.2} {
+      lappend list [list [expr {$width * 1e-9}] $level]
+    }
+    foreach {count level} {20 0.1 10 0 40 -0.1 10 0 20 0.1} {
+      for {set index 0} {$index < $count} {incr index} {lappend list [list $period_high $level]}
     }
     set times [starts $list]
     lappend lines {*}[clock_sources $list]

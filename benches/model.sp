@@ -1,0 +1,48 @@
+model: analog core with en static, parameter phases and a 100-cycle ramp (written out by tcl/model.tcl)
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param vcm=1.5
+
+* pin waveforms and the transient (tcl/schedule.tcl model)
+.include $ROOT/build/benches/model.inc
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/pop_slew_core.spice
+
+* supplies
+vdda VDDA 0 pwl(0 0 10n {vdd})
+vddd VDDD 0 pwl(0 0 10n {vddd})
+vref_supply ref_supply 0 pwl(0 0 10n {vdd})
+
+* reference: kit PMOS mirror on VDDA, set by a 10 uA sink on the bench's own supply
+xmref refd refd ref_supply ref_supply sg13_hv_pmos w=5u l=2u ng=1
+iref refd 0 10u
+xmiref IREF refd VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1
+
+* pins through their source impedances
+rphi1 phi1_src phi1 100
+rphi2 phi2_src phi2 100
+ren_in en_in_src en_in 100
+ramp_en_in amp_en_in_src amp_en_in 100
+rrst_in rst_in_src rst_in 100
+rinp inp_src inp 100
+rinn inn_src inn 100
+vvcm vcm_src 0 pwl(0 0 10n {vcm})
+rvcm vcm_src vcm 50
+
+xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 en_in amp_en_in rst_in pop_slew_core
+
+* loads
+xloadp outp 0 cap_cmim w=25.77u l=25.77u
+xloadn outn 0 cap_cmim w=25.77u l=25.77u
+
+* the gain levels resolve microvolts at the virtual ground, and the ramp
+* adds up 100 charge transfers
+.option method=gear reltol=1e-5 vntol=1e-8
+.save v(phi1) v(phi2) v(inp) v(inn) v(outp) v(outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
+.control
+run
+let vg_diff = v(xdut.xint.vgp)-v(xdut.xint.vgn)
+write model.raw v(phi1) v(phi2) v(inp) v(inn) v(outp) v(outn) vg_diff
+.endc
+.end

@@ -1,0 +1,437 @@
+# tclsh tcl/model.tcl                     the model bench at the corner in SIGNOFF_*
+# tclsh tcl/model.tcl parameters RAWFILE  the model's parameters from a transistor record
+# tclsh tcl/model.tcl compare RAWFILE MODEL_RAWFILE PARAMETERS_FILE
+# The transistor record holds stretched phase-2 windows (PHI2 high over
+# 100 ns) that end at the five gain levels, two of them the up and down
+# steps, followed by normal cycles. A circuit that fails at its job prints
+# "no figure for error_mv" with the reason and exits 0; a record that can't
+# be read or a simulation that fails exits 1.
+set here [file dirname [file normalize [info script]]]
+source [file join $here rawfile.tcl]
+source [file join $here settle.tcl]
+source [file join $here cosim.tcl]
+
+namespace eval model {
+  variable sampling_capacitance 1.0e-12
+  variable integrating_capacitance 2.0e-12
+  variable compared_cycles 100
+  # hv gate oxide, for the share of Cp that the netlist holds as devices
+  variable gate_capacitance 3.1e-3
+}
+
+# phase-2 windows as {rise fall}, and the PHI1 falls
+proc model::windows {times phi2 half} {
+  set result {}
+  set rise ""
+  foreach {direction time} [settle::edges $times $phi2 $half] {
+    if {$direction eq "rise"} {
+      set rise $time
+    } elseif {$rise ne ""} {
+      lappend result [list $rise $time]
+      set rise ""
+    }
+  }
+  return $result
+}
+
+proc model::falls {times values half} {
+  set result {}
+  foreach {direction time} [settle::edges $times $values $half] {
+    if {$direction eq "fall"} {lappend result $time}
+  }
+  return $result
+}
+
+# the last PHI1 fall before time: the input sampled for the next phase 2
+proc model::sampled_before {phi1_falls time} {
+  set result ""
+  foreach fall $phi1_falls {
+    if {$fall < $time} {set result $fall}
+  }
+  if {$result eq ""} {settle::fail "no phase 1 ends before the phase 2 at $time"}
+  return $result
+}
+
+# Tail of a settled step: the time constant and the time at which the
+# fitted exponential leaves the given error, with the window of
+# settle::tail_tau (2% to 0.02% of the step after the last excursion).
+proc model::tail {times values edge end final step} {
+  set tau [settle::tail_tau $times $values $edge $end $final $step]
+  if {$tau eq ""} {settle::fail "settling tail too short for a time constant fit"}
+  set upper [expr {0.02 * abs($step)}]
+  set lower [expr {2e-4 * abs($step)}]
+  set points {}
+  foreach time $times value $values {
+    if {$time <= $edge || $time > $end} continue
+    set error_now [expr {abs($value - $final)}]
+    if {$error_now > $upper} {
+      set points {}
+    } elseif {$error_now > $lower} {
+      lappend points [expr {log($error_now) + $time / $tau}]
+    }
+  }
+  set intercept [expr {[tcl::mathop::+ {*}$points] / [llength $points]}]
+  return [list $tau $intercept]
+}
+
+# A(v) at v: the chord gains of the model's five points
+proc model::gain_at {parameters level} {
+  set points [lmap name {gain_minus_1v2 gain_minus_0v6 gain_zero gain_plus_0v6 gain_plus_1v2} {
+    dict get $parameters $name
+  }]
+  set position [expr {$level / 0.6 + 2.0}]
+  if {$position <= 0} {return [lindex $points 0]}
+  if {$position >= 4} {return [lindex $points 4]}
+  set index [expr {min(int($position), 3)}]
+  set low [lindex $points $index]
+  return [expr {$low + ([lindex $points $index+1] - $low) * ($position - $index)}]
+}
+
+# loading of the charge transfer by the finite gain, 1 + (Ci + Cs + Cp)/(A Ci)
+proc model::loading {parameters gain} {
+  variable sampling_capacitance
+  variable integrating_capacitance
+  set total [expr {$integrating_capacitance + $sampling_capacitance + [dict get $parameters parasitic_capacitance]}]
+  return [expr {1.0 + $total / ($gain * $integrating_capacitance)}]
+}
+
+proc model::alpha {parameters gain} {
+  variable integrating_capacitance
+  set own [expr {$integrating_capacitance + [dict get $parameters parasitic_capacitance]}]
+  return [expr {(1.0 + $own / ($gain * $integrating_capacitance)) / [model::loading $parameters $gain]}]
+}
+
+# Cp from the netlist: every capacitor on vgp inside the OTA and the gate
+# oxide of the devices whose gate is vgp. It acts only through 1/A.
+proc model::parasitic {netlist} {
+  variable gate_capacitance
+  set channel [open $netlist]
+  set text [read $channel]
+  close $channel
+  set inside 0
+  set total 0.0
+  set found 0
+  foreach line [split [string map {"\n+" " "} $text] \n] {
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {
+      set inside [expr {[lindex $words 1] eq "ota"}]
+      continue
+    }
+    if {$first eq ".ends"} {set inside 0}
+    if {!$inside} continue
+    if {[string match c* $first] && "vgp" in [lrange $words 1 2]} {
+      set value [lindex $words 3]
+      if {![string is double -strict $value]} {error "capacitor '$line' has no plain value"}
+      set total [expr {$total + $value}]
+      incr found
+    } elseif {[string match x* $first] && [lindex $words 2] eq "vgp"} {
+      set w ""
+      set l ""
+      set fingers 1
+      foreach word $words {
+        regexp {^w=([0-9.e+-]+)u$} $word -> w
+        regexp {^l=([0-9.e+-]+)u$} $word -> l
+        regexp {^(?:ng|nf)=(\d+)$} $word -> fingers
+      }
+      if {$w eq "" || $l eq ""} {error "device '$line' on vgp has no w and l in um"}
+      set total [expr {$total + $gate_capacitance * $w * $l * 1e-12}]
+      incr found
+    }
+  }
+  if {$found == 0} {error "no device or capacitor on vgp in the ota of $netlist"}
+  return $total
+}
+
+# The parameters of the model from the stretched windows of a transistor
+# record, as a dict of the model's parameter names, and a dict of the
+# figures they came from.
+proc model::parameters {path half parasitic} {
+  variable sampling_capacitance
+  variable integrating_capacitance
+  set raw [rawfile::read $path]
+  set times [rawfile::vector $raw time]
+  set out [rawfile::difference $raw v(outp) v(outn)]
+  set in [rawfile::difference $raw v(inp) v(inn)]
+  set outp [rawfile::vector $raw v(outp)]
+  set outn [rawfile::vector $raw v(outn)]
+  set vg [rawfile::vector $raw vg_diff]
+  set phi1_falls [model::falls $times [rawfile::vector $raw v(phi1)] $half]
+  set windows [model::windows $times [rawfile::vector $raw v(phi2)] $half]
+
+  # output, virtual ground and common mode 1 ns before each stretched window ends
+  set levels [dict create]
+  set steps [dict create]
+  set common {}
+  foreach window $windows {
+    lassign $window rise fall
+    if {$fall - $rise < 100e-9} continue
+    set at [expr {$fall - 1e-9}]
+    set vod [settle::at $times $out $at]
+    set nominal [expr {round($vod / 0.6) * 6}]
+    if {abs($vod - $nominal / 10.0) > 0.06} {
+      settle::fail [format "output at %.4f V, not near a 0.6 V level" $vod]
+    }
+    if {[dict exists $levels $nominal]} {settle::fail "two stretched windows end near [expr {$nominal / 10.0}] V"}
+    dict set levels $nominal [list $vod [settle::at $times $vg $at]]
+    lappend common [expr {([settle::at $times $outp $at] + [settle::at $times $outn $at]) / 2.0}]
+
+    # the first window of each sign is its step
+    set sampled [model::sampled_before $phi1_falls $rise]
+    set input [settle::at $times $in [expr {$sampled - 1e-9}]]
+    set name [expr {$input > 0 ? "up" : "down"}]
+    if {![dict exists $steps $name]} {dict set steps $name [list $rise $at $input]}
+  }
+  foreach nominal {-12 -6 0 6 12} {
+    if {![dict exists $levels $nominal]} {
+      settle::fail "no stretched window ends near [expr {$nominal / 10.0}] V"
+    }
+  }
+  foreach name {up down} {
+    if {![dict exists $steps $name]} {settle::fail "no $name step in a stretched window"}
+  }
+
+  # chord gains from the zero level, the incremental one at zero
+  lassign [dict get $levels 0] vod_zero vg_zero
+  set parameters [dict create parasitic_capacitance $parasitic]
+  foreach nominal {-12 -6 6 12} name {gain_minus_1v2 gain_minus_0v6 gain_plus_0v6 gain_plus_1v2} {
+    lassign [dict get $levels $nominal] vod vg_level
+    if {$vg_level == $vg_zero} {settle::fail "virtual ground did not move between 0 and [expr {$nominal / 10.0}] V"}
+    dict set parameters $name [expr {($vod - $vod_zero) / ($vg_level - $vg_zero)}]
+  }
+  lassign [dict get $levels -6] vod_low vg_low
+  lassign [dict get $levels 6] vod_high vg_high
+  if {$vg_high == $vg_low} {settle::fail "virtual ground did not move between -0.6 and 0.6 V"}
+  dict set parameters gain_zero [expr {($vod_high - $vod_low) / ($vg_high - $vg_low)}]
+  dict for {name gain} $parameters {
+    if {[string match gain_* $name] && $gain <= 0} {
+      settle::fail [format "%s is %.4g: the output moves against the virtual ground" $name $gain]
+    }
+  }
+
+  # input offset: the differential virtual ground at zero output, with its sign
+  # as the charge it adds to the input
+  dict set parameters input_offset [expr {-$vg_zero + $vod_zero / [dict get $parameters gain_zero]}]
+
+  # each step: settled size, slope, tail and the gain that it shows net of 1/A
+  set figures [dict create]
+  set ratio [expr {$sampling_capacitance / $integrating_capacitance}]
+  foreach name {up down} {
+    lassign [dict get $steps $name] rise end input
+    set expected [expr {$ratio * $input}]
+    set result [settle::step $times $out $rise $end $expected]
+    set initial [dict get $result initial]
+    set final [dict get $result final]
+    set step [dict get $result step]
+    set slope [expr {abs([settle::slope $times $out $rise $end])}]
+    foreach side {outp outn} {
+      dict set figures slope_${side}_${name}_vus [expr {[settle::slope $times [set $side] $rise $end] * 1e-6}]
+    }
+    lassign [model::tail $times $out $rise $end $final $step] tau intercept
+
+    # the fitted tail left the linear range, slew rate times tau, after the
+    # delay and the slewing
+    set linear [expr {min(abs($step), $slope * $tau)}]
+    set leaves [expr {$tau * ($intercept - log($linear))}]
+    set slewing [expr {max(0.0, (abs($step) - $slope * $tau) / $slope)}]
+    dict set figures delay_$name [expr {$leaves - $rise - $slewing}]
+    dict set figures tau_$name $tau
+    dict set figures slope_$name $slope
+
+    set gain [model::gain_at $parameters $initial]
+    set alpha [model::alpha $parameters $gain]
+    set loading [model::loading $parameters $gain]
+    dict set figures transfer_$name [list [expr {$final - $alpha * $initial}] $input $loading]
+  }
+
+  # The gain error from the difference of the two steps, so that a charge
+  # a cycle adds nothing to it. The same charge, from their sum, is printed
+  # beside the offset of the gain levels.
+  lassign [dict get $figures transfer_up] moved_up input_up loading_up
+  lassign [dict get $figures transfer_down] moved_down input_down loading_down
+  set g_up [expr {$moved_up * $loading_up}]
+  set g_down [expr {$moved_down * $loading_down}]
+  set gain_net [expr {($g_up - $g_down) / ($input_up - $input_down)}]
+  dict set parameters gain_error [expr {$gain_net / $ratio - 1.0}]
+  dict set figures step_offset [expr {($g_up + $g_down) / (2 * $gain_net) - ($input_up + $input_down) / 2.0}]
+
+  dict set parameters delay [expr {([dict get $figures delay_up] + [dict get $figures delay_down]) / 2.0}]
+  dict set parameters tail_time_constant [expr {([dict get $figures tau_up] + [dict get $figures tau_down]) / 2.0}]
+  dict set parameters slew_rate_up [dict get $figures slope_up]
+  dict set parameters slew_rate_down [dict get $figures slope_down]
+  dict set parameters common_mode_error [expr {[tcl::mathop::+ {*}$common] / [llength $common] - 1.5}]
+  return [list $parameters $figures]
+}
+
+proc model::print_parameters {parameters figures} {
+  foreach name {gain_minus_1v2 gain_minus_0v6 gain_zero gain_plus_0v6 gain_plus_1v2} {
+    puts [format "%s = %.1f" $name [dict get $parameters $name]]
+  }
+  puts [format "gain_error_ppm = %.1f" [expr {[dict get $parameters gain_error] * 1e6}]]
+  puts [format "input_offset_uv = %.3f" [expr {[dict get $parameters input_offset] * 1e6}]]
+  puts [format "step_offset_uv = %.3f" [expr {[dict get $figures step_offset] * 1e6}]]
+  puts [format "parasitic_capacitance_ff = %.1f" [expr {[dict get $parameters parasitic_capacitance] * 1e15}]]
+  puts [format "delay_ns = %.3f" [expr {[dict get $parameters delay] * 1e9}]]
+  puts [format "tail_time_constant_ns = %.3f" [expr {[dict get $parameters tail_time_constant] * 1e9}]]
+  foreach name {up down} {
+    puts [format "delay_%s_ns = %.3f" $name [expr {[dict get $figures delay_$name] * 1e9}]]
+    puts [format "tau_%s_ns = %.3f" $name [expr {[dict get $figures tau_$name] * 1e9}]]
+  }
+  puts [format "slew_rate_up_vus = %.1f" [expr {[dict get $parameters slew_rate_up] * 1e-6}]]
+  puts [format "slew_rate_down_vus = %.1f" [expr {[dict get $parameters slew_rate_down] * 1e-6}]]
+  foreach name {slope_outp_up_vus slope_outn_up_vus slope_outp_down_vus slope_outn_down_vus} {
+    puts [format "%s = %.1f" $name [dict get $figures $name]]
+  }
+  puts [format "common_mode_error_mv = %.3f" [expr {[dict get $parameters common_mode_error] * 1e3}]]
+}
+
+# Worst difference over the last compared_cycles phase-2 windows: the
+# transistors 1 ns before PHI2 falls, the model in the middle of the next
+# phase 1.
+proc model::compare {transistor_path model_path half} {
+  variable compared_cycles
+  set raw [rawfile::read $transistor_path]
+  set times [rawfile::vector $raw time]
+  set out [rawfile::difference $raw v(outp) v(outn)]
+  set windows [model::windows $times [rawfile::vector $raw v(phi2)] $half]
+
+  set model [rawfile::read $model_path]
+  set model_times [rawfile::vector $model time]
+  set model_out [rawfile::vector $model v(v_model)]
+  set model_windows [model::windows $model_times [rawfile::vector $model v(phi2_src)] $half]
+  set phi1 [settle::edges $model_times [rawfile::vector $model v(phi1_src)] $half]
+
+  if {[llength $windows] != [llength $model_windows]} {
+    error "the transistor record has [llength $windows] phase-2 windows and the model's [llength $model_windows]"
+  }
+  set first [expr {[llength $windows] - $compared_cycles}]
+  if {$first < 0} {error "record has [llength $windows] phase-2 windows, fewer than $compared_cycles"}
+  foreach window [lrange $windows $first end] {
+    lassign $window rise fall
+    if {$fall - $rise > 100e-9} {error "a stretched window among the last $compared_cycles"}
+  }
+
+  set worst -1
+  set cycle 0
+  foreach window [lrange $windows $first end] model_window [lrange $model_windows $first end] {
+    incr cycle
+    set fall [lindex $window 1]
+    set transistor [settle::at $times $out [expr {$fall - 1e-9}]]
+    set model_fall [lindex $model_window 1]
+    set read ""
+    foreach {direction time} $phi1 {
+      if {$time <= $model_fall} continue
+      if {$direction eq "rise"} {
+        set rise1 $time
+      } elseif {[info exists rise1]} {
+        set read [expr {($rise1 + $time) / 2.0}]
+        break
+      }
+    }
+    unset -nocomplain rise1
+    if {$read eq ""} {error "the model record ends before the phase 1 after $model_fall"}
+    set difference [expr {[settle::at $model_times $model_out $read] - $transistor}]
+    if {abs($difference) > $worst} {
+      set worst [expr {abs($difference)}]
+      set worst_cycle $cycle
+      set worst_level $transistor
+      set worst_sign $difference
+    }
+    set last $difference
+  }
+  return [dict create error $worst cycle $worst_cycle level $worst_level signed $worst_sign last $last]
+}
+
+proc model::print_comparison {result} {
+  puts [format "error_mv = %.4f" [expr {[dict get $result error] * 1e3}]]
+  puts [format "error_cycle = %d" [dict get $result cycle]]
+  puts [format "error_level_v = %.4f" [dict get $result level]]
+  puts [format "error_signed_mv = %.4f" [expr {[dict get $result signed] * 1e3}]]
+  puts [format "last_error_mv = %.4f" [expr {[dict get $result last] * 1e3}]]
+}
+
+proc model::environment {name} {
+  global env
+  if {![info exists env($name)] || $env($name) eq ""} {error "$name is not set"}
+  return $env($name)
+}
+
+# the whole bench in SIGNOFF_DIR
+proc model::bench {} {
+  set root [file dirname $::here]
+  set folder [model::environment SIGNOFF_DIR]
+  set vddd [model::environment SIGNOFF_VDDD]
+  set half [expr {$vddd / 2.0}]
+  set netlist [model::environment SIGNOFF_NETLIST]
+
+  # transistors
+  set channel [open [file join $root benches model.sp]]
+  set deck [read $channel]
+  close $channel
+  set deck [string map [list \$SIGNOFF_HEADER [model::environment SIGNOFF_HEADER] \
+    \$SIGNOFF_NETLIST $netlist \$ROOT $root] $deck]
+  set transistors [file join $folder transistors]
+  file mkdir $transistors
+  set channel [open [file join $transistors model.sp] w]
+  puts -nonewline $channel $deck
+  close $channel
+  cosim::run [file join $transistors model.sp]
+  set transistor_raw [file join $transistors model.raw]
+
+  # parameters; a circuit that fails at its job gives no figure
+  try {
+    lassign [model::parameters $transistor_raw $half [model::parasitic $netlist]] parameters figures
+  } trap {SETTLE CIRCUIT} {message} {
+    puts "no figure for error_mv: $message"
+    return
+  }
+  model::print_parameters $parameters $figures
+
+  # the same input through the model
+  set modelled [file join $folder model]
+  file mkdir $modelled
+  set vvp [cosim::compile $modelled $parameters]
+  set deck [cosim::deck [file join $modelled model.sp] [file join $root build benches model.inc] $vvp $vddd]
+  cosim::run $deck
+  model::print_comparison [model::compare $transistor_raw [file join $modelled model.raw] $half]
+}
+
+proc model::read_parameters {path} {
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  set result [dict create]
+  foreach line [split $text \n] {
+    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {dict set result $name $value}
+  }
+  return $result
+}
+
+set arguments $argv
+try {
+  switch -- [lindex $arguments 0] {
+    "" {
+      model::bench
+    }
+    parameters {
+      if {[llength $arguments] != 2} {error "usage: model.tcl parameters RAWFILE"}
+      lassign [model::parameters [lindex $arguments 1] [expr {[model::environment SIGNOFF_VDDD] / 2.0}] 0.3e-12] \
+        parameters figures
+      model::print_parameters $parameters $figures
+    }
+    compare {
+      if {[llength $arguments] != 3} {error "usage: model.tcl compare RAWFILE MODEL_RAWFILE"}
+      model::print_comparison [model::compare [lindex $arguments 1] [lindex $arguments 2] \
+        [expr {[model::environment SIGNOFF_VDDD] / 2.0}]]
+    }
+    default {
+      error "usage: model.tcl ?parameters RAWFILE | compare RAWFILE MODEL_RAWFILE?"
+    }
+  }
+} trap {SETTLE CIRCUIT} {message} {
+  puts "no figure for error_mv: $message"
+} on error {message} {
+  puts stderr "model.tcl: $message"
+  exit 1
+}
+exit 0

@@ -9,7 +9,7 @@ SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startu
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules layout pictures run test signoff crossings currents clean
+.PHONY: all netlists logic schedules layout pictures run test signoff crossings currents model-ramp clean
 
 all: netlists logic schedules layout
 
@@ -80,6 +80,11 @@ currents: all
 	    signoff sim signoff/sweeps/currents.toml $$bench --schematic --corner $$corner | tee -a build/currents.log || exit 1; \
 	  done; \
 	done
+
+# outside CI: the model alone over a 10,000-cycle ramp, with its typical
+# parameters or PARAMETERS="name=value ..." in SI units
+model-ramp: build/benches/ramp.inc
+	$(TCLSH) tcl/model_ramp.tcl build/model_ramp $(PARAMETERS)
 
 clean:
 	rm -rf build

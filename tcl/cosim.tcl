@@ -9,6 +9,7 @@ namespace eval cosim {
 # parameters (a dict of model parameter names and values) as defparam lines.
 proc cosim::compile {folder parameters} {
   variable root
+  set folder [file normalize $folder]
   set lines {}
   dict for {name value} $parameters {
     if {![string is double -strict $value]} {error "parameter $name is not a number: '$value'"}
@@ -26,9 +27,10 @@ proc cosim::compile {folder parameters} {
 
 # Deck that drives the model with the pin waveforms of a schedule include
 # (sources phi1_src, phi2_src, inp_src, inn_src and rst_in_src, and the
-# transient) and writes phi1, phi2 and the model's v to model.raw.
+# transient) and writes the pins and the model's v to model.raw.
 proc cosim::deck {path schedule vvp vddd {vcm 1.5}} {
   variable bits
+  set schedule [file normalize $schedule]
   set half [expr {$vddd / 2.0}]
   set top [expr {$bits - 1}]
   set lines [list "model: the real-number integrator through d_cosim, written out by tcl/cosim.tcl"]
@@ -65,7 +67,7 @@ proc cosim::deck {path schedule vvp vddd {vcm 1.5}} {
   for {set bit [expr {$top - 1}]} {$bit >= 0} {incr bit -1} {lappend terms "v(aout$bit)*[expr {2 ** $bit}]"}
   lappend lines "bmodel v_model 0 v = 1e-6*([join $terms +] - v(aout$top)*[expr {2 ** $top}])"
   lappend lines "" ".control" "run"
-  lappend lines "write model.raw v(phi1_src) v(phi2_src) v(v_model)" ".endc" ".end"
+  lappend lines "write model.raw v(phi1_src) v(phi2_src) v(rst_in_src) v(inp_src) v(inn_src) v(v_model)" ".endc" ".end"
 
   set channel [open $path w]
   puts $channel [join $lines \n]
@@ -76,6 +78,7 @@ proc cosim::deck {path schedule vvp vddd {vcm 1.5}} {
 # Runs a deck in its own folder. ngspice's error lines fail the run, since
 # a bridge or d_cosim that can't start may still leave a record behind.
 proc cosim::run {deck} {
+  set deck [file normalize $deck]
   set folder [file dirname $deck]
   set log [file join $folder [file rootname [file tail $deck]].log]
   set status [catch {exec sh -c "cd \"$folder\" && ngspice -b \"[file tail $deck]\" > \"$log\" 2>&1"} message]

@@ -120,7 +120,7 @@ set wake_cycles 10
 
 # largest time step: the settle bench resolves the 0.01% band, the others
 # read ends of phases or averages
-set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5 recover 0.25 model 0.5}
+set steps {integrate 0.25 settle 0.1 gain 0.5 pdcur 1 startup 0.5 recover 0.25 model 0.5 ramp 10}
 if {![dict exists $steps $bench]} {
   puts stderr "usage: schedule.tcl [join [dict keys $steps] |]"
   exit 2
@@ -185,6 +185,19 @@ switch -- $bench {
     lappend lines {*}[clock_sources $list]
     lappend lines [logic_source en_in 0 [list [list 100e-9 1]]]
     lappend lines [logic_source amp_en_in 0 [list [list 400e-9 1]]]
+    lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
+    set stop [lindex $times end]
+  }
+  ramp {
+    # the model alone, outside CI: after the reset, 10,000 cycles in which
+    # the output ramps to 1.0 V, down to -1.0 V and back at 0.4 mV a cycle
+    set release 5
+    set list [cycles $release]
+    foreach {count level} {2500 0.0008 5000 -0.0008 2500 0.0008} {
+      for {set index 0} {$index < $count} {incr index} {lappend list [list $period_high $level]}
+    }
+    set times [starts $list]
+    lappend lines {*}[clock_sources $list]
     lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
     set stop [lindex $times end]
   }

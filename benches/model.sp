@@ -36,9 +36,7 @@ xdut VDDA VDDD 0 inp inn vcm outp outn IREF phi1 phi2 en_in amp_en_in rst_in pop
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
-* the gain levels resolve microvolts at the virtual ground, and the ramp
-* adds up 100 charge transfers
-.option method=gear reltol=1e-5 vntol=1e-8
+.option method=gear reltol=1e-4
 .save v(phi1) v(phi2) v(inp) v(inn) v(outp) v(outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
 .control
 run

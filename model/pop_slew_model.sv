@@ -13,9 +13,11 @@ module pop_slew_model #(
   parameter real gain_plus_0v6 = 6000.0,
   parameter real gain_plus_1v2 = 3000.0,
 
-  // static errors, referred to the differential input
+  // static errors, referred to the differential input, and the output's
+  // own move when phase 2 ends, as a fraction of the output
   parameter real gain_error = 0.0,
   parameter real input_offset = 0.0,
+  parameter real hold_shift = 0.0,
 
   // settling of phase 2, times in seconds and slew rates in V/s
   parameter real delay = 1.5e-9,
@@ -110,7 +112,7 @@ module pop_slew_model #(
       // Phase 1 finishes the settling with Cs cut off, so it recovers the
       // share (Ci + Cp)/(Ci + Cs + Cp) of what phase 2 left; v keeps the
       // value at the end of phase 2, and the next transfer starts from held.
-      held = target + (v - target) * sampling_capacitance
+      held = (1.0 + hold_shift) * target + (v - target) * sampling_capacitance
            / (integrating_capacitance + sampling_capacitance + parasitic_capacitance);
     end
     c = common_mode_voltage + common_mode_error;

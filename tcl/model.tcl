@@ -1,6 +1,7 @@
-# tclsh tcl/model.tcl                     the model bench at the corner in SIGNOFF_*
-# tclsh tcl/model.tcl parameters RAWFILE  the model's parameters from a transistor record
-# tclsh tcl/model.tcl compare RAWFILE MODEL_RAWFILE PARAMETERS_FILE
+# tclsh tcl/model.tcl                          the model bench at the corner in SIGNOFF_*
+# tclsh tcl/model.tcl finish RAWFILE FOLDER    the same from a kept transistor record
+# tclsh tcl/model.tcl parameters RAWFILE       the model's parameters alone
+# tclsh tcl/model.tcl compare RAWFILE MODEL_RAWFILE
 # The transistor record holds stretched phase-2 windows (PHI2 high over
 # 100 ns) that end at the five gain levels, two of them the up and down
 # steps, followed by normal cycles. A circuit that fails at its job prints
@@ -145,7 +146,10 @@ proc model::parasitic {netlist} {
 
 # The parameters of the model from the stretched windows of a transistor
 # record, as a dict of the model's parameter names, and a dict of the
-# figures they came from.
+# figures they came from. Windows after a 1.2 V input end at the gain
+# levels, and the first of each sign is the step for the settling; the
+# first pair after a smaller input gives the gain error and the offset at
+# the ramp's own input.
 proc model::parameters {path half parasitic} {
   variable sampling_capacitance
   variable integrating_capacitance
@@ -159,15 +163,27 @@ proc model::parameters {path half parasitic} {
   set phi1_falls [model::falls $times [rawfile::vector $raw v(phi1)] $half]
   set windows [model::windows $times [rawfile::vector $raw v(phi2)] $half]
 
-  # output, virtual ground and common mode 1 ns before each stretched window ends
+  # output, virtual ground and common mode 1 ns before each stretched window
+  # ends, and the output 1 ns before the phase 1 ends on either side
   set levels [dict create]
   set steps [dict create]
   set common {}
+  set shifts {}
   foreach window $windows {
     lassign $window rise fall
     if {$fall - $rise < 100e-9} continue
     set at [expr {$fall - 1e-9}]
     set vod [settle::at $times $out $at]
+    set sampled [model::sampled_before $phi1_falls $rise]
+    set input [settle::at $times $in [expr {$sampled - 1e-9}]]
+    set initial [settle::at $times $out [expr {$sampled - 1e-9}]]
+    set name [expr {$input > 0 ? "up" : "down"}]
+    if {abs($input) < 0.6} {
+      if {![dict exists $steps small_$name]} {dict set steps small_$name [list $rise $at $input $initial]}
+      continue
+    }
+    if {![dict exists $steps $name]} {dict set steps $name [list $rise $at $input $initial]}
+
     set nominal [expr {round($vod / 0.6) * 6}]
     if {abs($vod - $nominal / 10.0) > 0.06} {
       settle::fail [format "output at %.4f V, not near a 0.6 V level" $vod]
@@ -176,20 +192,21 @@ proc model::parameters {path half parasitic} {
     dict set levels $nominal [list $vod [settle::at $times $vg $at]]
     lappend common [expr {([settle::at $times $outp $at] + [settle::at $times $outn $at]) / 2.0}]
 
-    # the first window of each sign is its step
-    set sampled [model::sampled_before $phi1_falls $rise]
-    set input [settle::at $times $in [expr {$sampled - 1e-9}]]
-    set name [expr {$input > 0 ? "up" : "down"}]
-    if {![dict exists $steps $name]} {dict set steps $name [list $rise $at $input]}
+    # the output's move from here to the end of the next phase 1
+    set after [lindex $phi1_falls [lsearch -bisect -real $phi1_falls $fall]+1]
+    if {$after ne "" && abs($vod) > 0.3} {
+      lappend shifts [expr {([settle::at $times $out [expr {$after - 1e-9}]] - $vod) / $vod}]
+    }
   }
   foreach nominal {-12 -6 0 6 12} {
     if {![dict exists $levels $nominal]} {
       settle::fail "no stretched window ends near [expr {$nominal / 10.0}] V"
     }
   }
-  foreach name {up down} {
-    if {![dict exists $steps $name]} {settle::fail "no $name step in a stretched window"}
+  foreach name {up down small_up small_down} {
+    if {![dict exists $steps $name]} {error "no [string map {_ " "} $name] step in a stretched window"}
   }
+  if {[llength $shifts] == 0} {error "no phase 1 after a stretched window at a level"}
 
   # chord gains from the zero level, the incremental one at zero
   lassign [dict get $levels 0] vod_zero vg_zero
@@ -209,19 +226,24 @@ proc model::parameters {path half parasitic} {
     }
   }
 
-  # input offset: the differential virtual ground at zero output, with its sign
-  # as the charge it adds to the input
-  dict set parameters input_offset [expr {-$vg_zero + $vod_zero / [dict get $parameters gain_zero]}]
+  # the static offset: the differential virtual ground at zero output, with
+  # its sign as the charge it adds to the input
+  set figures [dict create static_offset [expr {-$vg_zero + $vod_zero / [dict get $parameters gain_zero]}]]
+  dict set parameters hold_shift [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
+  dict set parameters common_mode_error [expr {[tcl::mathop::+ {*}$common] / [llength $common] - 1.5}]
 
-  # each step: settled size, slope, tail and the gain that it shows net of 1/A
-  set figures [dict create]
+  # each step: settled size, transfer net of 1/A and, for the large ones,
+  # slope and tail
   set ratio [expr {$sampling_capacitance / $integrating_capacitance}]
-  foreach name {up down} {
-    lassign [dict get $steps $name] rise end input
-    set expected [expr {$ratio * $input}]
-    set result [settle::step $times $out $rise $end $expected]
-    set initial [dict get $result initial]
+  foreach name {up down small_up small_down} {
+    lassign [dict get $steps $name] rise end input initial
+    set result [settle::step $times $out $rise $end [expr {$ratio * $input}]]
     set final [dict get $result final]
+    set gain [model::gain_at $parameters $initial]
+    set moved [expr {$final - [model::alpha $parameters $gain] * $initial}]
+    dict set figures transfer_$name [list [expr {$moved * [model::loading $parameters $gain]}] $input]
+    if {[string match small_* $name]} continue
+
     set step [dict get $result step]
     set slope [expr {abs([settle::slope $times $out $rise $end])}]
     foreach side {outp outn} {
@@ -237,29 +259,24 @@ proc model::parameters {path half parasitic} {
     dict set figures delay_$name [expr {$leaves - $rise - $slewing}]
     dict set figures tau_$name $tau
     dict set figures slope_$name $slope
-
-    set gain [model::gain_at $parameters $initial]
-    set alpha [model::alpha $parameters $gain]
-    set loading [model::loading $parameters $gain]
-    dict set figures transfer_$name [list [expr {$final - $alpha * $initial}] $input $loading]
   }
 
-  # The gain error from the difference of the two steps, so that a charge
-  # a cycle adds nothing to it. The same charge, from their sum, is printed
-  # beside the offset of the gain levels.
-  lassign [dict get $figures transfer_up] moved_up input_up loading_up
-  lassign [dict get $figures transfer_down] moved_down input_down loading_down
-  set g_up [expr {$moved_up * $loading_up}]
-  set g_down [expr {$moved_down * $loading_down}]
-  set gain_net [expr {($g_up - $g_down) / ($input_up - $input_down)}]
-  dict set parameters gain_error [expr {$gain_net / $ratio - 1.0}]
-  dict set figures step_offset [expr {($g_up + $g_down) / (2 * $gain_net) - ($input_up + $input_down) / 2.0}]
+  # Gain error from the difference of a pair and the charge a cycle from
+  # its sum, so neither leaks into the other; the small pair sets both.
+  foreach pair {{} small_} {
+    lassign [dict get $figures transfer_${pair}up] g_up input_up
+    lassign [dict get $figures transfer_${pair}down] g_down input_down
+    set gain_net [expr {($g_up - $g_down) / ($input_up - $input_down)}]
+    dict set figures ${pair}gain_error [expr {$gain_net / $ratio - 1.0}]
+    dict set figures ${pair}offset [expr {($g_up + $g_down) / (2 * $gain_net) - ($input_up + $input_down) / 2.0}]
+  }
+  dict set parameters gain_error [dict get $figures small_gain_error]
+  dict set parameters input_offset [dict get $figures small_offset]
 
   dict set parameters delay [expr {([dict get $figures delay_up] + [dict get $figures delay_down]) / 2.0}]
   dict set parameters tail_time_constant [expr {([dict get $figures tau_up] + [dict get $figures tau_down]) / 2.0}]
   dict set parameters slew_rate_up [dict get $figures slope_up]
   dict set parameters slew_rate_down [dict get $figures slope_down]
-  dict set parameters common_mode_error [expr {[tcl::mathop::+ {*}$common] / [llength $common] - 1.5}]
   return [list $parameters $figures]
 }
 
@@ -269,25 +286,30 @@ proc model::print_parameters {parameters figures} {
   }
   puts [format "gain_error_ppm = %.1f" [expr {[dict get $parameters gain_error] * 1e6}]]
   puts [format "input_offset_uv = %.3f" [expr {[dict get $parameters input_offset] * 1e6}]]
-  puts [format "step_offset_uv = %.3f" [expr {[dict get $figures step_offset] * 1e6}]]
+  puts [format "hold_shift_ppm = %.2f" [expr {[dict get $parameters hold_shift] * 1e6}]]
   puts [format "parasitic_capacitance_ff = %.1f" [expr {[dict get $parameters parasitic_capacitance] * 1e15}]]
   puts [format "delay_ns = %.3f" [expr {[dict get $parameters delay] * 1e9}]]
   puts [format "tail_time_constant_ns = %.3f" [expr {[dict get $parameters tail_time_constant] * 1e9}]]
+  puts [format "slew_rate_up_vus = %.1f" [expr {[dict get $parameters slew_rate_up] * 1e-6}]]
+  puts [format "slew_rate_down_vus = %.1f" [expr {[dict get $parameters slew_rate_down] * 1e-6}]]
+  puts [format "common_mode_error_mv = %.3f" [expr {[dict get $parameters common_mode_error] * 1e3}]]
+
+  # where they came from, and the large steps' view of the same errors
+  puts [format "large_step_gain_error_ppm = %.1f" [expr {[dict get $figures gain_error] * 1e6}]]
+  puts [format "large_step_offset_uv = %.3f" [expr {[dict get $figures offset] * 1e6}]]
+  puts [format "static_offset_uv = %.3f" [expr {[dict get $figures static_offset] * 1e6}]]
   foreach name {up down} {
     puts [format "delay_%s_ns = %.3f" $name [expr {[dict get $figures delay_$name] * 1e9}]]
     puts [format "tau_%s_ns = %.3f" $name [expr {[dict get $figures tau_$name] * 1e9}]]
   }
-  puts [format "slew_rate_up_vus = %.1f" [expr {[dict get $parameters slew_rate_up] * 1e-6}]]
-  puts [format "slew_rate_down_vus = %.1f" [expr {[dict get $parameters slew_rate_down] * 1e-6}]]
   foreach name {slope_outp_up_vus slope_outn_up_vus slope_outp_down_vus slope_outn_down_vus} {
     puts [format "%s = %.1f" $name [dict get $figures $name]]
   }
-  puts [format "common_mode_error_mv = %.3f" [expr {[dict get $parameters common_mode_error] * 1e3}]]
 }
 
-# Worst difference over the last compared_cycles phase-2 windows: the
-# transistors 1 ns before PHI2 falls, the model in the middle of the next
-# phase 1.
+# Worst difference over the last compared_cycles phase-2 windows that have
+# a phase 1 after them: the transistors 1 ns before PHI2 falls, the model in
+# the middle of the next phase 1.
 proc model::compare {transistor_path model_path half} {
   variable compared_cycles
   set raw [rawfile::read $transistor_path]
@@ -304,32 +326,35 @@ proc model::compare {transistor_path model_path half} {
   if {[llength $windows] != [llength $model_windows]} {
     error "the transistor record has [llength $windows] phase-2 windows and the model's [llength $model_windows]"
   }
-  set first [expr {[llength $windows] - $compared_cycles}]
-  if {$first < 0} {error "record has [llength $windows] phase-2 windows, fewer than $compared_cycles"}
-  foreach window [lrange $windows $first end] {
-    lassign $window rise fall
-    if {$fall - $rise > 100e-9} {error "a stretched window among the last $compared_cycles"}
-  }
 
-  set worst -1
-  set cycle 0
-  foreach window [lrange $windows $first end] model_window [lrange $model_windows $first end] {
-    incr cycle
-    set fall [lindex $window 1]
-    set transistor [settle::at $times $out [expr {$fall - 1e-9}]]
-    set model_fall [lindex $model_window 1]
+  # the model's read in the middle of the phase 1 after each window
+  set reads {}
+  foreach model_window $model_windows {
+    set fall [lindex $model_window 1]
     set read ""
     foreach {direction time} $phi1 {
-      if {$time <= $model_fall} continue
+      if {$time <= $fall} continue
       if {$direction eq "rise"} {
-        set rise1 $time
-      } elseif {[info exists rise1]} {
-        set read [expr {($rise1 + $time) / 2.0}]
+        set start $time
+      } elseif {[info exists start]} {
+        set read [expr {($start + $time) / 2.0}]
         break
       }
     }
-    unset -nocomplain rise1
-    if {$read eq ""} {error "the model record ends before the phase 1 after $model_fall"}
+    unset -nocomplain start
+    if {$read eq ""} break
+    lappend reads $read
+  }
+  set first [expr {[llength $reads] - $compared_cycles}]
+  if {$first < 0} {error "record has [llength $reads] phase-2 windows with a phase 1 after them, fewer than $compared_cycles"}
+
+  set worst -1
+  set cycle 0
+  foreach window [lrange $windows $first [llength $reads]-1] read [lrange $reads $first end] {
+    incr cycle
+    lassign $window rise fall
+    if {$fall - $rise > 100e-9} {error "a stretched window among the last $compared_cycles"}
+    set transistor [settle::at $times $out [expr {$fall - 1e-9}]]
     set difference [expr {[settle::at $model_times $model_out $read] - $transistor}]
     if {abs($difference) > $worst} {
       set worst [expr {abs($difference)}]
@@ -360,34 +385,31 @@ proc model::environment {name} {
 proc model::bench {} {
   set root [file dirname $::here]
   set folder [model::environment SIGNOFF_DIR]
-  set vddd [model::environment SIGNOFF_VDDD]
-  set half [expr {$vddd / 2.0}]
-  set netlist [model::environment SIGNOFF_NETLIST]
 
   # transistors
   set channel [open [file join $root benches model.sp]]
   set deck [read $channel]
   close $channel
   set deck [string map [list \$SIGNOFF_HEADER [model::environment SIGNOFF_HEADER] \
-    \$SIGNOFF_NETLIST $netlist \$ROOT $root] $deck]
+    \$SIGNOFF_NETLIST [model::environment SIGNOFF_NETLIST] \$ROOT $root] $deck]
   set transistors [file join $folder transistors]
   file mkdir $transistors
   set channel [open [file join $transistors model.sp] w]
   puts -nonewline $channel $deck
   close $channel
   cosim::run [file join $transistors model.sp]
-  set transistor_raw [file join $transistors model.raw]
+  model::finish [file join $transistors model.raw] $folder
+}
 
-  # parameters; a circuit that fails at its job gives no figure
-  try {
-    lassign [model::parameters $transistor_raw $half [model::parasitic $netlist]] parameters figures
-  } trap {SETTLE CIRCUIT} {message} {
-    puts "no figure for error_mv: $message"
-    return
-  }
+# parameters from a transistor record, then the same input through the model
+proc model::finish {transistor_raw folder} {
+  set root [file dirname $::here]
+  set vddd [model::environment SIGNOFF_VDDD]
+  set half [expr {$vddd / 2.0}]
+  set parasitic [model::parasitic [model::environment SIGNOFF_NETLIST]]
+  lassign [model::parameters $transistor_raw $half $parasitic] parameters figures
   model::print_parameters $parameters $figures
 
-  # the same input through the model
   set modelled [file join $folder model]
   file mkdir $modelled
   set vvp [cosim::compile $modelled $parameters]
@@ -396,22 +418,15 @@ proc model::bench {} {
   model::print_comparison [model::compare $transistor_raw [file join $modelled model.raw] $half]
 }
 
-proc model::read_parameters {path} {
-  set channel [open $path]
-  set text [read $channel]
-  close $channel
-  set result [dict create]
-  foreach line [split $text \n] {
-    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {dict set result $name $value}
-  }
-  return $result
-}
-
 set arguments $argv
 try {
   switch -- [lindex $arguments 0] {
     "" {
       model::bench
+    }
+    finish {
+      if {[llength $arguments] != 3} {error "usage: model.tcl finish RAWFILE FOLDER"}
+      model::finish [lindex $arguments 1] [lindex $arguments 2]
     }
     parameters {
       if {[llength $arguments] != 2} {error "usage: model.tcl parameters RAWFILE"}
@@ -425,7 +440,7 @@ try {
         [expr {[model::environment SIGNOFF_VDDD] / 2.0}]]
     }
     default {
-      error "usage: model.tcl ?parameters RAWFILE | compare RAWFILE MODEL_RAWFILE?"
+      error "usage: model.tcl ?finish RAWFILE FOLDER | parameters RAWFILE | compare RAWFILE MODEL_RAWFILE?"
     }
   }
 } trap {SETTLE CIRCUIT} {message} {

@@ -170,15 +170,17 @@ switch -- $bench {
   model {
     # start and reset as settle and gain; stretched phases end at output
     # 0.6 (the up step), 1.2, 0 (the down step), -0.6 and -1.2 V, with
-    # normal phases in between, and the output is back at 0 V for a ramp of
-    # 100 normal cycles: up to 1.0 V, 10 cycles of dwell, down to -1.0 V,
-    # 10 cycles of dwell and back to 0 V
+    # normal phases in between, then 0.05 V and back to 0 V (the small
+    # pair, at the ramp's input), for a ramp of 100 normal cycles: up to
+    # 1.0 V, 10 cycles of dwell, down to -1.0 V, 10 cycles of dwell and back
+    # to 0 V. One more cycle gives the model's read in the phase 1 after the
+    # last one.
     set release 5
     set list [cycles $release]
-    foreach {width level} {150 1.2 150 1.2 47.5 -1.2 150 -1.2 150 -1.2 150 -1.2 47.5 1.2 47.5 1.2} {
+    foreach {width level} {150 1.2 150 1.2 47.5 -1.2 150 -1.2 150 -1.2 150 -1.2 47.5 1.2 47.5 1.2 150 0.1 150 -0.1} {
       lappend list [list [expr {$width * 1e-9}] $level]
     }
-    foreach {count level} {20 0.1 10 0 40 -0.1 10 0 20 0.1} {
+    foreach {count level} {20 0.1 10 0 40 -0.1 10 0 20 0.1 1 0} {
       for {set index 0} {$index < $count} {incr index} {lappend list [list $period_high $level]}
     }
     set times [starts $list]

@@ -9,7 +9,8 @@ set script [file join $root tcl model.tcl]
 # the levels at -0.6 and 0.6 V, which is what five static points can show
 set known {
   gain_minus_1v2 2500.0 gain_minus_0v6 5000.0 gain_plus_0v6 4500.0 gain_plus_1v2 2000.0
-  gain_error -400e-6 input_offset 30e-6 delay 2e-9 tail_time_constant 1e-9
+  gain_error -400e-6 large_step_gain_error -100e-6 input_offset 30e-6 hold_shift 50e-6
+  delay 2e-9 tail_time_constant 1e-9
   slew_rate_up 100e6 slew_rate_down 150e6 common_mode_error -5e-3 parasitic_capacitance 0.3e-12
 }
 dict set known gain_zero [expr {1.2 / (0.6 / 4500.0 + 0.6 / 5000.0)}]
@@ -26,7 +27,8 @@ proc gain_curve {parameters level} {
 
 # The model's equations as the transistors would show them: phase 2 slews
 # at the polarity's rate down to slew rate times tau, then settles
-# exponentially, and the virtual ground sits at -Vos + v/A(v).
+# exponentially, and the virtual ground sits at -Vos + v/A(v). Inputs of
+# 0.6 V and more see the large step's gain error.
 # Cycles are {phase-2 width, differential input} as in the schedule; the
 # first release cycles are in reset. scale multiplies every output.
 proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {scale 1.0}} {
@@ -47,7 +49,8 @@ proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {sc
       set gain [gain_curve $parameters $held]
       set loading [expr {1.0 / ($gain * $ci)}]
       set alpha [expr {(1.0 + ($ci + $parasitic_capacitance) * $loading) / (1.0 + ($ci + $cs + $parasitic_capacitance) * $loading)}]
-      set g [expr {$cs / $ci * (1.0 + $gain_error) / (1.0 + ($ci + $cs + $parasitic_capacitance) * $loading)}]
+      set error_now [expr {abs($input) < 0.6 ? $gain_error : $large_step_gain_error}]
+      set g [expr {$cs / $ci * (1.0 + $error_now) / (1.0 + ($ci + $cs + $parasitic_capacitance) * $loading)}]
       set target [expr {$alpha * $held + $g * ($input + $input_offset)}]
       set error [expr {$target - $held}]
       set rate [expr {$error >= 0 ? $slew_rate_up : $slew_rate_down}]
@@ -55,7 +58,7 @@ proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {sc
       set slewing [expr {max(0.0, (abs($error) - $linear) / $rate)}]
       lappend plan [list $start $rise $fall $input $held $target $rate $slewing]
       set end [expr {$target - min(abs($error), $linear) * ($error >= 0 ? 1 : -1) * exp(-($width - $delay - $slewing) / $tail_time_constant)}]
-      set held [expr {$target + ($end - $target) * $cs / ($ci + $cs + $parasitic_capacitance)}]
+      set held [expr {(1.0 + $hold_shift) * $target + ($end - $target) * $cs / ($ci + $cs + $parasitic_capacitance)}]
     }
     set start [expr {$fall + 2.5e-9}]
     incr index
@@ -103,7 +106,7 @@ proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {sc
 proc parameter_cycles {} {
   set result {}
   foreach level {1.2 -1.2 1.2 -1.2 1.2} {lappend result [list 47.5e-9 $level]}
-  foreach {width level} {150 1.2 150 1.2 47.5 -1.2 150 -1.2 150 -1.2 150 -1.2 47.5 1.2 47.5 1.2} {
+  foreach {width level} {150 1.2 150 1.2 47.5 -1.2 150 -1.2 150 -1.2 150 -1.2 47.5 1.2 47.5 1.2 150 0.1 150 -0.1} {
     lappend result [list [expr {$width * 1e-9}] $level]
   }
   return $result
@@ -131,11 +134,16 @@ test model-1.1 {gain curve read back at each level, the sides kept apart} -body 
   }
 } -result {1 1 1 1 1}
 
-test model-1.2 {gain error net of 1/A and the input offset, with their signs} -body {
+test model-1.2 {gain error net of 1/A and the input offset from the small pair, with their signs} -body {
   set result [figures $parameter_text]
-  list [near [dict get $result gain_error_ppm] -400 20] [near [dict get $result input_offset_uv] 30 1] \
-    [near [dict get $result step_offset_uv] 30 2]
-} -result {1 1 1}
+  list [near [dict get $result gain_error_ppm] -400 20] [near [dict get $result large_step_gain_error_ppm] -100 20] \
+    [near [dict get $result input_offset_uv] 30 2] [near [dict get $result large_step_offset_uv] 30 2] \
+    [near [dict get $result static_offset_uv] 30 1]
+} -result {1 1 1 1 1}
+
+test model-1.5 {the output's move at the end of phase 2} -body {
+  near [dict get [figures $parameter_text] hold_shift_ppm] 50 2
+} -result 1
 
 test model-1.3 {delay, tail time constant and the slew rate of each polarity} -body {
   set result [figures $parameter_text]

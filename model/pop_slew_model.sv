@@ -1,33 +1,36 @@
 `timescale 1ns / 1ps
 
+// defaults: the model bench at tt, extracted OTA and CMFB
 module pop_slew_model #(
   // drawn capacitors and the parasitic at each virtual ground
   parameter real sampling_capacitance = 1.0e-12,
   parameter real integrating_capacitance = 2.0e-12,
-  parameter real parasitic_capacitance = 0.3e-12,
+  parameter real parasitic_capacitance = 145.6e-15,
 
   // amplifier gain at the five output levels of the gain bench
-  parameter real gain_minus_1v2 = 3000.0,
-  parameter real gain_minus_0v6 = 6000.0,
-  parameter real gain_zero = 6500.0,
-  parameter real gain_plus_0v6 = 6000.0,
-  parameter real gain_plus_1v2 = 3000.0,
+  parameter real gain_minus_1v2 = 5816.2,
+  parameter real gain_minus_0v6 = 6575.3,
+  parameter real gain_zero = 6554.7,
+  parameter real gain_plus_0v6 = 6534.3,
+  parameter real gain_plus_1v2 = 5759.1,
 
   // static errors, referred to the differential input, and the output's
   // own move when phase 2 ends, as a fraction of the output
-  parameter real gain_error = 0.0,
-  parameter real input_offset = 0.0,
-  parameter real hold_shift = 0.0,
+  parameter real gain_error = 145.3e-6,
+  parameter real input_offset = -11.54e-6,
+  parameter real hold_shift = 25.84e-6,
 
-  // settling of phase 2, times in seconds and slew rates in V/s
-  parameter real delay = 1.5e-9,
-  parameter real tail_time_constant = 2.5e-9,
-  parameter real slew_rate_up = 230.0e6,
-  parameter real slew_rate_down = 250.0e6,
+  // settling of phase 2, times in seconds and slew rates in V/s; the delay
+  // places the fitted tail, which is slower than the start of a step, so it
+  // can fall before the PHI2 edge
+  parameter real delay = -1.906e-9,
+  parameter real tail_time_constant = 1.930e-9,
+  parameter real slew_rate_up = 236.4e6,
+  parameter real slew_rate_down = 232.3e6,
 
   // output common mode
   parameter real common_mode_voltage = 1.5,
-  parameter real common_mode_error = 0.0
+  parameter real common_mode_error = -14.67e-3
 ) (
   input logic phi1,
   input logic phi2,
@@ -110,8 +113,9 @@ module pop_slew_model #(
         v = held + (error >= 0.0 ? 1.0 : -1.0) * slew_rate * (width > delay ? width - delay : 0.0);
 
       // Phase 1 finishes the settling with Cs cut off, so it recovers the
-      // share (Ci + Cp)/(Ci + Cs + Cp) of what phase 2 left; v keeps the
-      // value at the end of phase 2, and the next transfer starts from held.
+      // share (Ci + Cp)/(Ci + Cs + Cp) of what phase 2 left, and the output
+      // moves by hold_shift of itself as the phases change. v keeps the
+      // value at the end of phase 2; the next transfer starts from held.
       held = (1.0 + hold_shift) * target + (v - target) * sampling_capacitance
            / (integrating_capacitance + sampling_capacitance + parasitic_capacitance);
     end

@@ -266,7 +266,7 @@ test model-4.4 {fewer than 100 windows fail} -body {
 source [file join $root tcl cosim.tcl]
 set ideal {
   gain_minus_1v2 1e9 gain_minus_0v6 1e9 gain_zero 1e9 gain_plus_0v6 1e9 gain_plus_1v2 1e9
-  gain_error 0 input_offset 0 delay 0 tail_time_constant 1e-12 slew_rate_up 1e12 slew_rate_down 1e12
+  gain_error 0 input_offset 0 hold_shift 0 delay 0 tail_time_constant 1e-12 slew_rate_up 1e12 slew_rate_down 1e12
 }
 
 proc dwell_schedule {path} {

@@ -5,11 +5,11 @@ STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 TCLSH ?= tclsh
 CELLS := ota cmfb bias tgate lshift clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startup recover)
+SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startup recover model)
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules layout pictures plots table noise offset class-a run test signoff crossings currents clean
+.PHONY: all netlists logic schedules layout pictures plots table noise offset class-a run test signoff crossings currents model-ramp clean
 
 all: netlists logic schedules layout
 
@@ -163,6 +163,11 @@ class-a: all
 	done
 	$(TCLSH) scripts/plots.tcl step doc/class_ab_step.png \
 	  $(foreach corner,$(CLASS_A_CORNERS),class_AB_$(corner)=$(RUNS)/settle_ab_$(corner)/spec/settle/$(corner)/settle.raw sinks_held_$(corner)=$(RUNS)/class_a_$(corner)/spec/settle/$(corner)/settle.raw)
+
+# outside CI: the model alone over a 10,000-cycle ramp, with its typical
+# parameters or PARAMETERS="name=value ..." in SI units
+model-ramp: build/benches/ramp.inc
+	$(TCLSH) tcl/model_ramp.tcl build/model_ramp $(PARAMETERS)
 
 clean:
 	rm -rf build

@@ -277,3 +277,80 @@ tt alone on an idle core (``signoff sim signoff/pop_slew.toml settle
 settle_fine 17.122 to 17.039 ns, slew 233.7 to 233.2 V/µs, tail time
 constants 2.108/1.863 to 2.084/1.907 ns. The largest step is now 0.25 ns,
 as in the integrate bench.
+
+Model: gain error and charge a cycle from the large steps
+---------------------------------------------------------
+
+The first model took its gain error and offset from the two 0.6 V output
+steps (1.2 V of input) and held the output at its value at the end of
+phase 2. At tt it missed the transistors by 0.544 mV. The difference grew
+through both dwells, the model leaking 14 µV a cycle more at +1 V and
+23 µV more at -1 V, and split between the ramp's two directions by about
+75 µV for each volt of input. Two effects were found. The output moves by
+about 26 ppm of itself between the end of phase 2 and the end of the next
+phase 1, and the gain at the ramp's 0.1 V input is about 170 ppm higher
+than that of the 1.2 V steps (+145 against -28 ppm at tt). They partly
+cancel, so modelling the phase-1 move alone made the figure worse
+(0.700 mV). The gain error and the charge added each cycle now come from a
+stretched pair of ±0.1 V input steps, net of the 1/A term, from the
+difference and the sum of the two steps. The move in phase 1 is the
+parameter ``hold_shift``, read after each stretched level, and each
+transfer starts from the output 1 ns before PHI1 falls. The model then met
+the transistors within 0.190 mV at tt and 0.25 to 0.35 mV at the other
+corners.
+
+Model: start of a step inside the switching kick
+------------------------------------------------
+
+Read at the PHI2 edge, the start of the first step after reset fell inside
+that edge's switching kick and was about 100 µV off. The model bench reads
+it 1 ns before PHI1 falls.
+
+Model bench over its time budget at reltol 1e-5
+-----------------------------------------------
+
+With ``reltol=1e-5`` for the whole transient the model deck took 1714 s
+at tt (1745 s with a 1 ns step), over its 1000 s budget. At ``reltol=1e-4``
+it took 864 s, gave error_mv within 3 µV of the tighter run (0.547 against
+0.544 mV at the time) and the same gain curve within 0.01%. The model deck
+runs at ``reltol=1e-4``.
+
+Model: an input constant from time zero
+---------------------------------------
+
+d_cosim starts every input bit at 0, and a value that is constant from
+t = 0 gives Icarus no event, so the model never sees it. Every source in
+the schedules therefore ramps from 0 with the supplies, and every non-zero
+input produces an event.
+
+Stability bench wrote no curves
+-------------------------------
+
+The raw-file reader reads real plots only, and the AC loop gains of the
+stb deck are complex. The deck now ends by copying the phase-2 loop gains
+in dB and their phases into a new real plot over frequency and writing it
+as stb.raw, for the loop-gain plot. Every figure it prints was unchanged
+at the four corners.
+
+Noise estimate: units and measures
+----------------------------------
+
+The first kT/C check of the switches read 8 mV for 64 µV, because it took
+the square root of ``onoise_total``, which ngspice already gives in V rms.
+It is used as it is now. ngspice's ``meas`` does not work on noise plots,
+so the spot densities are read by index from the 20-point-a-decade sweep
+that starts at 1 kHz.
+
+Class AB comparison on the schematics
+-------------------------------------
+
+``signoff sim --at`` takes only a parameter that the deck uses, so it
+could not set the held sink gate voltage of the comparison copy. ``make
+class-a`` writes that voltage into a copy of the netlists for each corner
+(build/class_a/CORNER), which signoff/sweeps/class_a.toml picks with
+``-D copy=CORNER``. Both sides of the comparison are schematic runs, and
+the schematic without estimated wire loads settles in 12.47 ns at tt
+against 9.80 ns extracted: its tail approaches without overshoot and leaves
+the 0.1% band later, while the extracted tail passes through the settled
+value near 10 ns. A band-exit time moves by several ns with such small
+ringing, so the two columns are compared with each other only.

@@ -227,7 +227,7 @@ switch -- $figure {
     append script "plot '$file' using 1:4 with lines linecolor 'grey' title 'PHI1', "
     append script "'$file' using 1:2 with lines linetype 1 linewidth 2 title 'PD', "
     append script "'$file' using 1:3 with lines linetype 2 linewidth 2 title 'READY'\n"
-    append script "set format x '%g'\nset xlabel 'time (µs)'\nset ylabel 'outputs (V)'\n"
+    append script "set format x '%g'\nset xlabel 'time (\u00b5s)'\nset ylabel 'outputs (V)'\n"
     append script "set yrange \[0.9:2.1\]\nset key left top\n"
     append script "plot '$file' using 1:5 with lines linetype 3 title 'OUTP', '$file' using 1:6 with lines linetype 4 title 'OUTN'\n"
     append script "unset multiplot\n"
@@ -236,6 +236,7 @@ switch -- $figure {
 
 set gp [file join $work $figure.gp]
 set channel [open $gp w]
+fconfigure $channel -encoding utf-8
 puts -nonewline $channel $script
 close $channel
 file delete $png

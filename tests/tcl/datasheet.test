@@ -5,6 +5,15 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set table_script [file join $root scripts datasheet_table.tcl]
 set plots_script [file join $root scripts plots.tcl]
 
+# the generated table, read as the UTF-8 it is written in
+proc table {args} {
+  set channel [open |[list tclsh $::table_script {*}$args]]
+  fconfigure $channel -encoding utf-8
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
 # a run folder with the given values.csv lines and extracted cells
 proc run_folder {name lines {cells {}}} {
   set folder [scratch $name]
@@ -38,18 +47,18 @@ set settle_lines {
 }
 
 test datasheet-1.1 {corners, extremes and typical of a max row} -body {
-  set text [exec tclsh $table_script [run_folder run $settle_lines {ota cmfb}] "test run"]
+  set text [table [run_folder run $settle_lines {ota cmfb}] "test run"]
   table_row $text settle
 } -result {{≤ 40} 9.795 15.27 18.51 9.923 9.795 9.795 18.51 ns {settle (extracted cmfb, ota)}}
 
 test datasheet-1.2 {the same values in the other order} -body {
-  set text [exec tclsh $table_script [run_folder run [lreverse $settle_lines]] "test run"]
+  set text [table [run_folder run [lreverse $settle_lines]] "test run"]
   table_row $text settle
 } -result {{≤ 40} 9.795 15.27 18.51 9.923 9.795 9.795 18.51 ns {settle (schematic)}}
 
 test datasheet-1.3 {a min row's corner shows its lowest sample} -body {
   set lines {gain,tt,76.34,dB,schematic gain,tt,70.5,dB,schematic gain,slow_hot,74.83,dB,schematic}
-  set text [exec tclsh $table_script [run_folder run $lines] "test run"]
+  set text [table [run_folder run $lines] "test run"]
   lrange [table_row $text gain] 0 7
 } -result {{≥ 66} {70.5 (worst of 2)} {} 74.83 {} 70.5 70.5 76.34}
 
@@ -59,7 +68,7 @@ test datasheet-1.4 {the mismatch row names its worst sample and the mean} -body 
     {settle_mismatch,slow_cold sample 2,16.0,ns,schematic}
     {settle_mismatch,slow_cold sample 3,14.0,ns,schematic}
   }
-  set text [exec tclsh $table_script [run_folder run $lines] "test run"]
+  set text [table [run_folder run $lines] "test run"]
   lrange [table_row $text settle_mismatch] 2 7
 } -result {{16 (worst of 3, sample 2)} {} {} 14 {15 (mean)} 16}
 

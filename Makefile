@@ -115,12 +115,15 @@ doc/gain_level.png: scripts/plots.tcl $(foreach corner,$(PLOT_CORNERS),$(call ra
 doc/wake_up.png: scripts/plots.tcl $(call raw,integrate,tt)
 	$(TCLSH) scripts/plots.tcl wake $@ "integrate_tt=$(call raw,integrate,tt)"
 
-# the datasheet's electrical table from one signoff run's spec/values.csv
+# the datasheet's electrical and model tables from one signoff run's
+# spec/values.csv and model logs
 TABLE_RUN ?= build/signoff/pop_slew
 TABLE_LABEL ?= signoff run in $(TABLE_RUN)
 table:
 	$(TCLSH) scripts/datasheet_table.tcl $(TABLE_RUN) "$(TABLE_LABEL)" > doc/datasheet_table.rst.tmp
 	mv doc/datasheet_table.rst.tmp doc/datasheet_table.rst
+	$(TCLSH) scripts/model_table.tcl $(TABLE_RUN) "$(TABLE_LABEL)" > doc/datasheet_model.rst.tmp
+	mv doc/datasheet_model.rst.tmp doc/datasheet_model.rst
 
 # a failed run must stop these loops, not the tee behind it
 noise offset class-a: SHELL := /bin/bash

@@ -505,59 +505,68 @@ cells are simulated from their schematics.
 Model
 -----
 
-The real-number model of the integrator works cycle by cycle on the
-differential output and the common mode, with the parameters below taken
-from block simulations at the same corner. It runs in ngspice through
-d_cosim for long ramp records.
+The real-number model (model/pop_slew_model.sv, SystemVerilog) works cycle
+by cycle on the differential output v and the common mode c. It latches
+the input when phase 1 ends, as the bottom-plate switch does, and updates v
+when phase 2 ends:
 
-GAP: the parameters and the agreement are not filled in yet, because the
-model and its bench are not built.
+.. code-block:: text
 
-.. list-table::
-   :header-rows: 1
+   A      = A(held)                 gain curve, linear in between the five levels
+   alpha  = (1 + (Ci + Cp)/(A Ci)) / (1 + (Ci + Cs + Cp)/(A Ci))
+   g      = (Cs/Ci) (1 + e_gain) / (1 + (Ci + Cs + Cp)/(A Ci))
+   target = alpha held + g (vin + Vos)
+   r      = target - held, limited to ±SR tau
+   v      = target - r exp(-(T2 - t_delay - t_slew)/tau)
+   held   = (1 + hold_shift) target + (v - target) Cs/(Ci + Cs + Cp)
 
-   * - Parameter
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - gain at Vod −1.2, −0.6, 0, 0.6, 1.2 V
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - offset Vos
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - slew rates SR+ and SR−
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - tail time constant
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - static gain error e_gain
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - common-mode error
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - parasitic at vg, Cp
-     - GAP
-     - GAP
-     - GAP
-     - GAP
-   * - worst difference from the transistors over 100 cycles (model row, at most 1 mV)
-     - GAP
-     - GAP
-     - GAP
-     - GAP
+t_slew is the time that covers the part of target − held beyond SR·tau at
+the rising or falling slew rate SR, and c = VCM + the common-mode error. held
+is the output at the end of the following phase 1, from which the next
+transfer starts: phase 1 recovers the share of the phase-2 residue that Cs
+no longer loads, and the output moves by hold_shift of itself as the phases
+change. With rst high the model holds v at 0.
+
+Every parameter comes from one transient of ``pop_slew_core`` a corner in
+the model bench (``signoff sim signoff/pop_slew.toml model``), with the
+OTA and the CMFB extracted. After the reset, stretched 150 ns phases end at
+the five output levels of the gain curve, two of them the 0.6 V up and down
+steps that give the slew rates and the tail. A stretched pair of ±0.1 V
+input steps then sets the gain error and the charge added each cycle (Vos),
+both net of the 1/A term. Cs and Ci are the drawn values, and Cp, which acts
+only through 1/A, is estimated from the netlist as the OTA's wiring
+capacitance at vg and the gate oxide of the devices gated by vg. The same
+input then goes through the model in ngspice by d_cosim (Icarus), and the
+model, read in the middle of each phase 1, is compared with the transistors
+1 ns before each PHI2 fall over 100 normal cycles. Their input ramps the
+output up to +1.0 V differential, dwells there for 10 cycles, ramps to
+−1.0 V, dwells again and comes back.
+
+.. include:: datasheet_model.rst
+
+The gain error of steps with 1.2 V of input differs from that at 0.1 V by
+up to 170 ppm (−28 against +145 ppm at tt), so the small pair sets e_gain;
+the large steps' figures are printed beside it. The amplifier's own input
+offset without mismatch is under 0.01 µV, so Vos is a charge added each
+cycle, most likely by the switches. The tail's fitted delay is negative at
+the slow corners, because the tail is slower than the start of a step and
+its fitted exponential starts before the PHI2 edge; the delay only places
+that exponential.
+
+Long records
+~~~~~~~~~~~~
+
+``make model-ramp`` runs the model alone through d_cosim over 10,000
+cycles with the tt parameters, the output ramping 0 to +1 V, to −1 V and
+back to 0 at 0.4 mV a cycle, and compares it with the ideal integrator
+(0.5 times the sum of the sampled inputs).
+
+RAMP_TABLE
+
+Over 10,000 cycles the finite gain makes the integrator leak, with a pole
+near 2A cycles (about 13,000), and the charge added each cycle integrates,
+so the output drifts from the ideal sum by tens of millivolts. The figure
+called nonlinearity is the largest distance from the best straight line
+through output against ideal. It is mostly the gap between the up and the
+down pass of the ramp, which the leak opens, not a curvature of the
+transfer.

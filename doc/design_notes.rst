@@ -354,3 +354,26 @@ against 9.80 ns extracted: its tail approaches without overshoot and leaves
 the 0.1% band later, while the extracted tail passes through the settled
 value near 10 ns. A band-exit time moves by several ns with such small
 ringing, so the two columns are compared with each other only.
+
+CI over 30 minutes with the model bench
+---------------------------------------
+
+The first CI run with the model, the sequencer and the flow (commit
+46267d6) took 2065 s on 8 cores, over its 30 minutes. The model bench's
+four runs took 790 to 994 s, within their 1000 s budget, but added about
+3600 s of CPU time. Three changes followed. The cascode-bias fault had
+rerun the macro's gain bench at every corner (about 200 s a run, 348 s
+for the fault stage), so it now aims at the open-loop gain row of the drawn
+OTA in signoff/ota.toml, whose bench takes about 2 s and which caught it
+at 56.9 to 57.1 dB. The recovery bench, whose runs start last because its
+row is the project's own and which set the end of the run, takes its
+largest time step at 0.5 ns, as the start-up bench does. At tt alone on an
+idle core it took 187 s, its wake figure was unchanged at 1125.4 ns and
+its common-mode readings moved by at most 6 µV, while the settling time of
+its first step, which it only checks against 40 ns, read 11.52 ns against
+9.78 ns at 0.25 ns. The same test on the integrate bench, which gives the
+function rows, moved its settling time by 0.03 ns and saved 22%, but that
+bench was left at 0.25 ns because the recovery bench showed how far a band
+exit can move. The drawn cells' and the crossings' configurations now run
+beside the models configuration. A start-up bench at 1 ns saved 15% and
+moved its first step's settling time by 0.6 ns, and was left at 0.5 ns.

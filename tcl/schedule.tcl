@@ -118,9 +118,10 @@ proc wake_up {release} {
 set bench [lindex $argv 0]
 set wake_cycles 10
 
-# largest time step: the benches that time a band crossing take 0.25 ns,
-# the others read ends of phases or averages
-set steps {integrate 0.25 settle 0.25 gain 0.5 pdcur 1 startup 0.5 recover 0.25 model 0.5 ramp 10}
+# largest time step: the benches of the settling rows take 0.25 ns, the
+# wake-up benches, whose rows end at READY's edge, 0.5 ns, and the others
+# read ends of phases or averages
+set steps {integrate 0.25 settle 0.25 gain 0.5 pdcur 1 startup 0.5 recover 0.5 model 0.5 ramp 10}
 if {![dict exists $steps $bench]} {
   puts stderr "usage: schedule.tcl [join [dict keys $steps] |]"
   exit 2

@@ -561,7 +561,27 @@ cycles with the tt parameters, the output ramping 0 to +1 V, to −1 V and
 back to 0 at 0.4 mV a cycle, and compares it with the ideal integrator
 (0.5 times the sum of the sampled inputs).
 
-RAMP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Gain error of the best line
+     - Offset of the best line
+     - Worst distance from the ideal
+     - Largest distance from the best line
+   * - tt, as fitted
+     - −0.0755%
+     - −74.4 mV
+     - −140.2 mV (cycle 4934, output 0.026 V)
+     - 74.4 mV, 3.72% of the 2 V span
+   * - tt, with Vos = 0
+     - −1.707%
+     - −50.4 mV
+     - −115.8 mV (cycle 4711, output 0.116 V)
+     - 77.7 mV, 3.88% of the span
+
+Runs ``make model-ramp`` and ``make model-ramp PARAMETERS="input_offset=0"``
+at commit 91256e1, model alone, 9999 compared cycles each.
 
 Over 10,000 cycles the finite gain makes the integrator leak, with a pole
 near 2A cycles (about 13,000), and the charge added each cycle integrates,

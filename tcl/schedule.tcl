@@ -115,6 +115,15 @@ proc wake_up {release} {
   return [list $lines [lindex $times end]]
 }
 
+# en raised once the supplies are up, as after a PD release, the
+# amplifier's enable 0.3 us later, both static from then on; rst released
+# in phase 1 of cycle release, as the sequencer does
+proc static_enables {times release} {
+  return [list [logic_source en_in 0 [list [list 100e-9 1]]] \
+    [logic_source amp_en_in 0 [list [list 400e-9 1]]] \
+    [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]]
+}
+
 set bench [lindex $argv 0]
 set wake_cycles 10
 
@@ -147,9 +156,8 @@ switch -- $bench {
     set stop [lindex $times end]
   }
   settle - gain {
-    # en raised once the supplies are up, as after a PD release, the
-    # amplifier's enable 0.3 us later, both static from then on; rst released
-    # in phase 1 of cycle 5 as the sequencer does, then stretched phases only
+    # static enables, rst released in phase 1 of cycle 5, then stretched
+    # phases only
     set release 5
     if {$bench eq "settle"} {
       set list [cycles [expr {$release + 2}]]
@@ -162,10 +170,7 @@ switch -- $bench {
       set list [stretch $list $index]
     }
     set times [starts $list]
-    lappend lines {*}[clock_sources $list]
-    lappend lines [logic_source en_in 0 [list [list 100e-9 1]]]
-    lappend lines [logic_source amp_en_in 0 [list [list 400e-9 1]]]
-    lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
+    lappend lines {*}[clock_sources $list] {*}[static_enables $times $release]
     set stop [lindex $times end]
   }
   model {
@@ -185,10 +190,7 @@ switch -- $bench {
       for {set index 0} {$index < $count} {incr index} {lappend list [list $period_high $level]}
     }
     set times [starts $list]
-    lappend lines {*}[clock_sources $list]
-    lappend lines [logic_source en_in 0 [list [list 100e-9 1]]]
-    lappend lines [logic_source amp_en_in 0 [list [list 400e-9 1]]]
-    lappend lines [logic_source rst_in 1 [list [list [expr {[lindex $times $release] + 5e-9}] 0]]]
+    lappend lines {*}[clock_sources $list] {*}[static_enables $times $release]
     set stop [lindex $times end]
   }
   ramp {

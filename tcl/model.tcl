@@ -59,17 +59,9 @@ proc model::sampled_before {phi1_falls time} {
 proc model::tail {times values edge end final step} {
   set tau [settle::tail_tau $times $values $edge $end $final $step]
   if {$tau eq ""} {settle::fail "settling tail too short for a time constant fit"}
-  set upper [expr {0.02 * abs($step)}]
-  set lower [expr {2e-4 * abs($step)}]
   set points {}
-  foreach time $times value $values {
-    if {$time <= $edge || $time > $end} continue
-    set error_now [expr {abs($value - $final)}]
-    if {$error_now > $upper} {
-      set points {}
-    } elseif {$error_now > $lower} {
-      lappend points [expr {log($error_now) + $time / $tau}]
-    }
+  foreach {time y} [settle::tail_points $times $values $edge $end $final $step] {
+    lappend points [expr {$y + $time / $tau}]
   }
   set intercept [expr {[tcl::mathop::+ {*}$points] / [llength $points]}]
   return [list $tau $intercept]

@@ -85,10 +85,9 @@ proc settle::step {times values edge end expected {band 1e-3} {tolerance 0.01}} 
     tau [settle::tail_tau $times $values $edge $end $final $step]]
 }
 
-# Time constant of the settling tail, fitted to ln|error| between 2% and
-# 0.02% of the step after the last excursion above 2%. Empty when the tail
-# has too few points for a fit.
-proc settle::tail_tau {times values edge end final step} {
+# the settling tail as {time ln|error| ...}, between 2% and 0.02% of the
+# step after the last excursion above 2%
+proc settle::tail_points {times values edge end final step} {
   set upper [expr {0.02 * abs($step)}]
   set lower [expr {2e-4 * abs($step)}]
   set points {}
@@ -101,6 +100,13 @@ proc settle::tail_tau {times values edge end final step} {
       lappend points $time [expr {log($error_now)}]
     }
   }
+  return $points
+}
+
+# Time constant of the settling tail, fitted to its ln|error|. Empty when
+# the tail has too few points for a fit.
+proc settle::tail_tau {times values edge end final step} {
+  set points [settle::tail_points $times $values $edge $end $final $step]
   set count [expr {[llength $points] / 2}]
   if {$count < 3} {return ""}
   set sum_t 0.0

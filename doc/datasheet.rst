@@ -196,12 +196,13 @@ or the mean of the samples for the mismatch row. The last column names the
 bench and the netlist. In every figure of the table the OTA and the CMFB
 are simulated from their extraction by Magic (wiring capacitance included)
 and every other cell from its schematic, which signoff's own table calls
-"met on the schematic". A row with no figure is not built yet.
+"met on the schematic".
 
 .. include:: datasheet_table.rst
 
 Further figures printed by the same benches, from the runs of the plots
-below (extracted OTA and CMFB): the differential loop in phase 2 crosses
+below (extracted OTA and CMFB, on the circuits of commit 03cf11a, which
+the cells and the stb, gain and integrate decks have kept since): the differential loop in phase 2 crosses
 0 dB at 86.5 MHz at tt (74.1 MHz at slow_hot), the phase-1 margin is 49.1°
 at tt and 46.2° at fast_hot, and at tt the macro draws 604.7 µA from VDDA
 (the reference included) and 2.7 µA from VDDD while integrating.
@@ -214,15 +215,15 @@ Step response
    Differential output during the up step of the settle bench (−0.6 to
    0 V, 1.2 V sampled) at the four corners, and its distance from the
    settled value. Runs ``signoff sim signoff/pop_slew.toml settle --corner
-   C --samples 0`` on the circuits of commit 03cf11a, OTA and CMFB
-   extracted (settle 9.80, 15.27, 18.51 and 9.92 ns at tt, slow_cold,
-   slow_hot and fast_hot, the worse of both polarities).
+   C --samples 0`` at commit b6771b3 (``make plots``), OTA and CMFB
+   extracted (settle 9.78, 15.21, 18.48 and 9.85 ns at tt, slow_cold,
+   slow_hot and fast_hot, the worse of both polarities, as in the table).
 
 The output first moves against the step for about 2 ns. The charge that Cs
 delivers reaches the output through Ci before the amplifier responds. The
 falling output then slews on its class AB sink and the rising one on the
 folding current, so the two sides move at about 170 and 48 V/µs at tt and
-the differential slew is 234 V/µs. The output common mode dips by at most
+the differential slew is 233 V/µs. The output common mode dips by at most
 0.14 V during a step (1.360 V at slow_hot).
 
 Loop gain
@@ -282,9 +283,12 @@ sample the settled up and down steps, the differential output from the
 PHI2 edge at the pin to 1 ns before the end of the 150 ns stretched phase,
 are set against the differential input 1 ns before the PHI1 edge that
 sampled it (+1.2 and −1.2 V). With step = g (vin + Vos) for both
-polarities, g and Vos follow, and the gain error is g/0.5 − 1. Runs ``make
-offset`` (``signoff sim signoff/pop_slew.toml settle --corner slow_cold
---samples 30``, then tcl/offset.tcl over the samples' records).
+polarities, g and Vos follow, and the gain error is g/0.5 − 1. Runs at
+commit b6771b3 of the commands of ``make offset`` (``signoff sim
+signoff/pop_slew.toml settle --corner slow_cold --samples 30``, here with
+six runs at once, then tcl/offset.tcl over the samples' records), and of
+tcl/offset.tcl on the record of the settle run at slow_cold without
+mismatch (``make plots``).
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +301,12 @@ offset`` (``signoff sim signoff/pop_slew.toml settle --corner slow_cold
    * - offset, referred to the differential input
      - −0.94 mV
      - 3.45 mV
-     - −7.84 mV (sample 27)
+     - −7.83 mV (sample 27)
      - +0.11 mV
    * - static gain error
      - −0.029%
      - 0.027%
-     - −0.090% (sample 24)
+     - −0.089% (sample 24)
      - −0.036%
 
 Vos is the offset of the whole integrator. It holds the OTA's own offset,
@@ -312,6 +316,12 @@ phase 1 ends, and the finite-gain leak between the two steps' starting
 levels (0 and −0.6 V), about +90 µV. The charge injected when S3 opens at
 the end of phase 2 falls after the measured window and is left out. The
 gain bench reads the OTA's input offset without mismatch as 0.02 µV at tt.
+
+Note that the benches' step check, which holds each settled step to 0.5
+times the sampled input within 1%, passes an input offset of up to about
+±12 mV at the 1.2 V input. The worst sample's offset uses 65% of that, so
+a larger mismatch draw could fail the settling rows on step size before it
+fails them on time.
 
 Noise
 -----
@@ -392,9 +402,9 @@ netlisted schematic (tests/cases/ota_class_a.patch) for this comparison
 alone. Both are simulated from their schematics through the settle bench,
 so the comparison is like for like. Its class AB figures differ from the
 extracted ones of the table: on the schematic the response approaches its
-settled value without overshoot and leaves the 0.1% band at 12.5 ns at tt,
+settled value without overshoot and leaves the 0.1% band at 12.4 ns at tt,
 while the extracted one passes through the settled value near 10 ns and
-stays inside the band from 9.8 ns. Runs ``make class-a``.
+stays inside the band from 9.8 ns. Runs ``make class-a`` at commit b6771b3, with the settle deck's 0.25 ns step.
 
 .. list-table::
    :header-rows: 1
@@ -407,43 +417,43 @@ stays inside the band from 9.8 ns. Runs ``make class-a``.
    * - slew, down step
      - 230.5 V/µs
      - 92.3 V/µs
-     - 216.2 V/µs
+     - 216.1 V/µs
      - 71.7 V/µs
    * - slew, up step
-     - 233.4 V/µs
+     - 233.6 V/µs
      - 92.8 V/µs
      - 215.2 V/µs
      - 72.5 V/µs
    * - falling output, down step
-     - −170.0 V/µs
+     - −169.8 V/µs
      - −51.6 V/µs
-     - −162.0 V/µs
+     - −161.6 V/µs
      - −48.9 V/µs
    * - rising output, down step
-     - 47.9 V/µs
+     - 47.7 V/µs
      - 39.5 V/µs
-     - 33.3 V/µs
+     - 33.2 V/µs
      - 27.6 V/µs
    * - settle to 0.1%, down step
-     - 12.47 ns
-     - 26.16 ns
-     - 18.02 ns
-     - 35.51 ns
+     - 12.42 ns
+     - 26.14 ns
+     - 17.98 ns
+     - 35.49 ns
    * - settle to 0.1%, up step
-     - 12.15 ns
-     - 25.92 ns
-     - 17.30 ns
-     - 35.06 ns
+     - 12.11 ns
+     - 25.90 ns
+     - 17.26 ns
+     - 35.04 ns
    * - tail time constant, down step
-     - 2.01 ns
-     - 3.21 ns
-     - 3.09 ns
-     - 4.48 ns
+     - 2.03 ns
+     - 3.20 ns
+     - 3.10 ns
+     - 4.47 ns
    * - settle to 0.01%, worse step
-     - 17.00 ns
-     - 33.68 ns
-     - 26.34 ns
-     - 46.05 ns
+     - 16.94 ns
+     - 33.64 ns
+     - 26.30 ns
+     - 46.02 ns
    * - lowest output common mode, down step
      - 1.385 V
      - 1.463 V
@@ -545,7 +555,7 @@ output up to +1.0 V differential, dwells there for 10 cycles, ramps to
 .. include:: datasheet_model.rst
 
 The gain error of steps with 1.2 V of input differs from that at 0.1 V by
-up to 170 ppm (−28 against +145 ppm at tt), so the small pair sets e_gain;
+up to 173 ppm (−28 against +145 ppm at tt), so the small pair sets e_gain;
 the large steps' figures are printed beside it. The amplifier's own input
 offset without mismatch is under 0.01 µV, so Vos is a charge added each
 cycle, most likely by the switches. The tail's fitted delay is negative at

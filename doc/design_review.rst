@@ -46,14 +46,14 @@ wire loads.
      - The common-mode stability probe at vg opens the follower pair's rejection loop, never the CMFB loop.
      - blocks cm_phase_margin
      - The common-mode loop is broken at ``cmfb`` between the Cc/Ccr junction and the M3/M4 gates; the differential probe stays at vg. A loop with no 0 dB crossing gives no figure.
-     - stb at every corner prints the common-mode loop gain at 1 MHz beside ``cm_pm_deg``. The planted CMFB fault (Ccr on the wrong phase) was dropped after R14, which showed it fails no row; the circuit fault that moves a model figure replaces it and comes with the model.
+     - stb at every corner prints the common-mode loop gain at 1 MHz beside ``cm_pm_deg``. The planted CMFB fault (Ccr on the wrong phase) was dropped after R14, which showed it fails no row; the circuit fault ``cascode_bias``, which moves a model parameter, replaces it (R14).
      - cm_pm_deg 79.0 to 82.3 degrees, loop gain at 1 MHz 22.4 to 30.5 dB.
    * - R5
      - The settling budget misses 40 ns at the slow corners: wcs caps, 500 ohm of switches and 60 degrees of margin give 42.4 ns.
      - blocks settle, function
      - gm at least 1.25 mS at the slow corners, S2 + S3 at most 500 ohm (four tgate units each, about 410 ohm at slow_cold), phase margin aimed at 70 degrees.
      - settle at slow_cold and slow_hot prints the fitted tail time constant beside ``settle_ns``.
-     - settle_ns 15.3 ns at slow_cold and 18.5 ns at slow_hot, tail tau 4.0 to 4.3 ns and 5.5 to 6.0 ns. On the schematics with estimated wire loads (commit 6fb3f39) the taus were 2.7 to 2.9 ns and 3.2 to 3.8 ns; with the extracted cells slow_hot is over the 3.8 ns of the budget (pending list), while settle keeps 21 ns of margin.
+     - settle_ns 15.3 ns at slow_cold and 18.5 ns at slow_hot, tail tau 4.0 to 4.3 ns and 5.5 to 6.0 ns. On the schematics with estimated wire loads (commit 6fb3f39) the taus were 2.7 to 2.9 ns and 3.2 to 3.8 ns; with the extracted cells both slow corners are over the 3.8 ns of the budget (pending list), while settle keeps 21 ns of margin. In the CI run of commit b6771b3, with the settle deck at a 0.25 ns step, settle_ns read 15.21 and 18.48 ns and the tail tau 3.98 to 4.14 and 5.03 to 5.22 ns.
    * - R6
      - Each output rises on the folding current alone; with I_F from the gm line the rising side slews at 21 V/us and the common mode dips past the follower window.
      - risks settle, settle_mismatch, slew
@@ -70,8 +70,8 @@ wire loads.
      - One gain number can't hold the model within 1 mV; the integrator leaks 0.5 Vod/A a cycle and integrates its offset.
      - risks model
      - The gain bench measures Vod at -1.2, -0.6, 0, 0.6 and 1.2 V and prints the gain between neighbours and the offset; the row is the lowest gain over -0.6 to 0.6 V.
-     - gain at every corner. The model and its ramp bench are not built yet.
-     - Inner gain 74.8 to 76.9 dB, edge gains 69.7 to 75.2 dB (slow_hot lowest), offset 0.02 to 0.04 uV without mismatch. The model is not built yet.
+     - gain at every corner; the model bench at every corner, whose 100-cycle ramp dwells 10 cycles near +1.0 V and near -1.0 V and which prints the worst difference with its cycle and output level. The offset term is fitted from a stretched pair of +-0.1 V input steps, since the amplifier's own offset without mismatch is far smaller than the charge that each cycle adds.
+     - Inner gain 74.8 to 76.9 dB, edge gains 69.7 to 75.2 dB (slow_hot lowest), amplifier offset 0.02 to 0.04 uV without mismatch. The model bench interpolates A over the five levels and integrates a Vos of -2.8 to -20.7 uV a cycle; In the CI run of commit b6771b3, error_mv 0.190, 0.251, 0.294 and 0.347 mV at tt, slow_cold, slow_hot and fast_hot (limit 1 mV), the worst at fast_hot at the end of the return ramp (cycle 100, output near 0 V), after the error grew through the -1 V dwell. A model that took its gain error and offset from the 0.6 V steps missed by 0.544 mV at tt (design notes).
    * - R9
      - The wake figure ended at the end of a stretched phase, and the count had no room for CMFB convergence.
      - risks wake
@@ -83,7 +83,7 @@ wire loads.
      - risks CI landing
      - Stretched phases of 150 ns, tight tolerances only in the gain and settle decks, coarse time steps elsewhere, per-bench CPU budgets.
      - The CI log prints the wall time of every simulation run (one ngspice thread each) and of the whole run.
-     - The CI run of commit 99c365a took 1314 s on 8 cores, that of dec6f67 1437 s (632 s at commit 6fb3f39, on the schematics and without the recover bench). The slowest runs were startup (291 to 326 s an order), integrate (272 to 308 s a corner) and recover (211 to 233 s).
+     - The CI run of commit 99c365a took 1314 s on 8 cores, that of dec6f67 1437 s (632 s at commit 6fb3f39, on the schematics and without the recover bench). The slowest runs were startup (291 to 326 s an order), integrate (272 to 308 s a corner) and recover (211 to 233 s). With the model bench, the CI run of commit b6771b3 took 1539 s (R13).
    * - S1
      - No run pairs high VDDA with low VDDD, the worst case for the level shifters; a shifter that just passes slow_cold can stick or delay an edge past the 2.5 ns gap while READY still rises.
      - risks function
@@ -101,7 +101,7 @@ wire loads.
      - blocks model
      - PHI1 and PHI2 in the input vector, vin latched when phase 1 ends, v updated when phase 2 ends, every bridge delay set, the model read in the middle of the next phase 1, e_gain net of the 1/A term.
      - A model test with an input step in the middle of phase 2 and a 10-cycle constant dwell; the model row at every corner.
-     - Not built yet: the model, its bench and the test come with the model (pending list).
+     - tcltest ``model-5.1`` (through d_cosim: an input step in the middle of phase 2 is taken one cycle later, and ten cycles of constant input integrate with no input event) passes; the input vector holds PHI1, PHI2, rst and vin in uV, every bridge and d_cosim delay is 1 ps. e_gain is taken net of the 1/A term. The model row is met at every corner (R8).
    * - R12
      - Device-current figures break every extracted run, since the extracted OTA is flat and renumbered.
      - breaks CI
@@ -113,13 +113,13 @@ wire loads.
      - risks CI
      - Model bench budget 1 ks a corner, one transient a corner; the lock lists the longest benches first; one full run on 8 cores timed before landing.
      - The CI log's run times; the README's record.
-     - 1314 s on 8 cores without the model bench (commit 99c365a; README, "Run time"). The settle runs took 77 to 97 s against 60 s; in the dec6f67 run 87 to 123 s, three of them just over twice it (design notes). The model bench's time is not known yet.
+     - The model bench took 790 to 994 s a corner in CI (budget 1000 s). With it, the first full CI run took 2065 s on 8 cores (commit 46267d6), over 30 minutes; the cascode-bias fault moved to the drawn OTA's own gain row, the recovery bench's step and the configurations run side by side brought it to 1539 s in the CI run of commit b6771b3 (design notes; README, "Run time").
    * - R14
      - An extractor that raises an error makes a dead circuit a crash, not a failed row; the Ccr fault fails no row.
      - breaks CI
      - steps.tcl and gain.tcl print "no figure for NAME: reason" and exit 0 when the circuit fails at its job (wrong, inverted, flat or unsettled step, no stretched phase), and exit 1 only for a missing, truncated or garbled record. The second circuit fault is one that fails a row and moves a model parameter.
      - tcltest ``steps-2.1`` to ``steps-2.5`` and ``gain-2.*`` (exit 0, no figure), ``steps-3.1`` to ``steps-3.4`` and ``gain-3.*`` (exit 1); the two circuit faults in CI.
-     - All cases pass. ``iref_open`` was caught in CI by the settle row at all four corners, as a row with no figure and not as a crash (see R3). The second circuit fault (M15/M16 gates on the wrong bias, failing gain) comes with the model (pending list).
+     - All cases pass. ``iref_open`` was caught in CI by the settle row at all four corners, as a row with no figure and not as a crash (see R3). ``cascode_bias`` (tests/faults/cascode_bias.patch, M15/M16 gates on vbn instead of vbnc in the schematic and the layout) was caught in the CI run of commit b6771b3 by the gain row of the drawn OTA at every corner of signoff/ota.toml, 56.9 to 57.1 dB against 66 (76.2 dB unpatched at tt); the same patch gave 57.3 dB in the macro's gain bench at tt, so it moves the gain curve that the model takes.
    * - R15
      - The rule script's tests can't tell a right script from a wrong one: a nearest-edge LU.b reads 0 um for a strip tied at one end, and spacing cases fail whether or not width and run are applied.
      - risks layout-rules

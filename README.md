@@ -23,9 +23,10 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 
 | Row | Limit | Typical (tt) | Worst corner | Bench |
 |---|---|---|---|---|
+| model: 100 integrate phases of a ramp over ±1.0 V, model against transistors | ≤ 1 mV | 0.19 mV | 0.35 mV (fast_hot) | model |
 | function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 9.88 ns | 19.04 ns (slow_hot) | integrate |
-| settle: both polarities, analog core | ≤ 40 ns | 9.80 ns | 18.51 ns (slow_hot) | settle |
-| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 16.18 ns (sample 16) | settle |
+| settle: both polarities, analog core | ≤ 40 ns | 9.78 ns | 18.48 ns (slow_hot) | settle |
+| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 16.13 ns (sample 16) | settle |
 | gain: lowest over Vod −0.6 to 0.6 V | ≥ 66 dB | 76.3 dB | 74.8 dB (slow_hot) | gain |
 | phase_margin: differential loop, phase 2 | ≥ 60° | 74.7° | 71.9° (fast_hot) | stb |
 | cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 80.9° | 79.0° (slow_hot) | stb |
@@ -34,13 +35,19 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 | recover_wake (project row): as wake, from OUTP, OUTN and vg forced to VDDA | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | recover |
 | power: 10 normal cycles after READY | ≤ 3 mW | 2.00 mW | | integrate |
 | pd_current: fast_hot, clocks and reference running | ≤ 2 µA | | 0.67 µA (fast_hot) | pdcur |
-| slew (stretch): worse polarity | ≥ 150 V/µs | 234 V/µs | 210 V/µs (slow_hot) | settle |
-| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 17.1 ns | | settle |
-| model, sequencer_bench, sequencer_reset, flow_* | | not built | | |
+| sequencer_bench: self-checking sequencer bench around the model | 0 failures | 0 | | sequencer |
+| sequencer_reset: outputs unknown after PD from an unknown state, RTL and cell netlist | 0 | 0 | | sequencer |
+| flow_setup_slack: worst over the slow and fast Liberty, 5% derate, routed | ≥ 0 ns | | 9.263 ns | flow |
+| flow_hold_slack: as above | ≥ 0 ns | | 0.121 ns | flow |
+| flow_violations: route DRC | 0 | | 0 | flow |
+| slew (stretch): worse polarity | ≥ 150 V/µs | 233 V/µs | 210 V/µs (slow_hot) | settle |
+| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 17.0 ns | | settle |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI runs of commits dec6f67 and 99c365a (the same figures in both), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). signoff's own table calls these rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst).
+Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit b6771b3 (`.ci/run` on a clean clone, every configuration SIGNOFF PASS), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners: setup 9.263 ns at slow, 9.689 ns at fast, hold 0.355 ns at slow, 0.121 ns at fast. The sequencer bench's ten checks (synchroniser, en_timing, amp_en_timing, wake_count, wake_count_longest, ready_with_rst, ready_settled, pd_during_count, pd_short_pulse, clock_stopped) all passed. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst). doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
 
-Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the extracted cells moved the settling figures at tt by more than 10% (settle 8.63 to 9.80 ns, function_tt 8.81 to 9.88 ns) and the worst corner by 7 to 8% (settle 17.30 to 18.51 ns, function 17.61 to 19.04 ns); the fast_hot phase margin fell from 73.3° to 71.9°. Every other row moved by 2% or less.
+The settle bench takes its largest time step at 0.25 ns since commit 3454bb4 (0.1 ns before), which moved its figures by at most 0.08 ns at tt, and the recovery bench 0.5 ns since commit 91256e1 (design notes).
+
+Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the extracted cells (CI run of commit dec6f67) moved the settling figures at tt by more than 10% (settle 8.63 to 9.80 ns, function_tt 8.81 to 9.88 ns) and the worst corner by 7 to 8% (settle 17.30 to 18.51 ns, function 17.61 to 19.04 ns); the fast_hot phase margin fell from 73.3° to 71.9°. Every other row moved by 2% or less.
 
 ## Layout
 
@@ -58,6 +65,14 @@ Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the
 The input pair is a two-row common centroid (ABBAABBA over BAABBAAB) with a dummy at each row end; the follower groups are interleaved ABBA, the folding sources and cascodes ABAB. Every NMOS group sits in a substrate tie ring and every PMOS group in an NWell ring of well ties. The device rows are centred on one axis, but the routing is not a mirror image: both folding-node lanes run on the left and both vg lanes on the right. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 3.50 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
 
 Wiring capacitance of each net, summed over every extracted capacitor on it (to the supplies and to other nets; the device junctions are in the transistor models), against twice the schematic's estimate (the plan's budget): vgp/vgn 29.4/28.2 fF (40), outp/outn 21.2/21.8 fF in `ota` (60), ap/an 16.7/15.8 fF and bp/bn 19.2/18.6 fF (20), but xp/xn 43.9/44.1 fF (30) and the `cmfb` net 51.9 fF in `ota` plus 24.0 fF in `cmfb` (30). Each folding node runs from the input pair up to the M3/M4 and M13/M14 rows: about 10 fF of it is to the VDDA well under the M3/M4 row, 6.2 fF to the other folding node and 3 to 6 fF each to `cmfb`, vg, the output and the cascode lines. The `cmfb` net has 40 fF to VDDA, and 18 fF of that is the M3/M4 channel area itself (42 fingers of 5 × 1 µm): the kit's Magic extraction rules count poly over well at 87 aF/µm² for transistor gates too (their `allpoly` holds the FET types), on top of the gate capacitance in the transistor model. One 5 µm wide hv PMOS placed alone by the kit's generator and extracted by Magic with the kit's rules (`extract all`, `ext2spice cthresh 0`, a one-off run not kept in the project) gave 0.60, 1.14 and 2.21 fF from gate to well at l = 1, 2 and 4 µm. Without that share the `cmfb` net in `ota` has about 34 fF of wiring. Both overruns stand in signoff/pending. Read from the extracted netlists of the CI runs of commits dec6f67 and 99c365a (build/signoff/pop_slew/netlists).
+
+## Model
+
+model/pop_slew_model.sv is a real-number SystemVerilog model of the integrator, cycle by cycle, with the gain as a curve over the output, the static gain error, the charge added each cycle (as an input offset), the settling tail after a delay, the slew rate of each polarity, the output's move between phases and the output common-mode error. model/pop_slew_cosim.sv puts it behind one input vector (PHI1, PHI2, rst and the differential input in µV) and one output vector (the output in µV) for ngspice's d_cosim with Icarus. The model bench (tcl/model.tcl) runs one transient of `pop_slew_core` a corner, fits every parameter from its stretched phases, runs the same input through the model and prints `error_mv`, the worst difference over 100 integrate phases of a ramp over ±1.0 V, with the cycle and level where it arises. doc/datasheet.rst lists the parameters at each corner.
+
+## Sequencer and flow
+
+`wake_seq` (rtl/wake_seq.sv) is checked by a self-checking Icarus testbench around the RTL and the model (benches/wake_seq_tb.sv), which prints each check by name and `failures`, and by a reset test (benches/wake_seq_reset_tb.sv) that starts every flop unknown, holds PD and counts the outputs that are not 0 or 1, on the RTL and on the kit-cell netlist that the transistor benches simulate. tcl/sequencer.tcl runs both. flow/wake_seq.tcl runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, config in flow/config.mk and flow/wake_seq.sdc) on the same RTL to a routed database under build/flow, then extracts it and times it at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5% derate, and prints the worst setup and hold slack and the route DRC count.
 
 ## Ports
 
@@ -80,7 +95,7 @@ The leaf cells keep the ports of the architecture, with two changes. `vbn` of `b
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, xschem, Yosys with `read_slang`, Magic and netgen (layout, extraction, LVS), KLayout (DRC; its Python module for the layout pictures), Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every item still failing is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models and its d_cosim library for Icarus (ivlng.so and ivlng.vpi), xschem, Yosys with `read_slang`, Icarus Verilog (iverilog and vvp, 13.0 here), OpenROAD with the stock OpenROAD flow (ORFS) under `FLOW_HOME` (default /opt/orfs/flow), Magic and netgen (layout, extraction, LVS), KLayout (DRC; its Python module for the layout pictures), Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges the figures against the specification. The datasheet's plots need gnuplot (Debian's `gnuplot-nox`, `apt-get install gnuplot-nox`), which CI does not use. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every item still failing is listed in `signoff/pending`.
 
     make run     # builds from source and runs the whole macro at typical: wake-up, steps, power
     make test    # builds from source and runs the tcltest suite of the extractors
@@ -91,22 +106,31 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
     make pictures   # doc/ota_layout.png and doc/cmfb_layout.png from those builds ($PYTHON_EXE with KLayout's module)
     make crossings  # the analog rows and the clocks at nine crossings of the specification's ranges (doc/corners.rst)
     make currents   # the OTA's device currents on the schematic at four corners (doc/design_review.rst, R2 and R6)
+    make model-ramp # the model alone over a 10,000-cycle ramp, tt parameters or PARAMETERS="name=value ..."
+    make plots      # the datasheet's curves (doc/*.png) from runs under build/runs, and the layout pictures
+    make noise      # input-referred noise estimate and the switches' kT/C check at four corners
+    make offset     # offset and gain error over the settle bench's 30 mismatch samples at slow_cold
+    make class-a    # class AB against the OTA with its sinks held at their quiescent bias (schematics, tt and slow_hot)
+    make table TABLE_RUN=build/signoff/pop_slew TABLE_LABEL="..."   # doc/datasheet_table.rst from a signoff run
 
 ## Run time
 
-The CI run of commit 99c365a (`.ci/run` on a clean clone, empty HOME) took 1314 s on 8 cores: 1277 s in `signoff run signoff/pop_slew.toml` (its IREF fault 98 s of that), 15 s in the crossings configuration, 10 s in signoff/ota.toml and 6 s in signoff/cmfb.toml (DRC, LVS, extraction, the cell's row and, for the OTA, the layout fault), under a second for the rule script and a few seconds for the tcltest suite. The run of commit dec6f67 before it took 1437 s, and the run of commit 03cf11a after it 1396 s; all three gave the same figures. Each simulation run is one ngspice thread, and the runs shared the 8 cores. Its wall time in the 99c365a run was:
+The CI run of commit b6771b3 (`.ci/run` on a clean clone, empty HOME) took 1539 s on 8 cores. `signoff run signoff/pop_slew.toml` took 1528 s of that (its spec stage 1468 s, its two faults 59 s), and the drawn cells' and the crossings' configurations ran beside it in 14 to 23 s each (DRC, LVS, extraction, the cell's row and, for the OTA, its two faults). The tcltest suite and the rule script take a few seconds. Each simulation run is one ngspice thread, or one command bench, and the runs shared the 8 cores. Their wall times in that run:
 
 | Bench | Time a corner | Budget |
 |---|---|---|
-| integrate | 272 to 308 s | 300 s |
-| startup | 291 to 326 s an order | 300 s |
-| recover | 211 to 233 s | (as integrate) 300 s |
-| settle | 77 to 81 s; mismatch samples 79 to 97 s | 60 s |
-| gain | 138 to 171 s | 100 s |
-| pdcur | 125 s | 90 s |
-| stb | 6 to 8 s | 5 s |
-| ota_ac (signoff/ota.toml) | 1 to 2 s | |
-| cmfb_sense (signoff/cmfb.toml) | 4 to 5 s | |
-| clocks (crossings) | 12 to 14 s | |
+| model | 812 to 892 s | 1000 s |
+| integrate | 298 to 337 s | 300 s |
+| startup | 281 to 308 s an order | 300 s |
+| recover | 163 to 192 s | (as integrate) 300 s |
+| settle | 57 to 78 s, mismatch samples included | 60 s |
+| gain | 136 to 154 s | 100 s |
+| pdcur | 117 s | 90 s |
+| stb | 7 to 9 s | 5 s |
+| flow | 54 s, once | 300 s |
+| sequencer | under 1 s, once | |
+| ota_ac (signoff/ota.toml) | 2 to 3 s | |
+| cmfb_sense (signoff/cmfb.toml) | 9 to 11 s | |
+| clocks (crossings) | 17 to 21 s | |
 
-The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics (`signoff sim signoff/pop_slew.toml settle --corner tt --samples 0`, with and without `--schematic`). In the dec6f67 run three mismatch samples of settle (122 to 123 s) ran just over twice their budget; the design notes hold that failure. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The CI run of commit 46267d6 before it, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -113,7 +113,7 @@ wire loads.
      - risks CI
      - Model bench budget 1 ks a corner, one transient a corner; the lock lists the longest benches first; one full run on 8 cores timed before landing.
      - The CI log's run times; the README's record.
-     - The model bench took 790 to 994 s a corner in CI (budget 1000 s). With it, the first full CI run took 2065 s on 8 cores (commit 46267d6), over 30 minutes; the cascode-bias fault moved to the drawn OTA's own gain row, the recovery bench's step and the configurations run side by side brought it to 1539 s in the CI run of commit b6771b3 (design notes; README, "Run time").
+     - The model bench took 790 to 994 s a corner in CI (budget 1000 s). With it, the first full CI run took 2065 s on 8 cores (commit 46267d6), over 30 minutes; the cascode-bias fault moved to the drawn OTA's own gain row, the recovery bench's step and the configurations run side by side brought it to 1539 s in the CI run of commit b6771b3 and 1342 s in that of commit dee18ee (design notes; README, "Run time").
    * - R14
      - An extractor that raises an error makes a dead circuit a crash, not a failed row; the Ccr fault fails no row.
      - breaks CI

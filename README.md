@@ -43,7 +43,7 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 | slew (stretch): worse polarity | ≥ 150 V/µs | 233 V/µs | 210 V/µs (slow_hot) | settle |
 | settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 17.0 ns | | settle |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit b6771b3 (`.ci/run` on a clean clone, every configuration SIGNOFF PASS), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners: setup 9.263 ns at slow, 9.689 ns at fast, hold 0.355 ns at slow, 0.121 ns at fast. The sequencer bench's ten checks (synchroniser, en_timing, amp_en_timing, wake_count, wake_count_longest, ready_with_rst, ready_settled, pd_during_count, pd_short_pulse, clock_stopped) all passed. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst). doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
+Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit b6771b3 (`.ci/run` on a clean clone, every configuration SIGNOFF PASS; the run of commit dee18ee gave the same figures), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners: setup 9.263 ns at slow, 9.689 ns at fast, hold 0.355 ns at slow, 0.121 ns at fast. The sequencer bench's ten checks (synchroniser, en_timing, amp_en_timing, wake_count, wake_count_longest, ready_with_rst, ready_settled, pd_during_count, pd_short_pulse, clock_stopped) all passed. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst). doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
 
 The settle bench takes its largest time step at 0.25 ns since commit 3454bb4 (0.1 ns before), which moved its figures by at most 0.08 ns at tt, and the recovery bench 0.5 ns since commit 91256e1 (design notes).
 
@@ -133,4 +133,4 @@ The CI run of commit b6771b3 (`.ci/run` on a clean clone, empty HOME) took 1539 
 | cmfb_sense (signoff/cmfb.toml) | 9 to 11 s | |
 | clocks (crossings) | 17 to 21 s | |
 
-The CI run of commit 46267d6 before it, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The CI run of commit dee18ee after it, with the same figures, took 1342 s (pop_slew 1331 s; model 669 to 762 s a corner, integrate 270 to 293 s, startup 231 to 263 s, recover 149 to 166 s, settle 47 to 68 s, gain 122 to 141 s); run times vary by about 15% between runs on this machine. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -20,16 +20,7 @@ proc vector_max {values} {
 
 # stretched integrate phases (PHI2 high for more than 100 ns) as {rise fall}
 proc stretched {times phi2} {
-  set result {}
-  set rise ""
-  foreach {direction time} [settle::edges $times $phi2 [expr {[vector_max $phi2] / 2.0}]] {
-    if {$direction eq "rise"} {
-      set rise $time
-    } elseif {$rise ne "" && $time - $rise > 100e-9} {
-      lappend result [list $rise $time]
-    }
-  }
-  return $result
+  settle::windows $times $phi2 [expr {[vector_max $phi2] / 2.0}] 100e-9
 }
 
 # the up step of a settle record: time from the PHI2 edge at the pin, the

@@ -16,19 +16,14 @@ proc measure {path half} {
 
   # output and virtual ground 1 ns before each stretched phase ends
   set levels [dict create]
-  set rise ""
-  foreach {direction time} [settle::edges $times [rawfile::vector $raw v(phi2)] $half] {
-    if {$direction eq "rise"} {
-      set rise $time
-    } elseif {$rise ne "" && $time - $rise > 100e-9} {
-      set at [expr {$time - 1e-9}]
-      set vod [settle::at $times $out $at]
-      set nominal [expr {round($vod / 0.6) * 6}]
-      if {abs($vod - $nominal / 10.0) > 0.06} {
-        settle::fail [format "output at %.4f V, not near a 0.6 V step" $vod]
-      }
-      dict set levels $nominal [list $vod [settle::at $times $vg $at]]
+  foreach window [settle::windows $times [rawfile::vector $raw v(phi2)] $half 100e-9] {
+    set at [expr {[lindex $window 1] - 1e-9}]
+    set vod [settle::at $times $out $at]
+    set nominal [expr {round($vod / 0.6) * 6}]
+    if {abs($vod - $nominal / 10.0) > 0.06} {
+      settle::fail [format "output at %.4f V, not near a 0.6 V step" $vod]
     }
+    dict set levels $nominal [list $vod [settle::at $times $vg $at]]
   }
   foreach nominal {-12 -6 0 6 12} {
     if {![dict exists $levels $nominal]} {

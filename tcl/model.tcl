@@ -20,21 +20,7 @@ namespace eval model {
   variable gate_capacitance 3.1e-3
 }
 
-# phase-2 windows as {rise fall}, and the PHI1 falls
-proc model::windows {times phi2 half} {
-  set result {}
-  set rise ""
-  foreach {direction time} [settle::edges $times $phi2 $half] {
-    if {$direction eq "rise"} {
-      set rise $time
-    } elseif {$rise ne ""} {
-      lappend result [list $rise $time]
-      set rise ""
-    }
-  }
-  return $result
-}
-
+# the PHI1 falls
 proc model::falls {times values half} {
   set result {}
   foreach {direction time} [settle::edges $times $values $half] {
@@ -153,7 +139,7 @@ proc model::parameters {path half parasitic} {
   set outn [rawfile::vector $raw v(outn)]
   set vg [rawfile::vector $raw vg_diff]
   set phi1_falls [model::falls $times [rawfile::vector $raw v(phi1)] $half]
-  set windows [model::windows $times [rawfile::vector $raw v(phi2)] $half]
+  set windows [settle::windows $times [rawfile::vector $raw v(phi2)] $half]
 
   # output, virtual ground and common mode 1 ns before each stretched window
   # ends, and the output 1 ns before the phase 1 ends on either side
@@ -307,12 +293,12 @@ proc model::compare {transistor_path model_path half} {
   set raw [rawfile::read $transistor_path]
   set times [rawfile::vector $raw time]
   set out [rawfile::difference $raw v(outp) v(outn)]
-  set windows [model::windows $times [rawfile::vector $raw v(phi2)] $half]
+  set windows [settle::windows $times [rawfile::vector $raw v(phi2)] $half]
 
   set model [rawfile::read $model_path]
   set model_times [rawfile::vector $model time]
   set model_out [rawfile::vector $model v(v_model)]
-  set model_windows [model::windows $model_times [rawfile::vector $model v(phi2_src)] $half]
+  set model_windows [settle::windows $model_times [rawfile::vector $model v(phi2_src)] $half]
   set phi1 [settle::edges $model_times [rawfile::vector $model v(phi1_src)] $half]
 
   if {[llength $windows] != [llength $model_windows]} {

@@ -44,24 +44,9 @@ proc ramp {folder parameters} {
 
   # best straight line through the model's output against the ideal
   set count [llength $pairs]
-  set sum_x 0.0
-  set sum_y 0.0
-  foreach pair $pairs {
-    lassign $pair x y
-    set sum_x [expr {$sum_x + $x}]
-    set sum_y [expr {$sum_y + $y}]
-  }
-  set mean_x [expr {$sum_x / $count}]
-  set mean_y [expr {$sum_y / $count}]
-  set covariance 0.0
-  set variance 0.0
-  foreach pair $pairs {
-    lassign $pair x y
-    set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
-    set variance [expr {$variance + ($x - $mean_x) ** 2}]
-  }
-  set slope [expr {$covariance / $variance}]
-  set intercept [expr {$mean_y - $slope * $mean_x}]
+  set fit [settle::line_fit [concat {*}$pairs]]
+  if {$fit eq ""} {error "the ideal output never moves"}
+  lassign $fit slope intercept
 
   set worst 0.0
   set worst_line 0.0

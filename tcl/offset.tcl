@@ -23,13 +23,8 @@ proc steps {path} {
   set in [rawfile::difference $raw v(inp) v(inn)]
   set phi1_edges [settle::edges $times [rawfile::vector $raw v(phi1)] $half]
   set result [dict create]
-  set rise ""
-  foreach {direction time} [settle::edges $times $phi2 $half] {
-    if {$direction eq "rise"} {
-      set rise $time
-      continue
-    }
-    if {$rise eq "" || $time - $rise <= 100e-9} continue
+  foreach window [settle::windows $times $phi2 $half 100e-9] {
+    lassign $window rise time
     set sampled ""
     foreach {direction1 time1} $phi1_edges {
       if {$direction1 eq "fall" && $time1 < $rise} {set sampled $time1}

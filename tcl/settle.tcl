@@ -45,6 +45,21 @@ proc settle::edges {times values level} {
   return $result
 }
 
+# high pulses of a clock as {rise fall}, those over min_width only
+proc settle::windows {times values level {min_width 0}} {
+  set result {}
+  set rise ""
+  foreach {direction time} [settle::edges $times $values $level] {
+    if {$direction eq "rise"} {
+      set rise $time
+    } elseif {$rise ne ""} {
+      if {$time - $rise > $min_width} {lappend result [list $rise $time]}
+      set rise ""
+    }
+  }
+  return $result
+}
+
 # Settling of one step from edge to end, where the value at end is taken as
 # settled. The step must match expected (sign included) within tolerance, so
 # a dead, inverted or flat response gives no figure. A record that enters the
@@ -107,24 +122,33 @@ proc settle::tail_points {times values edge end final step} {
 # the tail has too few points for a fit.
 proc settle::tail_tau {times values edge end final step} {
   set points [settle::tail_points $times $values $edge $end $final $step]
+  if {[llength $points] < 6} {return ""}
+  lassign [settle::line_fit $points] slope
+  if {$slope eq "" || $slope >= 0} {return ""}
+  return [expr {-1.0 / $slope}]
+}
+
+# least-squares line through {x y ...}: {slope intercept}, or empty when
+# every x is the same
+proc settle::line_fit {points} {
   set count [expr {[llength $points] / 2}]
-  if {$count < 3} {return ""}
-  set sum_t 0.0
+  set sum_x 0.0
   set sum_y 0.0
-  foreach {time y} $points {
-    set sum_t [expr {$sum_t + $time}]
+  foreach {x y} $points {
+    set sum_x [expr {$sum_x + $x}]
     set sum_y [expr {$sum_y + $y}]
   }
-  set mean_t [expr {$sum_t / $count}]
+  set mean_x [expr {$sum_x / $count}]
   set mean_y [expr {$sum_y / $count}]
   set covariance 0.0
   set variance 0.0
-  foreach {time y} $points {
-    set covariance [expr {$covariance + ($time - $mean_t) * ($y - $mean_y)}]
-    set variance [expr {$variance + ($time - $mean_t) ** 2}]
+  foreach {x y} $points {
+    set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
+    set variance [expr {$variance + ($x - $mean_x) ** 2}]
   }
-  if {$variance == 0 || $covariance >= 0} {return ""}
-  return [expr {-$variance / $covariance}]
+  if {$variance == 0} {return ""}
+  set slope [expr {$covariance / $variance}]
+  return [list $slope [expr {$mean_y - $slope * $mean_x}]]
 }
 
 # Slope between 20% and 80% of the step from edge to end, in V/s, with the

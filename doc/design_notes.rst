@@ -377,3 +377,22 @@ bench was left at 0.25 ns because the recovery bench showed how far a band
 exit can move. The drawn cells' and the crossings' configurations now run
 beside the models configuration. A start-up bench at 1 ns saved 15% and
 moved its first step's settling time by 0.6 ns, and was left at 0.5 ns.
+
+Datasheet table under an empty locale
+-------------------------------------
+
+The first CI run with the datasheet scripts (commit d2f190b) failed three
+tcltest cases. CI runs with an empty environment, where tclsh takes
+ISO 8859-1 as its system encoding, so the ≤ and ≥ of the generated table
+were read back as three characters each. The table and plot scripts now
+write UTF-8 whatever the locale, with their own characters as escapes, and
+the tests read the table as UTF-8.
+
+CI start time overwritten
+-------------------------
+
+The loop that prints each run's time, widened to the command benches'
+logs, named its variable ``start``, the name of CI's own start time. The
+last line's arithmetic then failed, and under ``set -e`` CI would have
+ended red after every check had passed (CI run of commit 46267d6). The
+loop's variable is now ``command_file``.

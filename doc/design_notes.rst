@@ -393,6 +393,6 @@ CI start time overwritten
 
 The loop that prints each run's time, widened to the command benches'
 logs, named its variable ``start``, the name of CI's own start time. The
-last line's arithmetic then failed, and under ``set -e`` CI would have
-ended red after every check had passed (CI run of commit 46267d6). The
-loop's variable is now ``command_file``.
+last line's arithmetic then failed, and under ``set -e`` the CI run of
+commit 46267d6 ended with an error after its last check. The loop's
+variable is now ``command_file``.

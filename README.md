@@ -133,4 +133,4 @@ The CI run of commit b6771b3 (`.ci/run` on a clean clone, empty HOME) took 1539 
 | cmfb_sense (signoff/cmfb.toml) | 9 to 11 s | |
 | clocks (crossings) | 17 to 21 s | |
 
-The CI run of commit dee18ee after it, with the same figures, took 1342 s (pop_slew 1331 s; model 669 to 762 s a corner, integrate 270 to 293 s, startup 231 to 263 s, recover 149 to 166 s, settle 47 to 68 s, gain 122 to 141 s); run times vary by about 15% between runs on this machine. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The CI run of commit dee18ee after it, with the same figures, took 1342 s (pop_slew 1331 s; model 669 to 762 s a corner, integrate 270 to 293 s, startup 231 to 263 s, recover 149 to 166 s, settle 47 to 68 s, gain 122 to 141 s); run times vary by about 15% between runs on this machine. The run of commit 1e9fc61 gave the same figures again in 1336 s. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -3,9 +3,8 @@
 # settled up and down steps of settle bench records, one record a mismatch
 # sample. Each step is the differential output from the PHI2 edge to 1 ns
 # before the end of its stretched phase, against the differential input
-# 1 ns before the PHI1 edge that sampled it. With step = g (vin + offset)
-# for both polarities, g = (up - down) / (vin_up - vin_down) and
-# offset = up / g - vin_up; the gain error is g / 0.5 - 1. Prints each
+# 1 ns before the PHI1 edge that sampled it, and settle::offset gives the
+# offset and gain g from the pair; the gain error is g / 0.5 - 1. Prints each
 # record's figures and the mean, sigma and worst of the offset and gain
 # error. Each record's figures are named after the sample in its path
 # (sample_N) or else by its place. A record without one up and one down
@@ -44,13 +43,12 @@ proc steps {path} {
 
 proc figures {path} {
   set record [steps $path]
-  lassign [dict get $record up] vin_up up
-  lassign [dict get $record down] vin_down down
-  if {$up <= 0 || $down >= 0} {
-    error [format "%s: steps of %.4g and %.4g V do not follow the input" $path $up $down]
+  try {
+    lassign [settle::offset [dict get $record up] [dict get $record down]] offset gain
+  } trap {SETTLE CIRCUIT} {message} {
+    error "$path: $message"
   }
-  set gain [expr {($up - $down) / ($vin_up - $vin_down)}]
-  list [expr {$up / $gain - $vin_up}] [expr {$gain / 0.5 - 1}]
+  list $offset [expr {$gain / 0.5 - 1}]
 }
 
 proc statistics {values} {

@@ -194,3 +194,23 @@ proc settle::lowest {times values from to} {
   }
   return $result
 }
+
+# Input-referred offset and gain of the integrator from one up and one
+# down step, each {sampled input, output step}. With step = gain (vin +
+# offset) for both, gain = (up - down) / (vin_up - vin_down) and offset =
+# up / gain - vin_up. Returns {offset gain}.
+proc settle::offset {up down} {
+  lassign $up vin_up step_up
+  lassign $down vin_down step_down
+  foreach value [list $vin_up $step_up $vin_down $step_down] {
+    if {![string is double -strict $value]} {error "step value '$value' is no number"}
+  }
+  if {$vin_up <= 0 || $vin_down >= 0} {
+    error [format "inputs of %.4g and %.4g V are no up and down pair" $vin_up $vin_down]
+  }
+  if {$step_up <= 0 || $step_down >= 0} {
+    settle::fail [format "steps of %.4g and %.4g V do not follow the input" $step_up $step_down]
+  }
+  set gain [expr {($step_up - $step_down) / ($vin_up - $vin_down)}]
+  list [expr {$step_up / $gain - $vin_up}] $gain
+}

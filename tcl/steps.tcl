@@ -14,7 +14,54 @@ proc no_figure {names reason} {
 
 # the figures that a whole record gives, beside those of each step
 proc totals {mode} {
-  expr {$mode eq "settle" ? {settle_ns slew_vus settle_fine_ns} : {settle_ns wake_ns}}
+  expr {$mode eq "settle" ? {settle_ns slew_vus settle_fine_ns slope_min_vus offset_mv} : {settle_ns wake_ns}}
+}
+
+# Slowest of the four single-ended slopes, as a magnitude. Each side must
+# move with its own half of the differential step (OUTP up and OUTN down in
+# an up step), so a side dragged the wrong way by the common mode gives no
+# figure.
+proc slowest_side {side_slopes failures} {
+  set reasons {}
+  set magnitudes {}
+  foreach name {up down} {
+    foreach side {outp outn} {
+      set key ${side}_$name
+      if {![dict exists $side_slopes $key]} {
+        lappend reasons "no slope_${key}_vus"
+        continue
+      }
+      set sign [expr {($side eq "outp") == ($name eq "up") ? 1 : -1}]
+      foreach slope [dict get $side_slopes $key] {
+        if {$slope * $sign <= 0} {
+          lappend reasons [format "slope_%s_vus of %.1f moves against the step" $key $slope]
+        }
+        lappend magnitudes [expr {abs($slope)}]
+      }
+    }
+  }
+  if {[llength $reasons] > 0} {
+    no_figure slope_min_vus [join [concat $reasons $failures] "; "]
+    return
+  }
+  puts [format "slope_min_vus = %.1f" [settle::worst_min $magnitudes]]
+}
+
+# offset from the first up and the first down step; their settling is
+# judged by the other figures
+proc offset_figure {pair} {
+  foreach name {up down} {
+    if {![dict exists $pair $name]} {
+      no_figure offset_mv "no $name step in the record"
+      return
+    }
+  }
+  try {
+    lassign [settle::offset [dict get $pair up] [dict get $pair down]] offset
+    puts [format "offset_mv = %.4f" [expr {abs($offset) * 1e3}]]
+  } trap {SETTLE CIRCUIT} {message} {
+    no_figure offset_mv $message
+  }
 }
 
 proc measure {mode path half} {
@@ -47,8 +94,8 @@ proc measure {mode path half} {
         if {$direction1 eq "fall" && $time1 < $rise} {set sampled $time1}
       }
       if {$sampled eq ""} {settle::fail "no phase 1 before the phase 2 edge at $rise"}
-      set expected [expr {0.5 * [settle::at $times $in [expr {$sampled - 1e-9}]]}]
-      lappend steps [list $rise [expr {$time - 1e-9}] $expected]
+      set vin [settle::at $times $in [expr {$sampled - 1e-9}]]
+      lappend steps [list $rise [expr {$time - 1e-9}] [expr {0.5 * $vin}] $vin]
     }
   }
   if {[llength $steps] == 0} {settle::fail "no stretched integrate phase in the record"}
@@ -59,12 +106,18 @@ proc measure {mode path half} {
   set fine_times {}
   set failures {}
   set first_of [dict create]
+  set side_slopes [dict create]
+  set pair [dict create]
   set index 0
   foreach step $steps {
-    lassign $step edge end expected
+    lassign $step edge end expected vin
     incr index
     set name [expr {$expected > 0 ? "up" : "down"}]
-    if {![dict exists $first_of $name]} {dict set first_of $name $index}
+    if {![dict exists $first_of $name]} {
+      dict set first_of $name $index
+      set raw_step [expr {[settle::at $times $out $end] - [settle::at $times $out $edge]}]
+      dict set pair $name [list $vin $raw_step]
+    }
     try {
       set result [settle::step $times $out $edge $end $expected]
       set ns [expr {[dict get $result settle] * 1e9}]
@@ -83,6 +136,7 @@ proc measure {mode path half} {
         foreach side {outp outn} {
           set slope [settle::slope $times [set $side] $edge $end]
           puts [format "slope_%s_%s_vus = %.1f" $side $name [expr {$slope * 1e-6}]]
+          dict lappend side_slopes ${side}_$name [expr {$slope * 1e-6}]
         }
         foreach label {out_cm vg_cm} {
           set lowest [settle::lowest $times [set $label] $edge [expr {$edge + 40e-9}]]
@@ -102,8 +156,10 @@ proc measure {mode path half} {
     foreach name {up down} {
       if {![dict exists $first_of $name]} {lappend failures "no $name step in the record"}
     }
+    slowest_side $side_slopes $failures
+    offset_figure $pair
     if {[llength $failures] > 0} {
-      no_figure [totals $mode] [join $failures "; "]
+      no_figure {settle_ns slew_vus settle_fine_ns} [join $failures "; "]
       return
     }
     puts [format "settle_ns = %.3f" [settle::worst_max $settle_times]]

@@ -123,5 +123,37 @@ test edges-1.1 {rising and falling crossings in order} -body {
   set result
 } -result {rise 20 fall 60}
 
+# settle::offset on step pairs of gain 0.5 with an offset of +3 mV and
+# uneven inputs, where a swapped or mispaired step reads far from 3 mV
+test offset-pair-1.1 {known offset and gain with their signs} -body {
+  lassign [settle::offset {1.2 0.6015} {-0.8 -0.3985}] offset gain
+  list [format %.6f $offset] [format %.6f $gain]
+} -result {0.003000 0.500000}
+
+test offset-pair-1.2 {a negative offset keeps its sign} -body {
+  lassign [settle::offset {1.2 0.599} {-0.8 -0.401}] offset gain
+  format %.6f $offset
+} -result -0.002000
+
+test offset-pair-1.3 {each step goes with its own input} -body {
+  set right [lindex [settle::offset {1.2 0.6015} {-0.8 -0.3985}] 0]
+  set crossed [lindex [settle::offset {1.2 0.6015} {-1.2 -0.3985}] 0]
+  expr {abs($right - 0.003) < 1e-9 && abs($crossed - 0.003) > 0.1}
+} -result 1
+
+test offset-pair-2.1 {steps against the input are the circuit's failure} -body {
+  catch {settle::offset {1.2 -0.6} {-1.2 0.6}} message options
+  list [dict get $options -errorcode] $message
+} -result {{SETTLE CIRCUIT} {steps of -0.6 and 0.6 V do not follow the input}}
+
+test offset-pair-2.2 {up and down given the other way round fail} -body {
+  catch {settle::offset {-0.8 -0.3985} {1.2 0.6015}} message options
+  list [dict get $options -errorcode] $message
+} -result {NONE {inputs of -0.8 and 1.2 V are no up and down pair}}
+
+test offset-pair-2.3 {a garbled step fails} -body {
+  settle::offset {1.2 0.6x} {-1.2 -0.6}
+} -returnCodes error -result {step value '0.6x' is no number}
+
 file delete -force [file join [tcltest::temporaryDirectory] scratch]
 cleanupTests

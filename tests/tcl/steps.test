@@ -160,5 +160,111 @@ test steps-4.4 {READY after the first measured step gives no wake figure} -body 
   list [regexp -line {^wake_ns = } $text] [string match {*not a measured one*} $text]
 } -result {0 1}
 
+# As bench_record, with each output's time constant set apart for each
+# step, the sampled inputs vin_up and vin_down, each differential step
+# gain (vin + offset), and a common-mode move cm_up in the up step.
+proc side_record {path options} {
+  set settings [dict merge {outp_up 2e-9 outn_up 2e-9 outp_down 2e-9 outn_down 2e-9
+    vin_up 1.2 vin_down -1.2 gain 0.5 offset 0.0 cm_up 0.0} $options]
+  dict with settings {}
+  set up [expr {$gain * ($vin_up + $offset)}]
+  set down [expr {$gain * ($vin_down + $offset)}]
+  set times [time_axis 410e-9 0.1e-9]
+  foreach name {phi1 phi2 inp inn outp outn vg_cm} {set $name {}}
+  foreach time $times {
+    lappend phi1 [expr {($time < 47.5e-9 || ($time > 202.5e-9 && $time < 250e-9)) ? 1.2 : 0.0}]
+    lappend phi2 [expr {(($time > 50e-9 && $time < 200e-9) || ($time > 252.5e-9 && $time < 402.5e-9)) ? 1.2 : 0.0}]
+    set level [expr {$time < 100e-9 ? $vin_up : $vin_down}]
+    lappend inp [expr {1.5 + $level / 2}]
+    lappend inn [expr {1.5 - $level / 2}]
+    set plus 1.5
+    set minus 1.5
+    if {$time > 51e-9} {
+      set plus [expr {$plus + ($cm_up + $up / 2) * (1 - exp(-($time - 51e-9) / $outp_up))}]
+      set minus [expr {$minus + ($cm_up - $up / 2) * (1 - exp(-($time - 51e-9) / $outn_up))}]
+    }
+    if {$time > 253.5e-9} {
+      set plus [expr {$plus + $down / 2 * (1 - exp(-($time - 253.5e-9) / $outp_down))}]
+      set minus [expr {$minus - $down / 2 * (1 - exp(-($time - 253.5e-9) / $outn_down))}]
+    }
+    lappend outp $plus
+    lappend outn $minus
+    lappend vg_cm 1.5
+  }
+  write_raw $path {time v(phi1) v(phi2) v(inp) v(inn) v(outp) v(outn) vg_cm} \
+    [list $times $phi1 $phi2 $inp $inn $outp $outn $vg_cm]
+  return $path
+}
+
+# a 0.3 V side step through 20% to 80% with time constant tau: 0.18 V in
+# tau ln 4
+proc side_slope {tau} {
+  expr {0.18 / ($tau * log(4)) * 1e-6}
+}
+
+test steps-5.1 {slowest side slope, equal sides} -body {
+  set result [figures [exec tclsh $script settle [side_record [scratch sides.raw] {}]]]
+  expr {abs([dict get $result slope_min_vus] - [side_slope 2e-9]) < 0.2}
+} -result 1
+
+test steps-5.2 {the slowest side is picked wherever it is} -body {
+  set found {}
+  foreach place {outp_up outn_up outp_down outn_down} {
+    set result [figures [exec tclsh $script settle [side_record [scratch sides.raw] [list $place 4e-9]]]]
+    lappend found [expr {abs([dict get $result slope_min_vus] - [side_slope 4e-9]) < 0.2}]
+  }
+  set found
+} -result {1 1 1 1}
+
+test steps-5.3 {a side dragged against its step gives no slope figure} -body {
+  set text [exec tclsh $script settle [side_record [scratch sides.raw] {cm_up -0.4}]]
+  list [regexp -line {^slope_min_vus = } $text] [regexp -line {^settle_ns = } $text] \
+    [string match {*no figure for slope_min_vus: slope_outp_up_vus of -* moves against the step*} $text]
+} -result {0 1 1}
+
+test steps-5.4 {a failed step leaves its slopes out: no slope figure} -body {
+  bench_record [scratch bench.raw] 2e-9 -1
+  set text [exec tclsh $script settle [scratch bench.raw]]
+  list [regexp -line {^slope_min_vus = } $text] \
+    [string match {*no figure for slope_min_vus: no slope_outp_up_vus; no slope_outn_up_vus; no slope_outp_down_vus; no slope_outn_down_vus; step 1*} $text]
+} -result {0 1}
+
+# Unequal inputs (1.2 and -0.8 V), so that pairing a step with the other
+# polarity's input reads hundreds of mV and not 3 mV.
+test steps-6.1 {offset of known size from uneven up and down inputs} -body {
+  set options {vin_up 1.2 vin_down -0.8 offset 3e-3}
+  set result [figures [exec tclsh $script settle [side_record [scratch offset.raw] $options]]]
+  expr {abs([dict get $result offset_mv] - 3.0) < 0.01}
+} -result 1
+
+test steps-6.2 {a negative offset reads as its magnitude} -body {
+  set options {vin_up 1.2 vin_down -0.8 offset -2e-3 gain 0.502}
+  set result [figures [exec tclsh $script settle [side_record [scratch offset.raw] $options]]]
+  expr {abs([dict get $result offset_mv] - 2.0) < 0.01}
+} -result 1
+
+test steps-6.3 {steps against the input give no offset} -body {
+  bench_record [scratch bench.raw] 2e-9 -1
+  set text [exec tclsh $script settle [scratch bench.raw]]
+  list [regexp -line {^offset_mv = } $text] \
+    [string match {*no figure for offset_mv: steps of -0.6 and 0.6 V do not follow the input*} $text]
+} -result {0 1}
+
+test steps-6.4 {a lone up step gives no offset} -body {
+  bench_record [scratch bench.raw] 2e-9 1 1.0 0
+  set text [exec tclsh $script settle [scratch bench.raw]]
+  list [regexp -line {^offset_mv = } $text] \
+    [string match {*no figure for offset_mv: no up step in the record*} $text]
+} -result {0 1}
+
+test steps-6.5 {a record without OUTN fails and prints no figure} -body {
+  set times [time_axis 10e-9 1e-9]
+  set level [lrepeat [llength $times] 1.5]
+  write_raw [scratch nooutn.raw] {time v(phi1) v(phi2) v(inp) v(inn) v(outp) vg_cm} \
+    [list $times $level $level $level $level $level $level]
+  list [catch {exec tclsh $script settle [scratch nooutn.raw]} text] \
+    [regexp -line {^(offset_mv|slope_min_vus) = } $text] [string match {*has no vector*} $text]
+} -result {1 0 1}
+
 file delete -force [file join [tcltest::temporaryDirectory] scratch]
 cleanupTests

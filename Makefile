@@ -5,7 +5,7 @@ STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 TCLSH ?= tclsh
 CELLS := ota cmfb bias tgate lshift clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startup recover model)
+SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startup recover second_state model)
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -130,7 +130,7 @@ set wake_cycles 10
 # largest time step: the benches of the settling rows take 0.25 ns, the
 # wake-up benches, whose rows end at READY's edge, 0.5 ns, and the others
 # read ends of phases or averages
-set steps {integrate 0.25 settle 0.25 gain 0.5 pdcur 1 startup 0.5 recover 0.5 model 0.5 ramp 10}
+set steps {integrate 0.25 settle 0.25 gain 0.5 pdcur 1 startup 0.5 recover 0.5 second_state 0.5 model 0.5 ramp 10}
 if {![dict exists $steps $bench]} {
   puts stderr "usage: schedule.tcl [join [dict keys $steps] |]"
   exit 2
@@ -214,6 +214,26 @@ switch -- $bench {
     lappend lines [logic_source pd 1 {}]
     lappend lines ".param average_start=[ns [lindex $times 5]] average_stop=[ns [lindex $times 25]]"
     set stop [lindex $times 25]
+  }
+  second_state {
+    # start and reset as settle; three normal cycles leave the output at
+    # 0.6 V, then the input is zero and the output holds. The force spans
+    # one whole cycle from the middle of the gap before its PHI1 edge. The
+    # common mode comes back at the CMFB's refresh ratio (about 0.75 a
+    # cycle) and is inside 0.1% after about 22 cycles, so the record runs
+    # 30 cycles past the release for the settled value to stand.
+    set release 5
+    set after 30
+    set list [cycles $release]
+    foreach level {1.2 -1.2 1.2} {lappend list [list $period_high $level]}
+    set force [expr {[llength $list] + 1}]
+    for {set index 0} {$index < $after + 2} {incr index} {lappend list [list $period_high 0]}
+    set times [starts $list]
+    lappend lines {*}[clock_sources $list] {*}[static_enables $times $release]
+    set close [expr {[lindex $times $force] - $gap / 2}]
+    set open [expr {[lindex $times [expr {$force + 1}]] - $gap / 2}]
+    lappend lines "vforce force 0 [pwl 0 [list [list $close 1] [list $open 0]]]"
+    set stop [lindex $times end]
   }
   recover {
     # as integrate up to the first measured step after READY, for the

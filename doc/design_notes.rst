@@ -25,6 +25,27 @@ both vg nodes at VCM through the CMFB and S5 until READY, so the circuit
 leaves power-down inside the followers' window. The stability bench sets
 its DC point through its fixtures and reports their currents.
 
+While the macro is clocked the state does not hold. The second-state bench
+forces OUTP, OUTN and both vg nodes towards 0.35 V through 1 kohm for one
+whole cycle with the input at zero (lowest common mode while forced 0.30 to
+0.36 V at the outputs and 0.31 to 0.32 V at vg). After the release each
+phase 2 shares Cs's charge into vg and lifts it by about a third of its
+distance to VCM (0.35, 0.72 and 0.97 V at tt). In the third phase 2 (the
+second at fast_hot) the followers conduct again and the outputs leave the
+state. The output common mode overshoots to 1.78 to 1.91 V, because the
+forced cycle shifted the charge on the CMFB's sense capacitors, and comes
+back at the CMFB's refresh ratio of about 0.74 a cycle (Cc against
+Cc + Ccr). Each output is inside 0.1% of its settled value from cycle 22
+after the release at tt, slow_cold and slow_hot and from cycle 20 at
+fast_hot, the differential output inside 0.1% of the 0.6 V step from
+cycle 3 (2 at fast_hot). The force also shorts each Ci through its two
+switches, so the 0.6 V held before it is lost, and the output holds
+-1.7 to -2.8 mV afterwards. These figures come from
+``signoff sim signoff/pop_slew.toml second_state --corner CORNER --samples 0 -j 1``
+at commit 6f7255c, with the OTA and the CMFB extracted from their layouts
+and the other cells simulated from their schematics. The circuit was not
+changed.
+
 No DC operating point for the whole macro
 -----------------------------------------
 
@@ -115,6 +136,18 @@ simulates two macros (one with the clocks running, one with them held low)
 for 1 us of settling and 20 cycles. The settling time before the average
 was cut to 0.5 us, after which the figure was unchanged (0.669 uA at
 fast_hot) and the run took 90 s.
+
+Record of the second-state bench too short for the common mode
+---------------------------------------------------------------
+
+The first second-state record ran 25 cycles past the release, and the
+extractor gave no figure from it at tt, because OUTP still moved 0.77 mV over its last three cycles,
+more than a quarter of its 1.5 mV band, so its last value could not stand
+for the settled one. The output common mode comes back from its overshoot
+at the CMFB's refresh ratio of about 0.74 a cycle and needs about 22
+cycles to enter the band and some more before the end of the record can
+serve as its settled value. The record now runs 30 cycles past the
+release, and a run takes 152 to 190 s a corner (two runs at once).
 
 Forced start of the recovery bench
 ----------------------------------

@@ -1,12 +1,9 @@
 # tclsh tcl/second_state.tcl RAWFILE
-# Reads the second-state bench's record: OUTP and OUTN at the end of each
-# phase 2 after the force is released (cycle 1 is the first phase 2 that
-# starts after the release), against their settled values, the last
-# phase-2 end of the record. Prints "cycles", the first cycle from which
-# every later one is inside the band, the same for the differential output
-# ("diff_cycles"), and the lowest output and vg common mode while forced.
-# Outputs that do not come back give "no figure for cycles: reason" and
-# exit 0; a record that can't be read exits 1.
+# Cycles from the release of the forced state until OUTP and OUTN, read at
+# the end of each phase 2 (cycle 1 is the first phase 2 after the release),
+# stay inside the band around their settled values, the last phase-2 end
+# of the record. Outputs that do not come back give "no figure for cycles:
+# reason" and exit 0; a record that can't be read exits 1.
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here settle.tcl]

@@ -9,7 +9,7 @@ SCHEDULES := $(patsubst %,build/benches/%.inc,integrate settle gain pdcur startu
 LAYOUTS := ota cmfb
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists logic schedules layout pictures plots table noise offset class-a run test signoff crossings currents model-ramp clean
+.PHONY: all netlists logic schedules layout pictures plots table noise noise-shares offset class-a run test signoff crossings currents model-ramp clean
 
 all: netlists logic schedules layout
 
@@ -126,8 +126,8 @@ table:
 	mv doc/datasheet_model.rst.tmp doc/datasheet_model.rst
 
 # a failed run must stop these loops, not the tee behind it
-noise offset class-a: SHELL := /bin/bash
-noise offset class-a: .SHELLFLAGS := -o pipefail -c
+noise noise-shares offset class-a: SHELL := /bin/bash
+noise noise-shares offset class-a: .SHELLFLAGS := -o pipefail -c
 
 # input-referred noise estimate of the integrator frozen in phase 2, and
 # the kT/C check of the switches that it rests on
@@ -138,6 +138,19 @@ noise: all
 	    signoff sim signoff/sweeps/datasheet.toml $$bench --corner $$corner --samples 0 -j 1 \
 	      --out $(RUNS)/$${bench}_$$corner | tee -a build/noise.log || exit 1; \
 	  done; \
+	done
+
+# each device group's part of that noise, on the schematics alone, since
+# the extracted devices are renumbered
+noise-shares: all
+	@rm -f build/noise_shares.log
+	for corner in $(PLOT_CORNERS); do \
+	  out=$(RUNS)/noise_schematic_$$corner; \
+	  signoff sim signoff/sweeps/datasheet.toml noise --schematic --corner $$corner --samples 0 -j 1 \
+	    --out $$out | tee -a build/noise_shares.log || exit 1; \
+	  echo "shares at $$corner, schematic" | tee -a build/noise_shares.log; \
+	  $(TCLSH) tcl/noise_shares.tcl $$out/spec/noise/$$corner/noise_devices.raw \
+	    $$out/spec/noise/$$corner/noise_total.raw | tee -a build/noise_shares.log || exit 1; \
 	done
 
 # untrimmed offset and gain error over the settle bench's mismatch samples

@@ -1,4 +1,4 @@
-noise: output noise of the integrator frozen in phase 2, referred to the differential input
+noise: noise across the sampling caps of the integrator frozen in phase 2, referred to the differential input
 .param vcm=1.5
 
 * supplies and controls, frozen in phase 2
@@ -24,16 +24,22 @@ xmiref IREF refd VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1
 xbias VDDA 0 IREF vbn vbnc vbp vbpc vbcm en en_b bias
 
 .include $ROOT/spice/integrator.spice
-xhalfp VDDA 0 vcm_p vcm_p vgn outp p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
+xhalfp VDDA 0 vcm vcm_p vgn outp p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xhalfn VDDA 0 vcm vcm vgp outn p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b ota
 xcmfb VDDA 0 outp outn cmfb vcm vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
-* The reference input sits where S2 returns the P half's Cs to VCM, so it
-* moves the output by 0.5 V a volt, as a differential input does. The DC
-* fixtures are 1 TH, so they leave the loop open down to 1 Hz.
+* The charge on the vg island is fixed in phase 2, so the charge that Cs
+* takes away when S3 opens, Cs times the voltage across it, is all of the
+* phase-2 noise that stays in the integrator. An input sample adds Cs
+* times the input, so the voltage across the two Cs is referred to the
+* differential input one to one. It is vg less the drops on S2 and S3.
+eheld held 0 vol='v(xhalfp.bottom)-v(xhalfp.top)-v(xhalfn.bottom)+v(xhalfn.top)'
+
+* analysis input, where S2 returns the P half's Cs to VCM; DC fixtures
+* of 1 TH leave the loop open down to 1 Hz
 vnoise_in vcm vcm_p dc 0 ac 1
 lfbp vgn outp 1t
 lfbn vgp outn 1t
@@ -51,25 +57,27 @@ echo "out_cm_v = $&out_cm"
 let sampled_uv = 1e6*sqrt(2*1.380649e-23*v(kelvin)/1e-12)
 echo "sampled_ktc_uv = $&sampled_uv"
 
-noise v(outp,outn) vnoise_in dec 20 1k 100g
+* held noise from 1 kHz to 100 GHz with each device's part at every
+* point; the output noise is the input-referred noise, and onoise_total
+* is already in V rms
+noise v(held) vnoise_in dec 20 1k 100g 1
 setplot noise1
-let input_density_10k = inoise_spectrum[20]
-let input_density_1m = inoise_spectrum[60]
-let density_10k_nv = 1e9*input_density_10k
-let density_1m_nv = 1e9*input_density_1m
+let density_10k_nv = 1e9*onoise_spectrum[20]
+let density_1m_nv = 1e9*onoise_spectrum[60]
 echo "input_density_10khz_nv = $&density_10k_nv"
 echo "input_density_1mhz_nv = $&density_1m_nv"
-write noise.raw onoise_spectrum inoise_spectrum
-
-* the phase-2 noise held on the output at the end of the phase, over 1 kHz
-* to 100 GHz (onoise_total is in V rms), referred to the input by the
-* 0.5 of a cycle
+write noise.raw onoise_spectrum
+write noise_devices.raw
 setplot noise2
-let output_uv = 1e6*onoise_total
-let phase2_uv = output_uv/0.5
+write noise_total.raw onoise_total
+let phase2_uv = 1e6*onoise_total
 let total_uv = sqrt(phase2_uv^2+op1.sampled_uv^2)
-echo "output_noise_uv = $&output_uv"
 echo "phase2_input_uv = $&phase2_uv"
 echo "input_noise_uv = $&total_uv"
+
+* the same at the vg nodes, for comparison
+noise v(vgn,vgp) vnoise_in dec 20 1k 100g
+let vg_uv = 1e6*noise4.onoise_total
+echo "vg_noise_uv = $&vg_uv"
 .endc
 .end

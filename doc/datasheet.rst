@@ -327,17 +327,28 @@ Noise
 -----
 
 ngspice has no periodic noise analysis, so the noise of the clocked
-integrator is an estimate. It adds two parts, each referred to the
-differential input of one sample. The sampling in phase 1 leaves 2kT/Cs on
-the two 1 pF sampling capacitors. The noise of phase 2 is taken from
-``.noise`` of the integrator frozen in phase 2 (as in the stb bench, with
-1 TH DC fixtures), integrated at the differential output from 1 kHz to
-100 GHz, as the output holds it at the end of the phase, and divided by the
-0.5 V/V of a cycle. The reference input of the analysis sits where S2
-returns one half's Cs to VCM, so its input-referred density has the gain of
-a differential input. Runs ``make noise`` (``signoff sim
-signoff/sweeps/datasheet.toml noise --corner C --samples 0``), OTA and CMFB
-extracted.
+integrator is an estimate from ``.noise``. It adds two parts, each referred
+to the differential input of one sample. The sampling in phase 1 leaves
+2kT/Cs on the two 1 pF sampling capacitors. In phase 2 the charge on the
+vg island is fixed, so the only phase-2 noise that stays in the integrator
+is the charge that Cs takes away when S3 opens, Cs times the voltage across
+it. An input sample adds Cs times the input, so that voltage is referred to
+the input one to one, like the amplifier's offset, and not through the
+0.5 V/V of a cycle. The noise bench holds the integrator in phase 2 (as the
+stb bench does, with 1 TH DC fixtures) and integrates the differential
+voltage across the two Cs from 1 kHz to 100 GHz, as Cs holds it when S3
+opens. That voltage is the differential noise at the vg nodes less the
+drops on S2 and S3, whose resistance with Cs filters the amplifier's noise
+above about 100 MHz and adds the switches' own. The bench also prints
+the vg noise (``.noise v(vgn,vgp)``) for comparison.
+
+The figures below are estimates from ``.noise`` on the extracted OTA and
+CMFB, with every other cell from its schematic. They come from ``make
+noise`` at commit a3e17cf, which runs ``signoff sim
+signoff/sweeps/datasheet.toml noise --corner C --samples 0 -j 1`` at tt,
+slow_cold, slow_hot and fast_hot, and the same command gives them for a
+later revision of the circuit. The total is the root sum of squares of the
+phase-2 noise and 2kT/Cs.
 
 .. list-table::
    :header-rows: 1
@@ -346,41 +357,136 @@ extracted.
      - Density at 10 kHz
      - Density at 1 MHz
      - Phase 2, rms
+     - vg nodes, rms
      - Sampling 2kT/Cs, rms
      - Total, rms
    * - tt
-     - 364 nV/√Hz
-     - 57.0 nV/√Hz
-     - 584 µV
-     - 91 µV
-     - 591 µV
+     - 109.9 nV/√Hz
+     - 17.6 nV/√Hz
+     - 183.6 µV
+     - 196.5 µV
+     - 91.0 µV
+     - 204.9 µV
    * - slow_cold
-     - 345 nV/√Hz
-     - 51.6 nV/√Hz
-     - 508 µV
-     - 84 µV
-     - 515 µV
+     - 105.0 nV/√Hz
+     - 16.1 nV/√Hz
+     - 158.5 µV
+     - 175.0 µV
+     - 83.6 µV
+     - 179.2 µV
    * - slow_hot
-     - 416 nV/√Hz
-     - 67.0 nV/√Hz
-     - 630 µV
-     - 99 µV
-     - 638 µV
+     - 126.4 nV/√Hz
+     - 21.1 nV/√Hz
+     - 194.2 µV
+     - 217.9 µV
+     - 99.4 µV
+     - 218.2 µV
    * - fast_hot
-     - 395 nV/√Hz
-     - 64.5 nV/√Hz
-     - 681 µV
-     - 99 µV
-     - 689 µV
+     - 116.4 nV/√Hz
+     - 19.7 nV/√Hz
+     - 213.2 µV
+     - 224.7 µV
+     - 99.4 µV
+     - 235.3 µV
 
-The amplifier's noise dominates. In a one-off run of the noise deck on the
-schematic at tt that listed each device's contribution (not kept in the
-project), the largest contributions at 1 MHz came from the follower devices
-M5/M6 and their current sources M9/M10, whose noise moves the shunt nodes
-and with them the gates of the output sinks. The sinks M17/M18 came next,
-and no device gave a negative or missing contribution. The phase-2 figure
-includes the whole closed-loop bandwidth of about 100 MHz, because nothing
-filters the noise before the output is held.
+The densities are those of the voltage across the two Cs, referred one to
+one like the rms figures.
+
+``make noise-shares`` runs the same bench on the schematics at the same
+four corners, because the devices of the extracted cells are renumbered,
+and prints each device group's part of the phase-2 noise with
+tcl/noise_shares.tcl. ngspice lists each device's density, the kit's PSP
+devices included, when ``.noise`` is given one point a summary, and the
+groups add up to the total at both spot frequencies and over the sweep
+(the script fails beyond 1%). The rms of each device is integrated from
+its density by the script, because the device totals of ngspice's
+integrated plot do not match those densities for the PSP devices. On the
+schematics the phase-2 noise is 186.1 µV at tt (109.9 and 17.7 nV/√Hz at
+10 kHz and 1 MHz) and 160.3 µV at slow_cold (105.0 and 16.3 nV/√Hz).
+The leading groups below come from ``make noise-shares`` at commit a3e17cf
+(``signoff sim signoff/sweeps/datasheet.toml noise --schematic --corner C
+--samples 0 -j 1``, then the script on the run's noise_devices.raw and
+noise_total.raw), which writes every group to build/noise_shares.log.
+Shares are of the noise power. The OTA's mirror-image devices are paired,
+and each switch of the integrator counts both halves and all its tgate
+units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt, 10 kHz
+     - tt, 1 MHz
+     - tt, rms
+     - slow_cold, 10 kHz
+     - slow_cold, 1 MHz
+     - slow_cold, rms
+   * - M5/M6, follower inputs
+     - 35.0%
+     - 34.8%
+     - 28.8%
+     - 33.9%
+     - 33.8%
+     - 28.2%
+   * - M9/M10, follower current sources
+     - 18.9%
+     - 34.1%
+     - 38.7%
+     - 17.6%
+     - 32.1%
+     - 38.3%
+   * - M17/M18, output sinks
+     - 20.9%
+     - 9.6%
+     - 3.2%
+     - 22.5%
+     - 10.9%
+     - 3.4%
+   * - M7/M8, follower shunts
+     - 16.5%
+     - 7.8%
+     - 2.8%
+     - 18.0%
+     - 9.0%
+     - 3.1%
+   * - M1/M2, input pair
+     - 6.8%
+     - 6.7%
+     - 5.8%
+     - 6.4%
+     - 6.5%
+     - 5.8%
+   * - M3/M4, folding sources
+     - 1.8%
+     - 3.6%
+     - 4.5%
+     - 1.7%
+     - 3.4%
+     - 4.4%
+   * - S2 and S3, integrator switches
+     - 0.1%
+     - 3.4%
+     - 13.1%
+     - 0.1%
+     - 4.3%
+     - 14.0%
+   * - M11/M12, follower cascodes
+     - 0.0%
+     - 0.0%
+     - 2.2%
+     - 0.0%
+     - 0.0%
+     - 1.9%
+
+At 10 kHz the flicker noise of the follower inputs M5/M6 leads, followed by
+the sinks M17/M18, the current sources M9/M10 and the shunts M7/M8. At
+1 MHz M5/M6 and M9/M10 lead with about a third each. Over the whole sweep
+M9/M10 lead, then M5/M6 and the two phase-2 switches, whose noise is white
+and counts mostly above 1 MHz, as does that of the cascodes M11/M12. The
+CMFB, the bias and the other switches give under 0.1% each. The bias
+noise is common to both halves. The phase-2 figure includes the whole
+closed-loop bandwidth of about 100 MHz, because nothing but the switches'
+RC with Cs filters the noise before S3 opens.
 
 The kit's switches make their thermal noise. The switch_noise bench
 (``make noise``) puts one tgate unit, and its NMOS and PMOS alone, fully on

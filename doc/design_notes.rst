@@ -396,3 +396,29 @@ logs, named its variable ``start``, the name of CI's own start time. The
 last line's arithmetic then failed, and under ``set -e`` the CI run of
 commit 46267d6 ended with an error after its last check. The loop's
 variable is now ``command_file``.
+
+Noise estimate: phase-2 noise referred through the cycle gain
+-------------------------------------------------------------
+
+The first noise estimate integrated the differential output noise of the
+integrator held in phase 2 and divided it by the 0.5 V/V of a cycle,
+giving 584 µV at tt. Only the charge that Cs takes from the vg island when
+S3 opens stays in the integrator, and an input sample adds Cs times the
+input, so the noise across Cs is input-referred one to one, while the
+output carries the vg noise times 1/β. The old figure counted the
+amplifier's noise about 3.4 times over. The bench now integrates the
+differential voltage across the two Cs, 183.6 µV at tt with the extracted
+OTA and CMFB, and prints the vg noise (196.5 µV) beside it.
+
+Noise shares: device totals of the integrated plot
+--------------------------------------------------
+
+With one point a summary, ngspice 45 lists each device's noise density
+(noise1 plot) and each device's integrated noise (noise2 plot). The
+densities of the kit's PSP devices add up to the total exactly, but their
+integrated values do not: M5 read 122 µV against 71 µV from its own
+density, so the groups added up to far more than ``onoise_total``.
+tcl/noise_shares.tcl integrates each device's density itself, a power law
+between points as ngspice does, and checks the sum against
+``onoise_total``, which it meets within 0.1%.
+

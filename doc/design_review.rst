@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any circuit existed, by reading and hand
 calculation only (R1 to R10), and a second time after the first circuit
 (R11 to R15). A reading of the plan against the specification added S1
-and S2. Each finding below names the run or test that covers it and what
+and S2, and a later review of the project as built, again by reading and
+hand calculation, found the noise estimate's fault (R20). Each finding below names the run or test that covers it and what
 that run showed. Unless a row says otherwise, figures come from the CI runs
 of commits dec6f67 and 99c365a, which gave the same figures (``.ci/run``: ``signoff run`` of signoff/pop_slew.toml,
 signoff/crossings.toml, signoff/ota.toml and signoff/cmfb.toml), with the
@@ -126,3 +127,9 @@ wire loads.
      - LU.b is measured from every point of N+ outside NWell to the nearest contacted substrate tie; the wide-metal tiers apply width and parallel run.
      - tcltest ``layout_rules-*`` (26 cases) in CI, and the rule script on both drawn cells in CI.
      - All 26 cases pass: Metal1 widths 0.29/0.31 um, Metal2 0.38/0.40 um, runs 0.9/1.1 um, the 10 um tier at 0.5 um spacing, TopMetal2 runs of 49/51 um, a 40 um N+ strip tied at one end (fails, 40.5 um) and beside its middle (passes), the unequal cases in both orders and sides, placed cells rotated, mirrored and arrayed, and missing, truncated and garbled files (exit 2). On the drawn cells: LU.b worst 3.50 um in ``ota`` and 3.15 um in ``cmfb`` (at most 20), no wide-metal spacing violation in either.
+   * - R20
+     - The datasheet's noise estimate divided the output noise of the integrator frozen in phase 2 by the 0.5 V/V of a cycle, which counts the amplifier's noise about 3.4 times over. Only the charge that Cs takes from vg when S3 opens stays in the integrator, so that noise reaches the input one to one, like the offset. The old method read 584 uV of phase-2 noise at tt.
+     - false miss, wrong sizing
+     - The noise bench integrates the differential voltage across the two Cs in phase 2 (the vg noise less the drops on S2 and S3) from 1 kHz to 100 GHz and refers it to the input one to one; it prints the vg noise beside it. ``make noise-shares`` prints each device group's part on the schematics.
+     - ``make noise`` (extracted OTA and CMFB) and ``make noise-shares`` (schematics) at commit a3e17cf, at tt, slow_cold, slow_hot and fast_hot; tcltest ``noise_shares-*``.
+     - Phase 2 183.6 uV at tt (vg nodes 196.5 uV), 158.5, 194.2 and 213.2 uV at slow_cold, slow_hot and fast_hot; with 2kT/Cs the total is 204.9 uV at tt, against 591 uV by the old method, and 179.2 to 235.3 uV over the corners. On the schematics the device groups add up to the total at 10 kHz, at 1 MHz and over the sweep. M5/M6 lead at 10 kHz (35% of the power at tt), M5/M6 and M9/M10 at 1 MHz (35% and 34%), M9/M10 over the sweep (39%, then M5/M6 29% and S2 with S3 13%); slow_cold within 2 points of tt. All 11 cases pass.

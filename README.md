@@ -108,7 +108,8 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
     make currents   # the OTA's device currents on the schematic at four corners (doc/design_review.rst, R2 and R6)
     make model-ramp # the model alone over a 10,000-cycle ramp, tt parameters or PARAMETERS="name=value ..."
     make plots      # the datasheet's curves (doc/*.png) from runs under build/runs, and the layout pictures
-    make noise      # input-referred noise estimate and the switches' kT/C check at four corners
+    make noise      # input-referred noise estimate (phase 2 across Cs, one to one, and 2kT/Cs) and the switches' kT/C check at four corners
+    make noise-shares # each device group's part of that phase-2 noise at 10 kHz, 1 MHz and over the sweep (schematics, four corners)
     make offset     # offset and gain error over the settle bench's 30 mismatch samples at slow_cold
     make class-a    # class AB against the OTA with its sinks held at their quiescent bias (schematics, tt and slow_hot)
     make table TABLE_RUN=build/signoff/pop_slew TABLE_LABEL="..."   # doc/datasheet_table.rst from a signoff run

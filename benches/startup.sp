@@ -23,23 +23,18 @@ xmref refd refd ref_supply ref_supply sg13_hv_pmos w=5u l=2u ng=1
 iref refd 0 10u
 xmiref IREF refd VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1
 
-* pins through their source impedances; the logic pins are scaled by the
-* ramping VDDD so that no pin is driven above its supply
-rphi1 phi1_src phi1_pin 100
-rphi2 phi2_src phi2_pin 100
-rpd pd_src pd_pin 100
-ephi1 phi1 0 vol='v(phi1_pin)*v(VDDD)/{vddd}'
-ephi2 phi2 0 vol='v(phi2_pin)*v(VDDD)/{vddd}'
-epd pd 0 vol='v(pd_pin)*v(VDDD)/{vddd}'
-cphi1 phi1_pin 0 1f
-cphi2 phi2_pin 0 1f
-cpd pd_pin 0 1f
-rinp inp_src inp_pin 100
-rinn inn_src inn_pin 100
-einp inp 0 vol='v(inp_pin)*v(VDDA)/{vdd}'
-einn inn 0 vol='v(inn_pin)*v(VDDA)/{vdd}'
-cinp inp_pin 0 1f
-cinn inn_pin 0 1f
+* pins through their source impedances; each source is scaled by its
+* ramping supply ahead of the resistor, so that no pin is driven above it
+ephi1 phi1_scaled 0 vol='v(phi1_src)*v(VDDD)/{vddd}'
+ephi2 phi2_scaled 0 vol='v(phi2_src)*v(VDDD)/{vddd}'
+epd pd_scaled 0 vol='v(pd_src)*v(VDDD)/{vddd}'
+einp inp_scaled 0 vol='v(inp_src)*v(VDDA)/{vdd}'
+einn inn_scaled 0 vol='v(inn_src)*v(VDDA)/{vdd}'
+rphi1 phi1_scaled phi1 100
+rphi2 phi2_scaled phi2 100
+rpd pd_scaled pd 100
+rinp inp_scaled inp 100
+rinn inn_scaled inn 100
 vvcm vcm_src 0 pwl(0 0 {vdda_start} 0 {vdda_start+1e-6} {vcm})
 rvcm vcm_src vcm 50
 

@@ -1,4 +1,4 @@
-stb: differential and common-mode loop gain of the integrator frozen in phase 2, by Tian's injection
+stb: differential and common-mode loop gain of the integrator frozen in phase 2, by Middlebrook's double injection
 .param vcm=1.5
 .csparam supply={vdd}
 
@@ -33,7 +33,10 @@ xcmfb VDDA 0 outp outn cmfb_net vcm vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
-* probes: a series source and a shunt current at each break
+* probes: a series source and a shunt current at each break. Each loop
+* gain combines the voltage injection's Tv and the current injection's Ti
+* as (Tv Ti - 1)/(Tv + Ti + 2), after Middlebrook's "Measurement of loop
+* gain in feedback systems".
 vzp vgp_ota vgp_net dc 0 ac 0
 vzn vgn_ota vgn_net dc 0 ac 0
 izp 0 vgp_ota dc 0 ac 0

@@ -232,7 +232,9 @@ Loop gain
 .. figure:: loop_gain.png
 
    Differential loop (solid) and common-mode loop through the CMFB (dashed)
-   of the integrator frozen in phase 2, by Tian's injection. Runs
+   of the integrator frozen in phase 2, by Middlebrook's double injection
+   (voltage and current injected at the same break, combined as
+   (Tv·Ti − 1)/(Tv + Ti + 2)). Runs
    ``signoff sim signoff/pop_slew.toml stb --corner C --samples 0``,
    OTA and CMFB extracted. Phase margins 74.7°, 78.3°, 76.9° and 71.9°
    (differential) and 80.9°, 80.6°, 79.0° and 82.3° (common mode) at tt,

@@ -39,6 +39,7 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 .option method=gear reltol=1e-4
 .save v(phi1) v(phi2) v(inp) v(inn) v(outp) v(outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
 .control
+set num_threads=1
 run
 let vg_diff = v(xdut.xint.vgp)-v(xdut.xint.vgn)
 write model.raw v(phi1) v(phi2) v(inp) v(inn) v(outp) v(outn) vg_diff

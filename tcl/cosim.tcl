@@ -66,7 +66,7 @@ proc cosim::deck {path schedule vvp vddd {vcm 1.5}} {
   set terms {}
   for {set bit [expr {$top - 1}]} {$bit >= 0} {incr bit -1} {lappend terms "v(aout$bit)*[expr {2 ** $bit}]"}
   lappend lines "bmodel v_model 0 v = 1e-6*([join $terms +] - v(aout$top)*[expr {2 ** $top}])"
-  lappend lines "" ".control" "run"
+  lappend lines "" ".control" "set num_threads=1" "run"
   lappend lines "write model.raw v(phi1_src) v(phi2_src) v(rst_in_src) v(inp_src) v(inn_src) v(v_model)" ".endc" ".end"
 
   set channel [open $path w]

@@ -1,14 +1,9 @@
-# openroad -no_init -no_splash -threads 1 -exit flow/wake_seq.tcl  (from the project's root)
-# Runs the stock flow on rtl/wake_seq.sv to a routed database in build/flow,
-# then times the routed block at the slow and fast corners with the SDC's
-# derates and prints the worst setup and hold slack and the route DRC count.
-# A failed step, a missing report or a block with no timed path exits 1.
-
 proc environment {name default} {
   if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
   return $default
 }
 
+# started from the project's root
 set root [pwd]
 set flow_home [environment FLOW_HOME /opt/orfs/flow]
 set kit_lib [file join [environment PDK_ROOT /opt/pdk] ihp-sg13g2 libs.ref sg13g2_stdcell lib]

@@ -1,12 +1,3 @@
-# tclsh tcl/model.tcl                          the model bench at the corner in SIGNOFF_*
-# tclsh tcl/model.tcl finish RAWFILE FOLDER    the same from a kept transistor record
-# tclsh tcl/model.tcl parameters RAWFILE       the model's parameters alone
-# tclsh tcl/model.tcl compare RAWFILE MODEL_RAWFILE
-# The transistor record holds stretched phase-2 windows (PHI2 high over
-# 100 ns) that end at the five gain levels, two of them the up and down
-# steps, followed by normal cycles. A circuit that fails at its job prints
-# "no figure for error_mv" with the reason and exits 0; a record that can't
-# be read or a simulation that fails exits 1.
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here settle.tcl]
@@ -422,6 +413,7 @@ try {
     }
   }
 } trap {SETTLE CIRCUIT} {message} {
+  # a circuit that fails at its job fails the row but not the bench
   puts "no figure for error_mv: $message"
 } on error {message} {
   puts stderr "model.tcl: $message"

@@ -1,12 +1,3 @@
-# tclsh tcl/schedule.tcl BENCH
-# Writes the pin waveforms of one bench as ngspice PWL sources (to stdout):
-# PHI1 and PHI2 with their stretched integrate phases, the differential
-# input, and the bench's control pins, with the transient that covers them.
-# The transient starts from every node at 0 V with the supplies ramping up
-# in 10 ns (uic), because the latching level shifters leave the DC solver
-# without a unique operating point. Every bench holds PD or rst long enough
-# for that power-up to settle.
-
 set period_high 47.5e-9
 set gap 2.5e-9
 set stretched 150e-9
@@ -228,5 +219,9 @@ switch -- $bench {
     lappend lines {*}$wake
   }
 }
+# The latching level shifters leave the DC solver without a unique
+# operating point, so every transient starts at 0 V with the supplies
+# ramping in 10 ns (uic). Each bench holds PD or rst until that power-up
+# has settled.
 lappend lines ".tran ${step}n [ns $stop] uic"
 puts [join $lines \n]

@@ -1,11 +1,3 @@
-# tclsh tcl/sequencer.tcl  (from the project's root; works in $SIGNOFF_DIR,
-# else build/sequencer)
-# Runs the self-checking bench of wake_seq around the model and the reset
-# test in Icarus and prints failures and unknown_outputs from their own
-# summary lines. The reset test runs on the RTL and on the kit-cell netlist
-# that the transistor benches simulate (build/logic/wake_seq.spice, from
-# make logic). A bench that can't compile, stops early or prints no single
-# summary exits 1.
 namespace eval sequencer {}
 
 # value of the one line "NAME = N" in a bench's log
@@ -107,6 +99,9 @@ proc sequencer::simulate {work name top files {defines {}}} {
 
 proc sequencer::main {} {
   global env
+
+  # paths are relative to the project's root; outside signoff the run goes
+  # to build/sequencer
   set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/sequencer"}]
   set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
   set stdcell [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell]

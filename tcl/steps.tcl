@@ -1,9 +1,3 @@
-# tclsh tcl/steps.tcl settle|integrate RAWFILE
-# Finds the stretched integrate phases (PHI2 high for more than 100 ns) in a
-# bench record and prints the settling figures of each as "name = number".
-# A circuit that fails at its job (a wrong, inverted or flat step, no
-# stretched phase, no READY) gets a "no figure" line with the reason and the
-# script exits 0, so its rows fail. A record that can't be read exits 1.
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here settle.tcl]
@@ -163,6 +157,7 @@ if {![info exists env(SIGNOFF_VDDD)]} {
 try {
   measure $mode $path [expr {$env(SIGNOFF_VDDD) / 2.0}]
 } trap {SETTLE CIRCUIT} {message} {
+  # a wrong, inverted or flat step fails its rows, and the script still exits 0
   no_figure [totals $mode] $message
 } on error {message} {
   puts stderr "steps.tcl: $message"

@@ -529,11 +529,13 @@ when phase 2 ends:
    g      = (Cs/Ci) (1 + e_gain) / (1 + (Ci + Cs + Cp)/(A Ci))
    target = alpha held + g (vin + Vos)
    r      = target - held, limited to ±SR tau
-   v      = target - r exp(-(T2 - t_delay - t_slew)/tau)
+   v      = target - a_tail r exp(-(T2 - t_slew)/tau)
    held   = (1 + hold_shift) target + (v - target) Cs/(Ci + Cs + Cp)
 
 t_slew is the time that covers the part of target − held beyond SR·tau at
-the rising or falling slew rate SR, and c = VCM + the common-mode error. held
+the rising or falling slew rate SR. The tail starts there with a_tail times
+the remaining error r, so a_tail is under 1 when the start of a step
+settles faster than its tail. c = VCM + the common-mode error. held
 is the output at the end of the following phase 1, from which the next
 transfer starts: phase 1 recovers the share of the phase-2 residue that Cs
 no longer loads, and the output moves by hold_shift of itself as the phases
@@ -547,12 +549,13 @@ steps that give the slew rates and the tail. A stretched pair of ±0.1 V
 input steps then sets the gain error and the charge added each cycle (Vos),
 both net of the 1/A term. Cs and Ci are the drawn values, and Cp, which acts
 only through 1/A, is estimated from the netlist as the OTA's wiring
-capacitance at vg and the gate oxide of the devices gated by vg. The same
-input then goes through the model in ngspice by d_cosim (Icarus), and the
-model, read in the middle of each phase 1, is compared with the transistors
-1 ns before each PHI2 fall over 100 normal cycles. Their input ramps the
-output up to +1.0 V differential, dwells there for 10 cycles, ramps to
-−1.0 V, dwells again and comes back.
+capacitance at vg and two thirds of the oxide capacitance of the devices
+gated by vg, with the typical oxide thickness of the kit's hv PSP models.
+The same input then goes through the model in ngspice by d_cosim (Icarus),
+and the model, read in the middle of each phase 1, is compared with the
+transistors 1 ns before each PHI2 fall over 100 normal cycles. Their input
+ramps the output up to +1.0 V differential, dwells there for 10 cycles,
+ramps to −1.0 V, dwells again and comes back.
 
 .. include:: datasheet_model.rst
 
@@ -560,10 +563,14 @@ The gain error of steps with 1.2 V of input differs from that at 0.1 V by
 up to 173 ppm (−28 against +145 ppm at tt), so the small pair sets e_gain;
 the large steps' figures are printed beside it. The amplifier's own input
 offset without mismatch is under 0.01 µV, so Vos is a charge added each
-cycle, most likely by the switches. The tail's fitted delay is negative at
-the slow corners, because the tail is slower than the start of a step and
-its fitted exponential starts before the PHI2 edge; the delay only places
-that exponential.
+cycle, most likely by the switches.
+
+The tail (tau and a_tail) is fitted to the last 2% to 0.02% of each 0.6 V
+step, which settles more slowly than its start. The model first placed that
+exponential by a delay after the PHI2 edge, which came out negative at the
+slow corners, so a_tail has replaced it. Both describe the same exponential
+(a_tail = exp(t_delay/tau) for each step), and the table above, from the
+run before the change, still gives t_delay.
 
 Long records
 ~~~~~~~~~~~~

@@ -20,10 +20,11 @@ module pop_slew_model #(
   parameter real input_offset = -11.54e-6,
   parameter real hold_shift = 25.84e-6,
 
-  // settling of phase 2, times in seconds and slew rates in V/s; the delay
-  // places the fitted tail, which is slower than the start of a step, so it
-  // can fall before the PHI2 edge
-  parameter real delay = -1.906e-9,
+  // settling of phase 2, times in seconds and slew rates in V/s. The tail
+  // starts after any slewing with tail_amplitude times the linear range
+  // (slew rate times tail_time_constant); it is under 1 when the start of a
+  // step settles faster than the tail.
+  parameter real tail_amplitude = 0.3725,
   parameter real tail_time_constant = 1.930e-9,
   parameter real slew_rate_up = 236.4e6,
   parameter real slew_rate_down = 232.3e6,
@@ -106,11 +107,11 @@ module pop_slew_model #(
         slewing = ((error >= 0.0 ? error : -error) - linear_range) / slew_rate;
         residual = error >= 0.0 ? linear_range : -linear_range;
       end
-      settling = width - delay - slewing;
+      settling = width - slewing;
       if (settling >= 0.0)
-        v = target - residual * $exp(-settling / tail_time_constant);
+        v = target - tail_amplitude * residual * $exp(-settling / tail_time_constant);
       else
-        v = held + (error >= 0.0 ? 1.0 : -1.0) * slew_rate * (width > delay ? width - delay : 0.0);
+        v = held + (error >= 0.0 ? 1.0 : -1.0) * slew_rate * width;
 
       // Phase 1 finishes the settling with Cs cut off, so it recovers the
       // share (Ci + Cp)/(Ci + Cs + Cp) of what phase 2 left, and the output

@@ -12,7 +12,7 @@ set rows {
   {"input offset Vos, the charge of a cycle, small pair (\u00b5V)" {input_offset_uv}}
   {"output move between phases, hold_shift (ppm)" {hold_shift_ppm}}
   {"parasitic at each vg, Cp, from the netlist (fF)" {parasitic_capacitance_ff}}
-  {"tail delay t_delay (ns)" {delay_ns}}
+  {"tail amplitude after the slewing, of SR tau" {tail_amplitude}}
   {"tail time constant tau (ns)" {tail_time_constant_ns}}
   {"slew rate SR+ / SR- (V/\u00b5s)" {slew_rate_up_vus slew_rate_down_vus}}
   {"output common-mode error (mV)" {common_mode_error_mv}}

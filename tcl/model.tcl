@@ -7,8 +7,13 @@ namespace eval model {
   variable sampling_capacitance 1.0e-12
   variable integrating_capacitance 2.0e-12
   variable compared_cycles 100
-  # hv gate oxide, for the share of Cp that the netlist holds as devices
-  variable gate_capacitance 3.1e-3
+
+  # Typical oxide thickness toxo of each hv device's PSP card in the kit's
+  # ngspice/models/sg13g2_moshv_parm.lib, with epsroxo = 3.9 there. The
+  # corner files scale it by 0.96 to 1.04, which Cp, acting only through
+  # 1/A, can leave out.
+  variable oxide_thickness {sg13_hv_nmos 7.4256e-9 sg13_hv_pmos 6.945e-9}
+  variable oxide_permittivity [expr {3.9 * 8.8541878e-12}]
 }
 
 # the PHI1 falls
@@ -30,18 +35,17 @@ proc model::sampled_before {phi1_falls time} {
   return $result
 }
 
-# Tail of a settled step: the time constant and the time at which the
-# fitted exponential leaves the given error, with the window of
-# settle::tail_tau (2% to 0.02% of the step after the last excursion).
+# Tail of a settled step, fitted in the window of settle::tail_tau (2% to
+# 0.02% of the step after the last excursion): its time constant and its
+# |error| extrapolated back to the edge.
 proc model::tail {times values edge end final step} {
   set tau [settle::tail_tau $times $values $edge $end $final $step]
   if {$tau eq ""} {settle::fail "settling tail too short for a time constant fit"}
   set points {}
   foreach {time y} [settle::tail_points $times $values $edge $end $final $step] {
-    lappend points [expr {$y + $time / $tau}]
+    lappend points [expr {$y + ($time - $edge) / $tau}]
   }
-  set intercept [expr {[tcl::mathop::+ {*}$points] / [llength $points]}]
-  return [list $tau $intercept]
+  return [list $tau [expr {exp([tcl::mathop::+ {*}$points] / [llength $points])}]]
 }
 
 # A(v) at v: the chord gains of the model's five points
@@ -72,9 +76,11 @@ proc model::alpha {parameters gain} {
 }
 
 # Cp from the netlist: every capacitor on vgp inside the OTA and the gate
-# oxide of the devices whose gate is vgp. It acts only through 1/A.
+# of each device gated by vgp, at two thirds of its oxide capacitance as
+# in saturation. It acts only through 1/A.
 proc model::parasitic {netlist} {
-  variable gate_capacitance
+  variable oxide_thickness
+  variable oxide_permittivity
   set channel [open $netlist]
   set text [read $channel]
   close $channel
@@ -96,16 +102,17 @@ proc model::parasitic {netlist} {
       set total [expr {$total + $value}]
       incr found
     } elseif {[string match x* $first] && [lindex $words 2] eq "vgp"} {
+      set device [lindex $words 5]
+      if {![dict exists $oxide_thickness $device]} {error "device '$line' on vgp is no hv MOS"}
       set w ""
       set l ""
-      set fingers 1
       foreach word $words {
         regexp {^w=([0-9.e+-]+)u$} $word -> w
         regexp {^l=([0-9.e+-]+)u$} $word -> l
-        regexp {^(?:ng|nf)=(\d+)$} $word -> fingers
       }
       if {$w eq "" || $l eq ""} {error "device '$line' on vgp has no w and l in um"}
-      set total [expr {$total + $gate_capacitance * $w * $l * 1e-12}]
+      set oxide [expr {$oxide_permittivity / [dict get $oxide_thickness $device]}]
+      set total [expr {$total + 2.0 / 3.0 * $oxide * $w * $l * 1e-12}]
       incr found
     }
   }
@@ -218,14 +225,14 @@ proc model::parameters {path half parasitic} {
     foreach side {outp outn} {
       dict set figures slope_${side}_${name}_vus [expr {[settle::slope $times [set $side] $rise $end] * 1e-6}]
     }
-    lassign [model::tail $times $out $rise $end $final $step] tau intercept
+    lassign [model::tail $times $out $rise $end $final $step] tau at_edge
 
-    # the fitted tail left the linear range, slew rate times tau, after the
-    # delay and the slewing
+    # The tail's amplitude where the linear settling starts, after any
+    # slewing, relative to the linear range SR tau. It is under 1 when the
+    # start of a step settles faster than its tail.
     set linear [expr {min(abs($step), $slope * $tau)}]
-    set leaves [expr {$tau * ($intercept - log($linear))}]
-    set slewing [expr {max(0.0, (abs($step) - $slope * $tau) / $slope)}]
-    dict set figures delay_$name [expr {$leaves - $rise - $slewing}]
+    set slewing [expr {(abs($step) - $linear) / $slope}]
+    dict set figures amplitude_$name [expr {$at_edge * exp(-$slewing / $tau) / $linear}]
     dict set figures tau_$name $tau
     dict set figures slope_$name $slope
   }
@@ -242,7 +249,7 @@ proc model::parameters {path half parasitic} {
   dict set parameters gain_error [dict get $figures small_gain_error]
   dict set parameters input_offset [dict get $figures small_offset]
 
-  dict set parameters delay [expr {([dict get $figures delay_up] + [dict get $figures delay_down]) / 2.0}]
+  dict set parameters tail_amplitude [expr {([dict get $figures amplitude_up] + [dict get $figures amplitude_down]) / 2.0}]
   dict set parameters tail_time_constant [expr {([dict get $figures tau_up] + [dict get $figures tau_down]) / 2.0}]
   dict set parameters slew_rate_up [dict get $figures slope_up]
   dict set parameters slew_rate_down [dict get $figures slope_down]
@@ -257,7 +264,7 @@ proc model::print_parameters {parameters figures} {
   puts [format "input_offset_uv = %.3f" [expr {[dict get $parameters input_offset] * 1e6}]]
   puts [format "hold_shift_ppm = %.2f" [expr {[dict get $parameters hold_shift] * 1e6}]]
   puts [format "parasitic_capacitance_ff = %.1f" [expr {[dict get $parameters parasitic_capacitance] * 1e15}]]
-  puts [format "delay_ns = %.3f" [expr {[dict get $parameters delay] * 1e9}]]
+  puts [format "tail_amplitude = %.4f" [dict get $parameters tail_amplitude]]
   puts [format "tail_time_constant_ns = %.3f" [expr {[dict get $parameters tail_time_constant] * 1e9}]]
   puts [format "slew_rate_up_vus = %.1f" [expr {[dict get $parameters slew_rate_up] * 1e-6}]]
   puts [format "slew_rate_down_vus = %.1f" [expr {[dict get $parameters slew_rate_down] * 1e-6}]]
@@ -268,7 +275,7 @@ proc model::print_parameters {parameters figures} {
   puts [format "large_step_offset_uv = %.3f" [expr {[dict get $figures offset] * 1e6}]]
   puts [format "static_offset_uv = %.3f" [expr {[dict get $figures static_offset] * 1e6}]]
   foreach name {up down} {
-    puts [format "delay_%s_ns = %.3f" $name [expr {[dict get $figures delay_$name] * 1e9}]]
+    puts [format "tail_amplitude_%s = %.4f" $name [dict get $figures amplitude_$name]]
     puts [format "tau_%s_ns = %.3f" $name [expr {[dict get $figures tau_$name] * 1e9}]]
   }
   foreach name {slope_outp_up_vus slope_outn_up_vus slope_outp_down_vus slope_outn_down_vus} {
@@ -403,13 +410,17 @@ try {
         parameters figures
       model::print_parameters $parameters $figures
     }
+    parasitic {
+      if {[llength $arguments] != 2} {error "usage: model.tcl parasitic NETLIST"}
+      puts [format "parasitic_capacitance_ff = %.2f" [expr {[model::parasitic [lindex $arguments 1]] * 1e15}]]
+    }
     compare {
       if {[llength $arguments] != 3} {error "usage: model.tcl compare RAWFILE MODEL_RAWFILE"}
       model::print_comparison [model::compare [lindex $arguments 1] [lindex $arguments 2] \
         [expr {[model::environment SIGNOFF_VDDD] / 2.0}]]
     }
     default {
-      error "usage: model.tcl ?finish RAWFILE FOLDER | parameters RAWFILE | compare RAWFILE MODEL_RAWFILE?"
+      error "usage: model.tcl ?finish RAWFILE FOLDER | parameters RAWFILE | parasitic NETLIST | compare RAWFILE MODEL_RAWFILE?"
     }
   }
 } trap {SETTLE CIRCUIT} {message} {

@@ -5,12 +5,14 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set ::env(SIGNOFF_VDDD) 1.2
 set script [file join $root tcl model.tcl]
 
-# parameters of the synthetic integrator; gain_zero is the chord between
-# the levels at -0.6 and 0.6 V, which is what five static points can show
+# Parameters of the synthetic integrator; gain_zero is the chord between
+# the levels at -0.6 and 0.6 V, which is what five static points can show.
+# After the slewing a fast exponential (fast_time_constant) carries the
+# share of the linear range that the tail does not.
 set known {
   gain_minus_1v2 2500.0 gain_minus_0v6 5000.0 gain_plus_0v6 4500.0 gain_plus_1v2 2000.0
   gain_error -400e-6 large_step_gain_error -100e-6 input_offset 30e-6 hold_shift 50e-6
-  delay 2e-9 tail_time_constant 1e-9
+  tail_amplitude 0.4 tail_time_constant 0.6e-9 fast_time_constant 0.06e-9
   slew_rate_up 100e6 slew_rate_down 150e6 common_mode_error -5e-3 parasitic_capacitance 0.3e-12
 }
 dict set known gain_zero [expr {1.2 / (0.6 / 4500.0 + 0.6 / 5000.0)}]
@@ -26,11 +28,25 @@ proc gain_curve {parameters level} {
 }
 
 # The model's equations as the transistors would show them: phase 2 slews
-# at the polarity's rate down to slew rate times tau, then settles
-# exponentially, and the virtual ground sits at -Vos + v/A(v). Inputs of
-# 0.6 V and more see the large step's gain error.
+# at the polarity's rate down to slew rate times tau, then settles on the
+# fast exponential and the tail, and the virtual ground sits at
+# -Vos + v/A(v). Inputs of 0.6 V and more see the large step's gain error.
 # Cycles are {phase-2 width, differential input} as in the schedule; the
 # first release cycles are in reset. scale multiplies every output.
+# A clock high from start to stop with 0.2 ns edges, whose half level
+# falls exactly on start and stop however the record samples them
+proc clock_level {time start stop} {
+  set rising [expr {($time - $start) / 0.2e-9 + 0.5}]
+  set falling [expr {($stop - $time) / 0.2e-9 + 0.5}]
+  expr {1.2 * max(0.0, min(1.0, $rising, $falling))}
+}
+
+# share of the linear range left after the slewing
+proc settling {parameters time} {
+  dict with parameters {}
+  expr {(1.0 - $tail_amplitude) * exp(-$time / $fast_time_constant) + $tail_amplitude * exp(-$time / $tail_time_constant)}
+}
+
 proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {scale 1.0}} {
   dict with parameters {}
   set cs 1e-12
@@ -57,7 +73,7 @@ proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {sc
       set linear [expr {$rate * $tail_time_constant}]
       set slewing [expr {max(0.0, (abs($error) - $linear) / $rate)}]
       lappend plan [list $start $rise $fall $input $held $target $rate $slewing]
-      set end [expr {$target - min(abs($error), $linear) * ($error >= 0 ? 1 : -1) * exp(-($width - $delay - $slewing) / $tail_time_constant)}]
+      set end [expr {$target - min(abs($error), $linear) * ($error >= 0 ? 1 : -1) * [settling $parameters [expr {$width - $slewing}]]}]
       set held [expr {(1.0 + $hold_shift) * $target + ($end - $target) * $cs / ($ci + $cs + $parasitic_capacitance)}]
     }
     set start [expr {$fall + 2.5e-9}]
@@ -72,23 +88,23 @@ proc integrator_record {path cycle_list parameters {step 0.1e-9} {release 5} {sc
     while {$entry + 1 < [llength $plan] && $time >= [lindex $plan $entry+1 0]} {incr entry}
     lassign [lindex $plan $entry] begin rise fall input held target rate slewing
     set after [lindex $plan $entry+1]
-    lappend phi1 [expr {$time >= $begin && $time < $begin + 47.5e-9 ? 1.2 : 0.0}]
-    lappend phi2 [expr {$time >= $rise && $time < $fall ? 1.2 : 0.0}]
+    lappend phi1 [clock_level $time $begin [expr {$begin + 47.5e-9}]]
+    lappend phi2 [clock_level $time $rise $fall]
     set level $input
     if {$after ne "" && $time >= [lindex $after 0] - 25e-9} {set level [lindex $after 3]}
     lappend inp [expr {1.5 + $level / 2.0}]
     lappend inn [expr {1.5 - $level / 2.0}]
-    if {$time < $rise + $delay} {
+    if {$time < $rise} {
       set output $held
     } elseif {$time < $fall} {
       set error [expr {$target - $held}]
       set sign [expr {$error >= 0 ? 1 : -1}]
       set linear [expr {min(abs($error), $rate * $tail_time_constant)}]
-      set moving [expr {$time - $rise - $delay}]
+      set moving [expr {$time - $rise}]
       if {$moving < $slewing} {
         set output [expr {$held + $sign * $rate * $moving}]
       } else {
-        set output [expr {$target - $sign * $linear * exp(-($moving - $slewing) / $tail_time_constant)}]
+        set output [expr {$target - $sign * $linear * [settling $parameters [expr {$moving - $slewing}]]}]
       }
     } elseif {$after ne ""} {
       set output [lindex $after 4]
@@ -145,9 +161,9 @@ test model-1.5 {the output's move at the end of phase 2} -body {
   near [dict get [figures $parameter_text] hold_shift_ppm] 50 2
 } -result 1
 
-test model-1.3 {delay, tail time constant and the slew rate of each polarity} -body {
+test model-1.3 {tail amplitude and time constant past a faster start, and the slew rate of each polarity} -body {
   set result [figures $parameter_text]
-  list [near [dict get $result delay_ns] 2.0 0.05] [near [dict get $result tail_time_constant_ns] 1.0 0.02] \
+  list [near [dict get $result tail_amplitude] 0.4 0.02] [near [dict get $result tail_time_constant_ns] 0.6 0.012] \
     [near [dict get $result slew_rate_up_vus] 100 2] [near [dict get $result slew_rate_down_vus] 150 3] \
     [near [dict get $result common_mode_error_mv] -5 0.01]
 } -result {1 1 1 1 1}
@@ -266,7 +282,7 @@ test model-4.4 {fewer than 100 windows fail} -body {
 source [file join $root tcl cosim.tcl]
 set ideal {
   gain_minus_1v2 1e9 gain_minus_0v6 1e9 gain_zero 1e9 gain_plus_0v6 1e9 gain_plus_1v2 1e9
-  gain_error 0 input_offset 0 hold_shift 0 delay 0 tail_time_constant 1e-12 slew_rate_up 1e12 slew_rate_down 1e12
+  gain_error 0 input_offset 0 hold_shift 0 tail_amplitude 1 tail_time_constant 1e-12 slew_rate_up 1e12 slew_rate_down 1e12
 }
 
 proc dwell_schedule {path} {
@@ -325,6 +341,43 @@ test model-5.1 {through d_cosim: an input step in phase 2 is taken a cycle later
 test model-5.2 {a parameter that is not a number fails before the model is compiled} -body {
   cosim::compile [tcltest::temporaryDirectory] {gain_zero 5e3x}
 } -returnCodes error -match glob -result {*not a number*}
+
+# Cp from a netlist: the capacitors on vgp inside the ota and two thirds of
+# the oxide capacitance of each device gated by vgp, 7.4256 nm of oxide for
+# the hv nmos and 6.945 nm for the hv pmos
+proc ota_netlist {name devices} {
+  set path [scratch $name]
+  set channel [open $path w]
+  puts $channel ".subckt other a vgp b"
+  puts $channel "XM9 a vgp b b sg13_hv_nmos w=100u l=10u"
+  puts $channel ".ends"
+  puts $channel ".subckt ota VDDA VSS vgp vgn outp outn"
+  puts $channel [join $devices \n]
+  puts $channel ".ends"
+  close $channel
+  return $path
+}
+
+test model-6.1 {Cp: wiring, an nmos and a pmos on vgp, the other subcircuit left out} -body {
+  set netlist [ota_netlist parasitic.spice {
+    "Cw1 VSS vgp 1e-14"
+    "XM1 xn vgp bn VSS sg13_hv_nmos w=2u l=1u ng=2 m=1"
+    "XM2 a vgp"
+    "+ b VDDA sg13_hv_pmos w=3u l=1u"
+    "XM3 vgp vgn outp VSS sg13_hv_nmos w=50u l=1u"
+  }]
+  dict get [figures [exec tclsh $script parasitic $netlist]] parasitic_capacitance_ff
+} -result 26.14
+
+test model-6.2 {Cp: a device on vgp that is no hv MOS fails} -body {
+  exec tclsh $script parasitic [ota_netlist parasitic_lv.spice {"XM1 xn vgp bn VSS sg13_lv_nmos w=2u l=1u"}]
+} -returnCodes error -match glob -result {*is no hv MOS*}
+
+test model-6.3 {Cp: nothing on vgp fails, as does a missing netlist} -body {
+  list [catch {exec tclsh $script parasitic [ota_netlist parasitic_none.spice {"Cw1 VSS outp 1e-14"}]} message] \
+    [string match "*no device or capacitor on vgp*" $message] \
+    [catch {exec tclsh $script parasitic [scratch no_such.spice]}]
+} -result {1 1 1}
 
 file delete -force [file join [tcltest::temporaryDirectory] scratch]
 cleanupTests

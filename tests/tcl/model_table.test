@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set script [file join $root scripts model_table.tcl]
 set names {gain_minus_1v2 gain_minus_0v6 gain_zero gain_plus_0v6 gain_plus_1v2 gain_error_ppm
-  input_offset_uv hold_shift_ppm parasitic_capacitance_ff delay_ns tail_time_constant_ns
+  input_offset_uv hold_shift_ppm parasitic_capacitance_ff tail_amplitude tail_time_constant_ns
   slew_rate_up_vus slew_rate_down_vus common_mode_error_mv large_step_gain_error_ppm
   large_step_offset_uv static_offset_uv error_mv error_cycle error_level_v}
 

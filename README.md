@@ -68,7 +68,7 @@ Wiring capacitance of each net, summed over every extracted capacitor on it (to 
 
 ## Model
 
-model/pop_slew_model.sv is a real-number SystemVerilog model of the integrator, cycle by cycle, with the gain as a curve over the output, the static gain error, the charge added each cycle (as an input offset), the settling tail after a delay, the slew rate of each polarity, the output's move between phases and the output common-mode error. model/pop_slew_cosim.sv puts it behind one input vector (PHI1, PHI2, rst and the differential input in µV) and one output vector (the output in µV) for ngspice's d_cosim with Icarus. The model bench (tcl/model.tcl) runs one transient of `pop_slew_core` a corner, fits every parameter from its stretched phases, runs the same input through the model and prints `error_mv`, the worst difference over 100 integrate phases of a ramp over ±1.0 V, with the cycle and level where it arises. doc/datasheet.rst lists the parameters at each corner.
+model/pop_slew_model.sv is a real-number SystemVerilog model of the integrator, cycle by cycle, with the gain as a curve over the output, the static gain error, the charge added each cycle (as an input offset), the settling tail with its amplitude after the slewing, the slew rate of each polarity, the output's move between phases and the output common-mode error. model/pop_slew_cosim.sv puts it behind one input vector (PHI1, PHI2, rst and the differential input in µV) and one output vector (the output in µV) for ngspice's d_cosim with Icarus. The model bench (tcl/model.tcl) runs one transient of `pop_slew_core` a corner, fits every parameter from its stretched phases, runs the same input through the model and prints `error_mv`, the worst difference over 100 integrate phases of a ramp over ±1.0 V, with the cycle and level where it arises. doc/datasheet.rst lists the parameters at each corner.
 
 ## Sequencer and flow
 

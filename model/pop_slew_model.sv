@@ -24,7 +24,7 @@ module pop_slew_model #(
   // starts after any slewing with tail_amplitude times the linear range
   // (slew rate times tail_time_constant); it is under 1 when the start of a
   // step settles faster than the tail.
-  parameter real tail_amplitude = 0.3725,
+  parameter real tail_amplitude = 0.5761,
   parameter real tail_time_constant = 1.930e-9,
   parameter real slew_rate_up = 236.4e6,
   parameter real slew_rate_down = 232.3e6,

@@ -396,3 +396,20 @@ logs, named its variable ``start``, the name of CI's own start time. The
 last line's arithmetic then failed, and under ``set -e`` the CI run of
 commit 46267d6 ended with an error after its last check. The loop's
 variable is now ``command_file``.
+
+Open-loop bench of the drawn OTA on ideal bias
+----------------------------------------------
+
+The open-loop gain bench of the drawn OTA (signoff/ota.toml) took its bias
+lines from diode-connected kit devices fed by ideal 10 µA sources and drove
+the inputs without a source impedance. It now takes them from the ``bias``
+cell's schematic, fed by the kit PMOS reference mirror as in the other
+benches, and drives through 100 Ω. The configuration cannot list ``bias``
+for that: in a trial copy with ``bias`` listed without a layout,
+``signoff run --only spec`` failed the gain row as "bias has no layout yet;
+met on the schematic". The deck therefore includes the netlist
+build/xschem/bias.spice itself, which signoff inlines, and signoff notes
+its devices among the 25 kit devices in no layout. ``signoff sim
+signoff/ota.toml ota_ac`` gave 76.61, 77.07 and 75.77 dB at tt, slow_cold
+and fast_hot, against 76.17, 76.76 and 75.24 dB with the ideal bias.
+

@@ -58,7 +58,7 @@ Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the
 | ota | 70.0 × 56.1 µm | 3925.6 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 76.2, 76.8, 75.2 dB (signoff/ota.toml) |
 | cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.7, 10.8, 13.4 mV (signoff/cmfb.toml) |
 
-The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout; `signoff sim signoff/ota.toml ota_ac` on commit COMMIT gave 76.6, 77.1 and 75.8 dB at tt, slow_cold and fast_hot (76.2, 76.8 and 75.2 dB in the table came from ideal bias lines).
+The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout; `signoff sim signoff/ota.toml ota_ac` with the deck of commit d7f13b3 gave 76.6, 77.1 and 75.8 dB at tt, slow_cold and fast_hot (76.2, 76.8 and 75.2 dB in the table came from ideal bias lines).
 
 ![OTA layout](doc/ota_layout.png)
 

@@ -88,3 +88,28 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l57 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1180 0 0 1 {name=l58 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1220 30 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {wiring estimates to VSS until the cell is drawn: Metal1 0.3 um wide, 0.3 * 35.02 aF/um2 + 2 * 39.59 aF/um = 90 aF/um (libs.tech/magic/ihp-sg13g2-extract.tech, nominal)} 1600 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 -210 0 0 {name=CW100 model=cparasitic C=0.7f spiceprefix=X}
+C {lab_pin.sym} 1600 -240 2 0 {name=lw100a sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 1600 -180 2 0 {name=lw100b sig_type=std_logic lab=VSS}
+T {in_b: 8 um from the inverter to M2} 1660 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 -90 0 0 {name=CW101 model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} 1600 -120 2 0 {name=lw101a sig_type=std_logic lab=latch}
+C {lab_pin.sym} 1600 -60 2 0 {name=lw101b sig_type=std_logic lab=VSS}
+T {latch: 15 um joining M2, M3, M4, M5, M9, M12 and M13} 1660 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 30 0 0 {name=CW102 model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} 1600 0 2 0 {name=lw102a sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 1600 60 2 0 {name=lw102b sig_type=std_logic lab=VSS}
+T {latch_b: 15 um joining M1, M3, M4, M6, M10 and M11} 1660 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 150 0 0 {name=CW103 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1600 120 2 0 {name=lw103a sig_type=std_logic lab=vddd_off}
+C {lab_pin.sym} 1600 180 2 0 {name=lw103b sig_type=std_logic lab=VSS}
+T {vddd_off: 5 um from M7 and M8 to M9} 1660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 270 0 0 {name=CW104 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1600 240 2 0 {name=lw104a sig_type=std_logic lab=out}
+C {lab_pin.sym} 1600 300 2 0 {name=lw104b sig_type=std_logic lab=VSS}
+T {out: 5 um from M10 and M11 to the cell edge} 1660 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 390 0 0 {name=CW105 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1600 360 2 0 {name=lw105a sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1600 420 2 0 {name=lw105b sig_type=std_logic lab=VSS}
+T {out_b: 5 um from M12 and M13 to the cell edge} 1660 380 0 0 0.2 0.2 {}

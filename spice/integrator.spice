@@ -21,6 +21,24 @@ xs4_1 VDDA VSS bottom VCM p1e p1e_b tgate
 xs4_2 VDDA VSS bottom VCM p1e p1e_b tgate
 xs5_1 VDDA VSS vg out rst rst_b tgate
 xs5_2 VDDA VSS vg out rst rst_b tgate
+
+* Wiring estimates to VSS until the integrator is drawn, from the kit's
+* Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech, nominal
+* style): Metal2 0.5 um wide gives 0.5 * 18.18 aF/um2 + 2 * 34.80 aF/um =
+* 79 aF/um, and a Metal5 plate 7.14 aF/um2 and 27.5 aF/um of edge. The
+* Metal5 plates are not in the kit's cap_cmim model.
+* Cs top plate: 40 um of Metal2 to S1 and S2
+xcw1 top VSS cparasitic c=3.2f
+* Cs bottom plate, 25.77 um square: 664 um2 and 103 um of edge
+xcw2 bottom VSS cparasitic c=7.6f
+* 40 um of Metal2 from it to S3 and S4
+xcw3 bottom VSS cparasitic c=3.2f
+* vg: 60 um of Metal2 from S3, S5 and Ci to the amplifier's input
+xcw4 vg VSS cparasitic c=4.7f
+* Ci bottom plate on the output, 36.46 um square: 1329 um2 and 146 um of edge
+xcw5 out VSS cparasitic c=13.5f
+* out: 100 um of Metal2 from the amplifier to Ci, S5, the CMFB and the pin
+xcw6 out VSS cparasitic c=7.9f
 .ends sc_half
 
 .subckt integrator VDDA VSS INP INN VCM OUTP OUTN p1 p1_b p1e p1e_b p2 p2_b

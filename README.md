@@ -45,7 +45,7 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 
 Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit b6771b3 (`.ci/run` on a clean clone, every configuration SIGNOFF PASS; the run of commit dee18ee gave the same figures), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners: setup 9.263 ns at slow, 9.689 ns at fast, hold 0.355 ns at slow, 0.121 ns at fast. The sequencer bench's ten checks (synchroniser, en_timing, amp_en_timing, wake_count, wake_count_longest, ready_with_rst, ready_settled, pd_during_count, pd_short_pulse, clock_stopped) all passed. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst). doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
 
-The cells still simulated from their schematics carry estimated wire loads: `bias` and, since commit 0dc1303, `tgate`, `lshift` and the sampling and integrating capacitors' plates and the vg and output routes of spice/integrator.spice, each argued there from a wire length and the kit's Magic capacitance rules. Those of commit 0dc1303 moved settle at tt from 9.781 to 9.797 ns, the slew rate from 233.2 to 226.8 V/µs and the phase margin from 74.7° to 75.0° (`signoff sim signoff/pop_slew.toml settle` and `stb --corner tt`, before and after that commit).
+The cells still simulated from their schematics carry estimated wire loads: `bias`, `clkgen` and, since commit 0dc1303, `tgate`, `lshift` and the sampling and integrating capacitors' plates and the vg and output routes of spice/integrator.spice, each argued there from a wire length and the kit's Magic capacitance rules. Those of commit 0dc1303 moved settle at tt from 9.781 to 9.797 ns, the slew rate from 233.2 to 226.8 V/µs and the phase margin from 74.7° to 75.0° (`signoff sim signoff/pop_slew.toml settle` and `stb --corner tt`, before and after that commit).
 
 The settle bench takes its largest time step at 0.25 ns since commit 3454bb4 (0.1 ns before), which moved its figures by at most 0.08 ns at tt, and the recovery bench 0.5 ns since commit 91256e1 (design notes).
 

@@ -413,3 +413,38 @@ its devices among the 25 kit devices in no layout. ``signoff sim
 signoff/ota.toml ota_ac`` gave 76.61, 77.07 and 75.77 dB at tt, slow_cold
 and fast_hot, against 76.17, 76.76 and 75.24 dB with the ideal bias.
 
+Start-up bench: pins driven ideally
+-----------------------------------
+
+The start-up bench scaled its logic and input pins with the ramping
+supplies in ideal voltage sources placed after the 100 Ω source
+resistors, so every pin was driven without a source impedance. The scaling
+sources now sit ahead of the resistors, as in the settle bench. The wake
+time at tt stayed 1125.4 ns in both ramp orders, and the first step after
+READY settled in 11.54 and 11.52 ns against 11.55 ns
+(``signoff sim signoff/pop_slew.toml startup --corner tt`` at commits
+5ad8cbf and 7420fbd).
+
+Model: negative tail delay
+--------------------------
+
+The model placed the settling tail, fitted to the last 2% to 0.02% of each
+0.6 V step, by a delay after the PHI2 edge and the slewing. That tail is
+slower than the start of a step, so its fitted exponential reached the
+linear range before the edge, and the delay fitted negative, −1.9 ns at tt
+and −19.7 ns at slow_hot (model bench at commit 5ad8cbf). The tail is now
+given by its amplitude where the linear settling starts, a_tail, as a
+fraction of SR·tau. Refitted from the same two transistor records
+(``tclsh tcl/model.tcl finish``), a_tail is 0.576 at tt and 0.025 at
+slow_hot, where a slow tail of 2.5% follows a fast start, and error_mv
+stayed 0.1897 and 0.2942 mV.
+
+Model test: clock edges between samples
+---------------------------------------
+
+The synthetic record of the model's tcltest cases switched PHI2 between
+two samples, so the edge finder placed each edge half a sample (0.05 ns)
+early. The delay's tolerance of 0.05 ns hid it, but the tail amplitude
+read 9% high at a 0.6 ns time constant. The synthetic clocks now have
+0.2 ns edges whose half level falls on the nominal edge time.
+

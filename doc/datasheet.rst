@@ -570,7 +570,14 @@ step, which settles more slowly than its start. The model first placed that
 exponential by a delay after the PHI2 edge, which came out negative at the
 slow corners, so a_tail has replaced it. Both describe the same exponential
 (a_tail = exp(t_delay/tau) for each step), and the table above, from the
-run before the change, still gives t_delay.
+run before the change, still gives t_delay. Refitted from that run's
+transistor records at tt and slow_hot (model bench at commit 5ad8cbf,
+``tclsh tcl/model.tcl finish``), a_tail is 0.576 and 0.025 with the same
+error_mv. With the wire loads of commit 0dc1303, the model bench at
+commit a60575c gave a_tail 0.407, tau 2.08 ns and error_mv 0.244 mV at tt,
+and 0.021, 5.72 ns and 0.339 mV at slow_hot (``signoff sim
+signoff/pop_slew.toml model --corner C -j 1``, OTA and CMFB extracted).
+slow_cold and fast_hot were not rerun.
 
 Long records
 ~~~~~~~~~~~~

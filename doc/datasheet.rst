@@ -577,7 +577,7 @@ error_mv. With the wire loads of commit 0dc1303, the model bench at
 commit a60575c gave a_tail 0.407, tau 2.08 ns and error_mv 0.244 mV at tt,
 and 0.021, 5.72 ns and 0.339 mV at slow_hot (``signoff sim
 signoff/pop_slew.toml model --corner C -j 1``, OTA and CMFB extracted).
-slow_cold and fast_hot were not rerun.
+The slow_cold and fast_hot corners were not rerun.
 
 Long records
 ~~~~~~~~~~~~

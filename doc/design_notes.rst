@@ -423,7 +423,10 @@ sources now sit ahead of the resistors, as in the settle bench. The wake
 time at tt stayed 1125.4 ns in both ramp orders, and the first step after
 READY settled in 11.54 and 11.52 ns against 11.55 ns
 (``signoff sim signoff/pop_slew.toml startup --corner tt`` at commits
-5ad8cbf and 7420fbd).
+5ad8cbf and 7420fbd). With the wire loads of commit 0dc1303 as well
+(commit a60575c) the wake time was 1125.4 ns at tt and 1125.6 ns at
+slow_cold in both orders, as at commit 5ad8cbf, and the first step settled
+in 11.44 ns at tt and 15.50 ns at slow_cold (15.26 ns before).
 
 Model: negative tail delay
 --------------------------

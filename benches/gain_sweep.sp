@@ -26,10 +26,17 @@ xbias VDDA 0 IREF vbn vbnc vbp vbpc vbcm en en_b bias
 .include $ROOT/spice/integrator.spice
 xhalfp VDDA 0 vcm vcm vgn outp p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xhalfn VDDA 0 vcm vcm vgp outn p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
-xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b ota
+xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b p1_b ota
 xcmfb VDDA 0 outp outn cmfb vcm vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
+
+* the coupled gates of the adaptive folding sources float in phase 2 at
+* the charge that phase 1 left; 1 TH to vba gives the operating point that
+* charge sets and leaves them floating above a few mHz
+lqp xota.qp xota.vba 1t
+lqn xota.qn xota.vba 1t
+
 
 * Each Ci is bridged at DC by an inductor in series with half of a swept
 * differential source, so the output follows the sweep (vod = -sweep

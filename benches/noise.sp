@@ -26,16 +26,22 @@ xbias VDDA 0 IREF vbn vbnc vbp vbpc vbcm en en_b bias
 .include $ROOT/spice/integrator.spice
 xhalfp VDDA 0 vcm vcm_p vgn outp p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xhalfn VDDA 0 vcm vcm vgp outn p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
-xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b ota
+xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b p1_b ota
 xcmfb VDDA 0 outp outn cmfb vcm vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
-* The charge on the vg island is fixed in phase 2, so the charge that Cs
-* takes away when S3 opens, Cs times the voltage across it, is all of the
-* phase-2 noise that stays in the integrator. An input sample adds Cs
-* times the input, so the voltage across the two Cs is referred to the
-* differential input one to one. It is vg less the drops on S2 and S3.
+* the coupled gates of the adaptive folding sources float in phase 2 at
+* the charge that phase 1 left; 1 TH to vba gives the operating point that
+* charge sets and leaves them floating above a few mHz
+lqp xota.qp xota.vba 1t
+lqn xota.qn xota.vba 1t
+
+
+* Only the charge that Cs carries away from vg when S3 opens stays in the
+* integrator, and an input sample adds Cs times the input, so the noise
+* across vg is referred to the differential input one to one. The voltage
+* across the two Cs (vg less the drops on S2 and S3) is printed beside it.
 eheld held 0 vol='v(xhalfp.bottom)-v(xhalfp.top)-v(xhalfn.bottom)+v(xhalfn.top)'
 
 * analysis input, where S2 returns the P half's Cs to VCM; DC fixtures
@@ -57,10 +63,10 @@ echo "out_cm_v = $&out_cm"
 let sampled_uv = 1e6*sqrt(2*1.380649e-23*v(kelvin)/1e-12)
 echo "sampled_ktc_uv = $&sampled_uv"
 
-* held noise from 1 kHz to 100 GHz with each device's part at every
+* vg noise from 1 kHz to 100 GHz with each device's part at every
 * point; the output noise is the input-referred noise, and onoise_total
 * is already in V rms
-noise v(held) vnoise_in dec 20 1k 100g 1
+noise v(vgn,vgp) vnoise_in dec 20 1k 100g 1
 setplot noise1
 let density_10k_nv = 1e9*onoise_spectrum[20]
 let density_1m_nv = 1e9*onoise_spectrum[60]
@@ -75,9 +81,9 @@ let total_uv = sqrt(phase2_uv^2+op1.sampled_uv^2)
 echo "phase2_input_uv = $&phase2_uv"
 echo "input_noise_uv = $&total_uv"
 
-* the same at the vg nodes, for comparison
-noise v(vgn,vgp) vnoise_in dec 20 1k 100g
-let vg_uv = 1e6*noise4.onoise_total
-echo "vg_noise_uv = $&vg_uv"
+* across the two Cs, for comparison
+noise v(held) vnoise_in dec 20 1k 100g
+let held_uv = 1e6*noise4.onoise_total
+echo "across_cs_noise_uv = $&held_uv"
 .endc
 .end

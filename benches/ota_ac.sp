@@ -6,6 +6,7 @@ vdda VDDA 0 {vdd}
 vref_supply ref_supply 0 {vdd}
 ven en 0 {vdd}
 ven_b en_b 0 0
+vp1_b p1_b 0 {vdd}
 vvcm vcm 0 {vcm}
 
 * reference: kit PMOS mirror on VDDA, set by a 10 uA sink on the bench's own supply
@@ -20,7 +21,12 @@ xmiref IREF refd VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1
 .include $ROOT/build/xschem/bias.spice
 xbias VDDA 0 IREF vbn vbnc vbp vbpc vbcm en en_b bias
 
-xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b ota
+xota VDDA 0 vgp vgn outp outn cmfb vbn vbnc vbp vbpc en en_b p1_b ota
+
+* the coupled gates float in phase 2 at the charge that phase 1 left; 1 TH
+* to vba sets that operating point and leaves them floating above a few mHz
+lqp xota.qp xota.vba 1t
+lqn xota.qn xota.vba 1t
 
 * effective load of the integrator, scaled with the corner like the real one
 xloadp outp 0 cap_cmim w=39.94u l=39.94u
@@ -56,16 +62,37 @@ echo "fixture_p_na = $&fixture_p_na"
 echo "fixture_n_na = $&fixture_n_na"
 echo "out_cm_v = $&out_cm"
 
+* phase-1 switch open, as in phase 2: the coupled gates follow the
+* opposite folding nodes down to DC
 ac dec 20 10 10g
 let gain = (v(outp)-v(outn))/(v(vgp)-v(vgn))
 let gain_db_v = db(gain)
 let phase_v = 180/pi*cph(gain)
-meas ac gain_db find gain_db_v at=10
+let gain_real = real(gain)
 meas ac ugf_hz when gain_db_v=0 fall=1
 meas ac phase_at find phase_v at=ugf_hz
 let ugf_mhz = ugf_hz/1e6
 let phase_margin = 180+phase_at
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin"
+
+* switch closed: the coupled gates sit on vba, which opens the positive
+* loop between the folding nodes. Its gain, gm of a coupled device times
+* the coupling ratio times the folding node's low-frequency resistance,
+* is 1 - A_closed/A_open at 10 Hz, the sweep's first point; at 1 or above
+* the open gain inverts.
+alter vp1_b dc=0
+ac dec 20 10 10g
+let gain_closed = (v(outp)-v(outn))/(v(vgp)-v(vgn))
+let loop_factor_v = 1-real(gain_closed/ac1.gain)
+let loop_factor = loop_factor_v[0]
+echo "loop_factor = $&loop_factor"
+let gain_open_real = ac1.gain_real[0]
+if gain_open_real > 0
+  let open_db = db(gain_open_real)
+  echo "gain_db = $&open_db"
+else
+  echo "no figure for gain_db: the open-loop gain at 10 Hz has the wrong sign ($&gain_open_real)"
+end
 .endc
 .end

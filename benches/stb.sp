@@ -28,10 +28,17 @@ xbias VDDA 0 IREF vbn vbnc vbp vbpc vbcm en en_b bias
 .include $ROOT/spice/integrator.spice
 xhalfp VDDA 0 vcm vcm vgn_net outp p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xhalfn VDDA 0 vcm vcm vgp_net outn p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
-xota VDDA 0 vgp_ota vgn_ota outp outn cmfb_gate vbn vbnc vbp vbpc en en_b ota
+xota VDDA 0 vgp_ota vgn_ota outp outn cmfb_gate vbn vbnc vbp vbpc en en_b p1_b ota
 xcmfb VDDA 0 outp outn cmfb_net vcm vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 xloadp outp 0 cap_cmim w=25.77u l=25.77u
 xloadn outn 0 cap_cmim w=25.77u l=25.77u
+
+* the coupled gates of the adaptive folding sources float in phase 2 at
+* the charge that phase 1 left; 1 TH to vba gives the operating point that
+* charge sets and leaves them floating above a few mHz
+lqp xota.qp xota.vba 1t
+lqn xota.qn xota.vba 1t
+
 
 * probes: a series source and a shunt current at each break. Each loop
 * gain combines the voltage injection's Tv and the current injection's Ti

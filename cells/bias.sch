@@ -48,12 +48,12 @@ C {lab_pin.sym} 2220 -30 2 0 {name=l21 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2180 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2220 30 2 0 {name=l23 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2220 0 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 220 0 0 {name=MP1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 220 0 0 {name=MP1 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 190 2 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 220 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 250 2 0 {name=l27 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 120 220 2 0 {name=l28 sig_type=std_logic lab=VDDA}
-T {pmos unit 5u/1u at 10 uA} 60 265 0 0 0.2 0.2 {}
+T {pmos unit 5u/1u at 10 uA; the vbp diode MP1 is 5u/2u, the unit of the OTA follower sources} 60 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=MP1C l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 2 0 {name=l29 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 500 220 0 0 {name=l30 sig_type=std_logic lab=vbpc}

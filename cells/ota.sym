@@ -52,3 +52,6 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=en dir=in}
 L 7 -100 -20 -80 -20 {}
 T {en_b} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=en_b dir=in}
+L 7 -100 0 -80 0 {}
+T {p1_b} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=p1_b dir=in}

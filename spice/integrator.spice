@@ -49,6 +49,6 @@ xhalfp VDDA VSS INP VCM vgn OUTP p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 xhalfn VDDA VSS INN VCM vgp OUTN p1 p1_b p1e p1e_b p2 p2_b rst rst_b sc_half
 
 * core amplifier and common-mode loop
-xota VDDA VSS vgp vgn OUTP OUTN cmfb vbn vbnc vbp vbpc amp_en amp_en_b ota
+xota VDDA VSS vgp vgn OUTP OUTN cmfb vbn vbnc vbp vbpc amp_en amp_en_b p1_b ota
 xcmfb VDDA VSS OUTP OUTN cmfb VCM vbcm p1 p1_b p2 p2_b rst rst_b cmfb
 .ends integrator

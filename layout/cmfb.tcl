@@ -12,7 +12,7 @@ set y_pmos_wide 25.0
 set y_cap 20.0
 array set track {
     p1 2.7  p2 3.5  rst 4.3
-    VCM 12.9  outn 13.8  outp 14.7  guard 15.6  bot 16.5  top 17.4  vbcm 18.3  cmfb 19.2
+    VCM 12.9  outp 14.7  outn 14.7  guard 15.6  bot 16.5  top 17.4  vbcm 18.3  cmfb 19.2
     p1_b 34.5  p2_b 35.3  rst_b 36.1
 }
 
@@ -173,13 +173,17 @@ half 1 outn
 foreach net {p1 p2 rst p1_b p2_b rst_b} {
     wire3 $track($net) $left [at 1 15.8]
 }
-wire3 $track(VCM) $left [at 1 16.5]
 wire3 $track(cmfb) [at -1 37.3] $right
 
-# vbcm runs on to the right edge as a shield between cmfb and outp
+# vbcm runs on to the right edge as a shield under cmfb
 wire3 $track(vbcm) $left [expr {$right - 0.5}]
-wire3 $track(outp) [at -1 33.8] $right
+
+# each output leaves at its own edge, so the two tracks are mirror images.
+# VCM runs on under outn as it runs under outp, which keeps the two
+# outputs' loads equal to VCM and to the substrate.
+wire3 $track(outp) $left [at -1 12.2]
 wire3 $track(outn) [at 1 12.2] $right
+wire3 $track(VCM) $left [expr {$right - 0.5}]
 
 # substrate ring around the nmos row, nwell ring around the pmos row
 proc ring {diffusion contact x1 y1 x2 y2} {
@@ -222,10 +226,10 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin VDDA metal1 $left 36.9 [expr {$left + 2.0}] 38.9
 pin VSS metal1 $left 0 [expr {$left + 2.0}] 2.0
-foreach net {VCM vbcm p1 p1_b p2 p2_b rst rst_b} {
+foreach net {VCM vbcm p1 p1_b p2 p2_b rst rst_b outp} {
     pin $net metal3 $left [expr {$track($net) - 0.15}] [expr {$left + 0.3}] [expr {$track($net) + 0.15}]
 }
-foreach net {outp outn cmfb} {
+foreach net {outn cmfb} {
     pin $net metal3 [expr {$right - 0.3}] [expr {$track($net) - 0.15}] $right [expr {$track($net) + 0.15}]
 }
 

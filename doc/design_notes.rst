@@ -246,6 +246,21 @@ parasitic to 6.4 fF and ``cm_error`` to 11.7 mV. The ``cmfb`` net also coupled 6
 one output and 1.4 fF to the other; a ``vbcm`` track between them evened
 that out.
 
+CMFB layout: unequal output tracks
+----------------------------------
+
+Both output ports sat on the right edge, so the outp track crossed the
+whole cell beside the other half's top-plate track (80.3 um of Metal3
+against 34.3 um for outn). Extraction gave 28.6 fF on outp and 23.2 fF on
+outn, 24% apart where the two must agree within 10%, and the differential
+output fed 0.137 mV/V into the sensed common mode at tt. Each output now
+leaves at its own edge on the same track height, and ``VCM`` runs on
+under outn as it does under outp. Both outputs carry 22.1 fF, the
+feedthrough fell to 0.041 mV/V and ``cm_error`` moved from 11.7 to
+11.6 mV at tt (10.8 mV at slow_cold and 13.4 mV at fast_hot, unchanged).
+The figures come from ``signoff sim signoff/cmfb.toml cmfb_sense`` at each
+corner on the extracted layouts of commits f5ff8da and a038ddd.
+
 Settle bench over twice its time budget with the extracted cells
 ----------------------------------------------------------------
 

@@ -58,7 +58,7 @@ Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the
 | Cell | Size | Area | DRC | LVS | Row on the extracted cell (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
 | ota | 70.0 × 56.1 µm | 3925.6 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 76.2, 76.8, 75.2 dB (signoff/ota.toml) |
-| cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.7, 10.8, 13.4 mV (signoff/cmfb.toml) |
+| cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.6, 10.8, 13.4 mV (signoff/cmfb.toml) |
 
 The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout; `signoff sim signoff/ota.toml ota_ac` with the deck of commit d7f13b3 gave 76.6, 77.1 and 75.8 dB at tt, slow_cold and fast_hot (76.2, 76.8 and 75.2 dB in the table came from ideal bias lines).
 
@@ -69,6 +69,8 @@ The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's
 The input pair is a two-row common centroid (ABBAABBA over BAABBAAB) with a dummy at each row end; the follower groups are interleaved ABBA, the folding sources and cascodes ABAB. Every NMOS group sits in a substrate tie ring and every PMOS group in an NWell ring of well ties. The device rows are centred on one axis, but the routing is not a mirror image: both folding-node lanes run on the left and both vg lanes on the right. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 3.50 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
 
 Wiring capacitance of each net, summed over every extracted capacitor on it (to the supplies and to other nets; the device junctions are in the transistor models), against twice the schematic's estimate (the plan's budget): vgp/vgn 29.4/28.2 fF (40), outp/outn 21.2/21.8 fF in `ota` (60), ap/an 16.7/15.8 fF and bp/bn 19.2/18.6 fF (20), but xp/xn 43.9/44.1 fF (30) and the `cmfb` net 51.9 fF in `ota` plus 24.0 fF in `cmfb` (30). Each folding node runs from the input pair up to the M3/M4 and M13/M14 rows: about 10 fF of it is to the VDDA well under the M3/M4 row, 6.2 fF to the other folding node and 3 to 6 fF each to `cmfb`, vg, the output and the cascode lines. The `cmfb` net has 40 fF to VDDA, and 18 fF of that is the M3/M4 channel area itself (42 fingers of 5 × 1 µm): the kit's Magic extraction rules count poly over well at 87 aF/µm² for transistor gates too (their `allpoly` holds the FET types), on top of the gate capacitance in the transistor model. One 5 µm wide hv PMOS placed alone by the kit's generator and extracted by Magic with the kit's rules (`extract all`, `ext2spice cthresh 0`, a one-off run not kept in the project) gave 0.60, 1.14 and 2.21 fF from gate to well at l = 1, 2 and 4 µm. Without that share the `cmfb` net in `ota` has about 34 fF of wiring. Both overruns stand in signoff/pending. Read from the extracted netlists of the CI runs of commits dec6f67 and 99c365a (build/signoff/pop_slew/netlists).
+
+In `cmfb` the two halves are routed as mirror images: outp leaves at the left edge and outn at the right, each on a 34.3 µm Metal3 track with a 4.3 µm Metal4 drop to its sense capacitor, and the `VCM` track runs under both. Their extracted wiring is 22.1 fF on outp and 22.1 fF on outn, 1.3 fF of each to the `cmfb` net. Up to commit f5ff8da both outputs left at the right edge, so the outp track crossed the whole cell (80.3 µm of Metal3 against 34.3 µm) and carried 28.6 fF against 23.2 fF on outn. Both pairs of figures are read from the extracted netlists of `signoff sim signoff/cmfb.toml cmfb_sense --corner tt` on commits f5ff8da and a038ddd; the row figures in the table come from the same command at each corner on commit a038ddd.
 
 ## Model
 

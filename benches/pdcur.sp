@@ -44,7 +44,7 @@ xloadp_still outp_still 0 cap_cmim w=25.77u l=25.77u
 xloadn_still outn_still 0 cap_cmim w=25.77u l=25.77u
 
 .option method=gear
-.save i(vdda) i(vddd) i(vdda_still) i(vddd_still)
+.save i(vdda) i(vddd) i(vdda_still) i(vddd_still) v(VDDA) v(xdut.xcore.xint.xota.qp) v(xdut.xcore.xint.xota.qn)
 .control
 run
 meas tran vdda_avg avg i(vdda) from=$&average_start to=$&average_stop
@@ -61,5 +61,17 @@ echo "pd_vdda_ua = $&pd_vdda"
 echo "pd_vddd_ua = $&pd_vddd"
 echo "pd_still_ua = $&still_total"
 echo "pd_clock_ua = $&clock_share"
+
+* the coupled gates of the adaptive folding sources sit at VDDA in
+* power-down, so their devices stay off
+meas tran qp_low min v(xdut.xcore.xint.xota.qp) from=$&average_start to=$&average_stop
+meas tran qn_low min v(xdut.xcore.xint.xota.qn) from=$&average_start to=$&average_stop
+meas tran vdda_level avg v(VDDA) from=$&average_start to=$&average_stop
+let gate_low = qp_low
+if qn_low < qp_low
+  let gate_low = qn_low
+end
+let gate_below = 1e3*(vdda_level-gate_low)
+echo "coupled_gate_below_vdda_mv = $&gate_below"
 .endc
 .end

@@ -524,3 +524,63 @@ early. The delay's tolerance of 0.05 ns hid it, but the tail amplitude
 read 9% high at a 0.6 ns time constant. The synthetic clocks now have
 0.2 ns edges whose half level falls on the nominal edge time.
 
+
+Revision B: phase-1 margin and the follower loop
+------------------------------------------------
+
+Revision A's phase-1 margin was 46.2° at fast_hot extracted, and 51.4° on
+the schematic with no wiring at all, so the mirrored layout alone could
+not bring it to 55°. A split of the short-circuit output current of the
+schematic OTA at fast_hot (a scratch AC deck with a 0 V source in each
+output path, not kept) showed where the phase goes at 200 MHz: −66° in the
+folding path and −45° in the sink path, and −40° of the folding path's
+lag already in the input device's drain current. That lag is the
+flipped-voltage follower: its loop gain is roughly gm5·gm7/(G_bp·C_ap),
+and G_bp is dominated by the input device M2, whose source sits on bp, so
+the follower loop crossed over near 300 MHz. Three changes were kept.
+M13/M14 and M15/M16 at 0.5 µm (30 µm wide) cut the folding-node and
+sink-cascode capacitance, +8° of phase-1 margin for 6 dB of gain. The
+follower current went from 20 to 50 µA at the pair's current density, so
+gm5 and the follower loop grew with it; at 20 µA the four-times-larger
+follower device that the offset needs cut the phase-1 margin from 46° to
+33°. The input pair went to 2.25 µm at the same W/L, which lowers gm and
+the crossover (phase 2 at 65 MHz instead of 85 MHz) and buys about 8°.
+These exploration runs used a scratch copy of the schematic with revision
+A's extracted wiring added to each OTA net as capacitance to VSS
+(``signoff sim`` of the stb bench), not kept in the project.
+
+Revision B: the positive loop of the adaptive folding sources
+-------------------------------------------------------------
+
+Each coupled folding source sees the opposite folding node through its
+coupling capacitor down to DC while its gate floats in phase 2, and the
+two make a positive loop between the folding nodes. Its gain was measured
+on the OTA alone as 1 − A_closed/A_open at 10 Hz, with the phase-1 switch
+closed and open and the floating gates held at their phase-1 voltage by
+1 TH fixtures (now benches/ota_ac.sp). Three designs were tried.
+
+1. Coupled devices biased from vbp, like the follower sources: two 5 µm
+   units already gave a loop gain of 0.96 at tt, and three units 1.7, an
+   inverted open-loop gain. Resetting the gates to vbp each phase 1 also
+   kicked vbp and with it the follower sources, which moved the output
+   common mode by 0.15 V at slow_hot.
+2. A line of their own, vba, from a PMOS diode fed by a vbn unit and held
+   by a MIM capacitor, with the coupled device 18 times narrower than the
+   diode so that it rests at about 0.55 µA in weak inversion. Fed with
+   2 µA the line was too soft: the gates were not reset at slow_hot and
+   the adaptive current vanished there. Fed with 10 µA into a 450/1 diode
+   the loop gain is 0.46 to 0.55 over the corners (schematic), and the
+   coupled device still gives hundreds of µA when the opposite folding
+   node falls by a volt.
+3. Balancing the rising side against the falling one. Each output's
+   slope is limited by the common mode: when the class AB sink pulls the
+   falling output faster than the folding source lifts the other, the
+   common mode dips and the rising output then follows the CMFB loop. The
+   sink ratio (M17 against M7) and the follower current set that balance,
+   and it moves with the corner, because the folding nodes swing further
+   at 3.6 V. A series current limiter on the coupled device balanced all
+   corners at 99 to 100 V/µs, but only with a loop gain of 1.7 (inverted),
+   and at slow_hot its drop ate the coupled device's headroom. With the
+   loop gain held near 0.5 the slowest of the four slopes was 88 V/µs at
+   slow_hot and 111 to 125 V/µs at the other corners on the schematic with
+   revision A's wiring, and the slope row stays open.

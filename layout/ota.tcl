@@ -1,62 +1,122 @@
-# ota layout in microns: device rows centred on x = 0 in interleaved A/B
-# patterns; the folding-node lanes run on the left and the vg lanes on the
-# right, so the routing is not a mirror image of the halves
+# ota layout in microns. The device rows are centred on x = 0 and each
+# half is the mirror image of the other: the left half carries the p nets
+# where the right half carries the n nets. Positions are given as u, the
+# distance from the axis, and nets as base+ (own half: p on the left) or
+# base- (other half); names without a sign are shared.
 
+file delete -force ota.mag ota.gds
 drc off
-load ota_parts -silent
+load ota_draw -silent
 
-proc grid {value} {expr {round($value * 200.0) / 200.0}}
+# sink-to-shunt ratio: fingers of M17 and of M18, 0.9/0.9 each
+set sink_fingers 9
+
+# 5/1 units of each folding source M3 and M4 (even)
+set fold_units 20
+
+# shunt fingers of M7 and of M8
+set shunt_fingers 16
+
+# The generator names each cell by a 30-bit hash of its parameter values,
+# and equal hashes draw two devices into one cell (w 5 nf 2 and w 1 nf 1 of
+# sg13_hv_nmos collide). A counter names every generated cell apart.
+proc magic::get_gencell_hash {parameters} {
+    return [format %06d [incr ::generated]]
+}
+set generated 0
+
+proc snap {value} {expr {round($value * 200.0) / 200.0}}
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+# rectangle given in u on one side
+proc urect {layer side u1 y1 u2 y2} {
+    rect $layer [expr {$side * $u1}] $y1 [expr {$side * $u2}] $y2
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # via stack from metal low to metal high with a pad on each metal
 proc via {x y low high} {
-    for {set metal $low} {$metal < $high} {incr metal} {
-        rect via$metal [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+    for {set metal $low} {$metal < $high} {incr metal} {cut via$metal $x $y}
     for {set metal $low} {$metal <= $high} {incr metal} {
         set half [expr {$metal == $low || $metal == $high ? 0.15 : 0.19}]
         rect metal$metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
-# vertical wire on metal (3 or 4) from y1 to y2, dropping to metal2 at each y of lands
-proc lane {metal x y1 y2 lands} {
-    rect metal$metal [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
-    foreach y $lands {via $x $y 2 $metal}
+proc hline {metal x1 x2 y {width 0.3}} {
+    rect metal$metal $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
-proc strap {x1 x2 y width} {
-    rect metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+proc vline {metal x y1 y2 {width 0.3}} {
+    rect metal$metal [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# nets
+
+proc net {spec side} {
+    set sign [string index $spec end]
+    if {$sign ni {+ -}} {return $spec}
+    set p [expr {($side < 0) == ($sign eq "+")}]
+    return [string range $spec 0 end-1][expr {$p ? "p" : "n"}]
+}
+
+# levels: metal2 straps at a height, one on each side for a signed net
+# (joined to the other side's partner through a crossover on the axis) or
+# one across the axis for a shared net. Hooks and lanes record the u that
+# each strap must reach, and every strap is drawn at the end.
+set levels [dict create]
+set reach [dict create]
+set crossovers {}
+
+proc level {name y spec} {
+    dict set ::levels $name [list $y $spec]
+}
+
+proc level_y {name} {lindex [dict get $::levels $name] 0}
+
+proc land {name side u} {
+    dict lappend ::reach $name,$side $u
+}
+
+proc crossover {a b} {
+    lappend ::crossovers [list $a $b]
 }
 
 # tie bar of kind p (substrate) or n (well): diffusion, contacts and metal1
 proc tie {kind x1 y1 x2 y2} {
     rect hv${kind}sd $x1 $y1 $x2 $y2
-    rect hv${kind}sc [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
-    rect metal1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect hv${kind}sc [expr {min($x1, $x2) + 0.14}] [expr {min($y1, $y2) + 0.14}] \
+        [expr {max($x1, $x2) - 0.14}] [expr {max($y1, $y2) - 0.14}]
+    rect metal1 [expr {min($x1, $x2) + 0.07}] [expr {min($y1, $y2) + 0.07}] \
+        [expr {max($x1, $x2) - 0.07}] [expr {max($y1, $y2) - 0.07}]
 }
 
-# ring of ties around a group; x is the half width, y1 y2 the outer edges
-proc ring {kind x y1 y2} {
-    tie $kind -$x $y1 $x [expr {$y1 + 0.44}]
-    tie $kind -$x [expr {$y2 - 0.44}] $x $y2
-    tie $kind -$x $y1 [expr {-$x + 0.44}] $y2
-    tie $kind [expr {$x - 0.44}] $y1 $x $y2
+set tie 0.44
+set gap 0.9
+
+# ring of ties around a group; u is the half width, y1 y2 the outer edges
+proc ring {kind u y1 y2 {bottom 0.44} {top 0.44}} {
+    tie $kind -$u $y1 $u [expr {$y1 + $bottom}]
+    tie $kind -$u [expr {$y2 - $top}] $u $y2
+    tie $kind -$u $y1 [expr {-$u + 0.44}] $y2
+    tie $kind [expr {$u - 0.44}] $y1 $u $y2
 }
 
 # devices
+
 proc pitch {l} {expr {$l + 0.38}}
 proc span {nf l} {expr {$nf * [pitch $l] + 0.3}}
-proc strip {x nf l k} {expr {$x - $nf * [pitch $l] / 2.0 + $k * [pitch $l]}}
-proc finger {x nf l k} {expr {[strip $x $nf $l $k] + [pitch $l] / 2.0}}
 
 # x y is the centre of the diffusion; the generator puts its cell's corner at the box
-proc fet {name type w l nf x y top bottom} {
+proc fet {type w l nf x y top bottom} {
     if {$type eq "pmos"} {
         set margin_x 0.62
         set margin_y 0.62
@@ -64,507 +124,640 @@ proc fet {name type w l nf x y top bottom} {
         set margin_x 0
         set margin_y [expr {$bottom ? 0.37 : 0.18}]
     }
-    set llx [grid [expr {$x - [span $nf $l] / 2.0 - $margin_x}]]
-    set lly [grid [expr {$y - $w / 2.0 - $margin_y}]]
+    set llx [snap [expr {$x - [span $nf $l] / 2.0 - $margin_x}]]
+    set lly [snap [expr {$y - $w / 2.0 - $margin_y}]]
     box $llx $lly $llx $lly
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf topc $top botc $bottom \
+    magic::gencell sg13g2::sg13_hv_$type fet[incr ::fets] w $w l $l nf $nf topc $top botc $bottom \
         viasrc 0 viadrn 0 viagate 0 doports 0
 }
+set fets 0
+set tie_lines {}
 
-# centres of islands of the given widths, 0.5 apart, centred on x = 0
-proc centres {widths} {
-    set total [expr {[tcl::mathop::+ {*}$widths] + 0.5 * ([llength $widths] - 1)}]
-    set x [expr {-$total / 2.0}]
-    set out {}
-    foreach width $widths {
-        lappend out [expr {$x + $width / 2.0}]
-        set x [expr {$x + $width + 0.5}]
-    }
-    return $out
-}
-
-# y centres of n straps over the strips of a row, the outer ones at inset
-# from the diffusion edges
-proc straps {yd w n inset} {
-    set step [expr {($w - 2 * $inset) / ($n - 1)}]
-    set out {}
-    for {set k 0} {$k < $n} {incr k} {lappend out [expr {$yd + $inset + $k * $step}]}
-    return $out
-}
-
-# gate bar along the top (side 1) or bottom (side 0) contacts of fingers at xs
-proc bar {xs l yd w side} {
+# metal1 gate bar over the contacts of fingers from u1 to u2, on the top
+# (side 1) or the bottom (side 0) of a diffusion yd..yd+w; returns its y
+proc bar {side u1 u2 l yd w contact} {
     set half [expr {$l / 2.0 - 0.02}]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
-    if {$side} {
-        rect metal1 $x1 [expr {$yd + $w + 0.14}] $x2 [expr {$yd + $w + 0.43}]
-        return [expr {$yd + $w + 0.285}]
+    if {$contact} {
+        set y [expr {$yd + $w + 0.285}]
+    } else {
+        set y [expr {$yd - 0.285}]
     }
-    rect metal1 $x1 [expr {$yd - 0.43}] $x2 [expr {$yd - 0.14}]
-    return [expr {$yd - 0.285}]
-}
-
-# gate bar with a metal2 line along its outer edge, away from the drain
-# straps, running on to x_end; returns the line's y
-proc gate_line {xs l yd w side x_end} {
-    set y [expr {[bar $xs $l $yd $w $side] + ($side ? 0.035 : -0.035)}]
-    set half [expr {$l / 2.0 - 0.02}]
-    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $half, $x_end)}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $half, $x_end)}]
-    strap $x1 $x2 $y 0.21
-    foreach x $xs {rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
+    urect metal1 $side [expr {$u1 - $half}] [expr {$y - 0.145}] [expr {$u2 + $half}] [expr {$y + 0.145}]
     return $y
 }
 
-# one-finger dummy; gate tied up to metal1 at y up, both strips down to y down
-proc dummy {name type w l x yd up down} {
-    fet $name $type $w $l 1 $x [expr {$yd + $w / 2.0}] 1 0
+# Island: nf fingers from u0 outward on both sides. strips lists the net of
+# each strip from the inner end; a strip whose net has a level in row is
+# hooked to it, one on rail runs in metal1 to the rail's y. gate is the
+# finger net: a level name for a stub from the bar at u_stub ("inner" or
+# "outer" end), or "" when the row draws its own bar. Returns the outer u.
+proc island {row type w l nf u0 yd strips contact {gate ""} {stub inner} {rail {}}} {
+    set pitch [pitch $l]
+    set width [span $nf $l]
+    foreach side {-1 1} {
+        fet $type $w $l $nf [expr {$side * ($u0 + $width / 2.0)}] [expr {$yd + $w / 2.0}] $contact [expr {!$contact}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set spec [lindex $strips $k]
+            set u [expr {$u0 + 0.15 + $k * $pitch}]
+            set x [expr {$side * $u}]
+            if {$spec eq "-"} continue
+            if {[llength $rail] && $spec eq [lindex $rail 0]} {
+                set y [lindex $rail 1]
+                if {$y < $yd} {
+                    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$yd + 0.2}]
+                } else {
+                    rect metal1 [expr {$x - 0.13}] [expr {$yd + $w - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+                }
+                continue
+            }
+            set name $row.$spec
+            if {![dict exists $::levels $name]} continue
+            set y [level_y $name]
+            if {$y < $yd + 0.2} {
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$yd + 0.2}]
+            } elseif {$y > $yd + $w - 0.2} {
+                rect metal1 [expr {$x - 0.13}] [expr {$yd + $w - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+            }
+            cut via1 $x $y
+            land $name $side $u
+        }
+        if {$gate eq ""} continue
+        set first [expr {$u0 + 0.15 + $pitch / 2.0}]
+        set last [expr {$first + ($nf - 1) * $pitch}]
+        set y_bar [bar $side $first $last $l $yd $w $contact]
+        set half [expr {$l / 2.0 - 0.02}]
+        set u [expr {$stub eq "inner" ? $first - $half + 0.13 : $last + $half - 0.13}]
+        set y [level_y $gate]
+        urect metal1 $side [expr {$u - 0.13}] $y_bar [expr {$u + 0.13}] [expr {$y + ($y > $y_bar ? 0.15 : -0.15)}]
+        cut via1 [expr {$side * $u}] $y
+        land $gate $side $u
+    }
+    return [expr {$u0 + $width}]
+}
+
+# one-finger dummy at u on both sides; gate contact towards the tie bar at
+# y_tie, both strips joined across the finger by a line that the ring's
+# side bar later meets
+proc dummy {type w l u yd y_tie} {
+    set contact [expr {$y_tie > $yd}]
+    set width [span 1 $l]
     set half [expr {$l / 2.0 - 0.02}]
-    rect metal1 [expr {$x - $half}] [expr {$yd + $w + 0.14}] [expr {$x + $half}] $up
-    set left [expr {[strip $x 1 $l 0] - 0.13}]
-    set right [expr {[strip $x 1 $l 1] + 0.13}]
-    rect metal1 $left [expr {$yd - 0.45}] [expr {$left + 0.26}] [expr {$yd + 0.1}]
-    rect metal1 [expr {$right - 0.26}] [expr {$yd - 0.45}] $right [expr {$yd + 0.1}]
-    rect metal1 $left [expr {$yd - 0.45}] $right [expr {$yd - 0.15}]
-    if {$down < $yd - 0.45} {rect metal1 $left $down $right [expr {$yd - 0.3}]}
-}
-
-# via1 from strip k of an island to the strap of net k of nets ("-" for
-# none), recorded in the dict named by reach; the strip and the strap
-# enclose the cut, so it gets no pads
-proc hook {x nf l nets ys {reach ""}} {
-    if {$reach ne ""} {upvar $reach found}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $nets $k]
-        if {$net eq "-"} continue
-        set xs [strip $x $nf $l $k]
-        set y [dict get $ys $net]
-        rect via1 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}]
-        dict lappend found $net $xs
-    }
-}
-
-# strap of net from x to its farthest strip in reach
-proc reach {reach net x y width} {
-    set xs [linsert [dict get $reach $net] 0 $x]
-    strap [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y $width
-}
-
-# a row of two-finger islands alternating A and B between two dummies,
-# sources outside and the drain in the middle; returns the finger centres
-proc interleaved {prefix type w l count yd a b ys up down top} {
-    set one [span 1 $l]
-    set two [span 2 $l]
-    set widths [list $one]
-    for {set k 0} {$k < $count} {incr k} {lappend widths $two}
-    set xs [centres [lappend widths $one]]
-    set yc [expr {$yd + $w / 2.0}]
-    dummy ${prefix}_dummy_left $type $w $l [lindex $xs 0] $yd $up $down
-    dummy ${prefix}_dummy_right $type $w $l [lindex $xs end] $yd $up $down
-    set fingers {}
-    for {set k 0} {$k < $count} {incr k} {
-        set x [lindex $xs [expr {$k + 1}]]
-        lassign [expr {$k % 2 ? $b : $a}] source drain
-        fet ${prefix}_$k $type $w $l 2 $x $yc $top [expr {!$top}]
-        hook $x 2 $l [list $source $drain $source] $ys
-        lappend fingers [finger $x 2 $l 0] [finger $x 2 $l 1]
-    }
-    return $fingers
-}
-
-set edge 35.0
-set gap 0.9
-
-# vertical lanes; those of the follower gates sit over source strips of the
-# shunt row, clear of its drain stubs
-set lane_b 14
-set lane_vgp 15
-set lane_vgn 16
-set lane_xp -22
-set lane_xn -26
-set lane_c 4.7
-set lane_out {6 17}
-set lane_vbpc -33.8
-set lane_a [expr {4 * [pitch 0.5]}]
-
-# vertical plan: tie bars 0.44 thick, diffusion 0.9 inside them
-set y_vss 1.16
-set yd_n3 [expr {$y_vss + 0.44 + $gap}]
-set y_n3_top [expr {$yd_n3 + 2.1 + $gap}]
-set yd_low [expr {$y_n3_top + 0.44 + $gap}]
-
-# the two pair rows share one ring; their facing gate lines need 1.16
-set yd_up [expr {$yd_low + 2.6 + 1.16}]
-set y_in_top [expr {$yd_up + 2.6 + $gap}]
-set yd_n2 [expr {$y_in_top + 0.44 + $gap}]
-set y_n2_top [expr {$yd_n2 + 1.0 + $gap}]
-set yd_n1 [expr {$y_n2_top + 0.44 + $gap}]
-set y_n1_top [expr {$yd_n1 + 4.0 + $gap}]
-
-# NWell edge 0.62 from the last substrate tie and from the first well tie
-set y_p2_bottom [expr {$y_n1_top + 0.44 + 1.5}]
-set yd_p2 [expr {$y_p2_bottom + 0.44 + $gap}]
-set y_p2_top [expr {$yd_p2 + 5.0 + $gap}]
-set yd_p3 [expr {$y_p2_top + 0.44 + $gap}]
-set y_p3_top [expr {$yd_p3 + 5.0 + $gap}]
-set yd_p4 [expr {$y_p3_top + 0.44 + $gap}]
-set y_p4_top [expr {$yd_p4 + 5.0 + $gap}]
-set yd_p1 [expr {$y_p4_top + 0.44 + $gap}]
-set y_vdd [expr {$yd_p1 + 5.0 + $gap}]
-
-# M5/M6, ABBA, with the pulls M19/M20 on the left
-set l 1.5
-set w 2.1
-set one [span 1 $l]
-set two [span 2 $l]
-lassign [centres [list $one $one $two $one $one]] x_d1 x_a1 x_bb x_a2 x_d2
-set x_pull [expr {$x_d1 - $one / 2.0 - 0.5 - [span 2 0.5] / 2.0}]
-set yc [expr {$yd_n3 + $w / 2.0}]
-fet m5_left nmos $w $l 1 $x_a1 $yc 1 0
-fet m6 nmos $w $l 2 $x_bb $yc 0 1
-fet m5_right nmos $w $l 1 $x_a2 $yc 1 0
-foreach x [list $x_d1 $x_d2] side {left right} {
-    dummy n3_dummy_$side nmos $w $l $x $yd_n3 [expr {$y_n3_top + 0.1}] [expr {$y_vss + 0.3}]
-}
-set n3 [dict create]
-foreach net {bp bn ap an} y [straps $yd_n3 $w 4 0.24] {dict set n3 $net $y}
-set found [dict create]
-hook $x_a1 1 $l {bp ap} $n3 found
-hook $x_bb 2 $l {bn an bn} $n3 found
-hook $x_a2 1 $l {ap bp} $n3 found
-set tops [list [finger $x_a1 1 $l 0] [finger $x_a2 1 $l 0]]
-set bottoms [list [finger $x_bb 2 $l 0] [finger $x_bb 2 $l 1]]
-set y_n3_vgp [gate_line $tops $l $yd_n3 $w 1 [expr {$lane_vgp + 0.15}]]
-set y_n3_vgn [gate_line $bottoms $l $yd_n3 $w 0 [expr {$lane_vgn + 0.15}]]
-
-# pulls: one two-finger cell, its middle (source) strip run down to VSS
-set yc_pull [expr {$yd_n3 + 1.59}]
-fet m19_m20 nmos 1.0 0.5 2 $x_pull $yc_pull 1 0
-hook $x_pull 2 0.5 {ap - an} $n3 found
-reach $found bp -$lane_b [dict get $n3 bp] 0.2
-reach $found bn $lane_b [dict get $n3 bn] 0.2
-reach $found ap -$lane_a [dict get $n3 ap] 0.2
-reach $found an $lane_a [dict get $n3 an] 0.2
-set x_n3_left [expr {$x_pull - [span 2 0.5] / 2.0}]
-set x_source [strip $x_pull 2 0.5 1]
-rect metal1 [expr {$x_source - 0.13}] [expr {$y_vss + 0.3}] [expr {$x_source + 0.13}] [expr {$yc_pull - 0.4}]
-set xs [list [finger $x_pull 2 0.5 0] [finger $x_pull 2 0.5 1]]
-set y_en_b [gate_line $xs 0.5 [expr {$yc_pull - 0.5}] 1.0 1 -$edge]
-ring p [expr {-$x_n3_left + 1.34}] $y_vss [expr {$y_n3_top + 0.44}]
-
-# input pair, ABBAABBA over BAABBAAB, A = M1 and B = M2; A and B share
-# no diffusion, since their sources and drains differ
-set w 2.6
-set xs_in [centres [list $one $one $two $two $two $one $one]]
-set x_in [expr {[lindex $xs_in end] + $one / 2.0}]
-set in [dict create]
-foreach row {low up} yd [list $yd_low $yd_up] pattern {{B AA BB AA B} {A BB AA BB A}} {
-    set yc [expr {$yd + $w / 2.0}]
-    set ys [dict create]
-    foreach net {xn bn bp xp} y [straps $yd $w 4 0.22] {dict set ys $net $y}
-    set tops {}
-    set bottoms {}
-    set found [dict create]
-    foreach kind $pattern x [lrange $xs_in 1 5] index {1 2 3 4 5} {
-        set nf [string length $kind]
-        set a [string match A* $kind]
-        fet in_${row}_$index nmos $w $l $nf $x $yc $a [expr {!$a}]
-        set source [expr {$a ? "bn" : "bp"}]
-        set drain [expr {$a ? "xn" : "xp"}]
-        if {$nf == 2} {
-            hook $x 2 $l [list $source $drain $source] $ys found
-        } elseif {$index == 1} {
-            hook $x 1 $l [list $source $drain] $ys found
+    set mid [expr {$u + $width / 2.0}]
+    foreach side {-1 1} {
+        fet $type $w $l 1 [expr {$side * $mid}] [expr {$yd + $w / 2.0}] $contact [expr {!$contact}]
+        if {$contact} {
+            urect metal1 $side [expr {$mid - $half}] [expr {$yd + $w + 0.14}] [expr {$mid + $half}] [expr {$y_tie + 0.2}]
         } else {
-            hook $x 1 $l [list $drain $source] $ys found
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            if {$a} {lappend tops [finger $x $nf $l $k]} else {lappend bottoms [finger $x $nf $l $k]}
+            urect metal1 $side [expr {$mid - $half}] [expr {$y_tie - 0.2}] [expr {$mid + $half}] [expr {$yd - 0.14}]
         }
     }
-    set y_top [gate_line $tops $l $yd $w 1 [expr {$lane_vgp + 0.15}]]
-    set y_bottom [gate_line $bottoms $l $yd $w 0 [expr {$lane_vgn + 0.15}]]
-    foreach net {xp xn bp bn} x [list $lane_xp $lane_xn -$lane_b $lane_b] {
-        reach $found $net $x [dict get $ys $net] 0.2
+    lappend ::tie_lines [list [expr {$type eq "pmos" ? "n" : "p"}] [expr {$u + 0.02}] [expr {$yd + $w / 2.0}]]
+    return [expr {$u + $width}]
+}
+
+# row of islands from the axis outward, each {nf strips gate stub}, with a
+# dummy at each end; returns the u of the last finger and of the row's end
+proc row {row type w l yd islands contact rail y_tie} {
+    set u 1.3
+    foreach item $islands {
+        lassign $item nf strips gate stub
+        set u [expr {[island $row $type $w $l $nf $u $yd $strips $contact $gate $stub $rail] + 0.5}]
     }
-    dict set in $row [dict merge $ys [dict create vgp $y_top vgn $y_bottom]]
+    set last [expr {$u - 0.5 - 0.15 - [pitch $l] / 2.0}]
+    return [list $last [dummy $type $w $l $u $yd $y_tie]]
 }
 
-# the lower dummies' gates reach VSS through the upper dummies' strips,
-# which take the ring's side bar
-foreach x [list [lindex $xs_in 0] [lindex $xs_in end]] side {left right} sign {-1 1} {
-    dummy in_low_dummy_$side nmos $w $l $x $yd_low [expr {$yd_up - 0.3}] [expr {$y_n3_top + 0.3}]
-    dummy in_up_dummy_$side nmos $w $l $x $yd_up [expr {$y_in_top + 0.1}] $yd_up
-    set y [expr {$yd_up + $w / 2.0}]
-    rect metal1 [expr {$sign * ($x_in - 0.28)}] [expr {$y - 0.15}] [expr {$sign * ($x_in + 1.2)}] [expr {$y + 0.15}]
-}
-ring p [expr {$x_in + 1.34}] $y_n3_top [expr {$y_in_top + 0.44}]
-
-set low [dict get $in low]
-set up [dict get $in up]
-foreach net {bp bn vgp vgn} x [list -$lane_b $lane_b $lane_vgp $lane_vgn] first [list [dict get $n3 bp] [dict get $n3 bn] $y_n3_vgp $y_n3_vgn] {
-    set lands [list $first [dict get $low $net] [dict get $up $net]]
-    lane 3 $x [tcl::mathfunc::min {*}$lands] [tcl::mathfunc::max {*}$lands] $lands
+# vertical lane on metal (3 or 4) at u on both sides, from y1 to y2,
+# landing on the named levels
+proc lane {metal u y1 y2 names} {
+    foreach side {-1 1} {
+        set x [expr {$side * $u}]
+        vline $metal $x [expr {$y1 - 0.15}] [expr {$y2 + 0.15}]
+        foreach name $names {
+            via $x [level_y $name] 2 $metal
+            land $name $side $u
+        }
+    }
 }
 
-# shunts M7/M8 and sinks M17/M18: one island of abutting units that share
-# their VSS sources, M7/M8 in the middle as ABBABAAB; the odd M17/M18 counts
-# end on a single drain finger at each end
-set l 0.5
-set w 1.0
-set yc [expr {$yd_n2 + $w / 2.0}]
-set drains {sp sn sp sn bp bn bn bp bn bp bp bn sp sn sp sn}
-set x0 [expr {-15 * [pitch $l]}]
-set tops {}
-set bottoms {}
-set y_drain [expr {$yd_n2 + 0.78}]
-set y_source [expr {$yd_n2 + 0.27}]
-set stubs [dict create]
-foreach net $drains u {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    set top [expr {$net in {sp bp}}]
-    if {$u == 0} {
-        set k 0
-        set x [expr {$x0 + [pitch $l] / 2.0}]
-        fet n2_$u nmos $w $l 1 $x $yc $top [expr {!$top}]
-        set fingers [list $x]
-    } elseif {$u == 15} {
-        set k 30
-        set x [expr {-$x0 - [pitch $l] / 2.0}]
-        fet n2_$u nmos $w $l 1 $x $yc $top [expr {!$top}]
-        set fingers [list $x]
+# the straps, and the crossovers where a signed pair changes sides: the net
+# on level a of the left half steps down to b on metal2 across the axis,
+# its partner hops over it on metal3
+proc straps {} {
+    set paired {}
+    foreach pair $::crossovers {lappend paired {*}$pair}
+    dict for {name item} $::levels {
+        lassign $item y spec
+        set left [expr {[dict exists $::reach $name,-1] ? [dict get $::reach $name,-1] : {}}]
+        set right [expr {[dict exists $::reach $name,1] ? [dict get $::reach $name,1] : {}}]
+        if {[string index $spec end] ni {+ -}} {
+            set u [tcl::mathfunc::max 0 {*}$left {*}$right]
+            hline 2 [expr {-$u - 0.15}] [expr {$u + 0.15}] $y
+            continue
+        }
+        set inner [expr {$name in $paired ? 0.8 : 1.3}]
+        foreach side {-1 1} reached [list $left $right] {
+            if {![llength $reached]} continue
+            set u [tcl::mathfunc::max {*}$reached]
+            urect metal2 $side $inner [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+    foreach pair $::crossovers {
+        lassign $pair a b
+        set ya [level_y $a]
+        set yb [level_y $b]
+        set mid [expr {($ya + $yb) / 2.0}]
+        hline 2 -0.8 0.15 $ya
+        vline 2 0 $ya $yb
+        hline 2 -0.15 0.8 $yb
+        via -0.95 $yb 2 3
+        via 0.95 $ya 2 3
+        vline 3 -0.95 $yb $mid
+        hline 3 -0.95 0.95 $mid
+        vline 3 0.95 $mid $ya
+        rect metal2 -1.1 [expr {$yb - 0.15}] -0.8 [expr {$yb + 0.15}]
+        rect metal2 0.8 [expr {$ya - 0.15}] 1.1 [expr {$ya + 0.15}]
+    }
+}
+
+# units of two fingers that share a drain, one row half from the axis
+# outward: the strip nets and the gate of each unit. kinds is a list of
+# {drain gate} per unit; a lone finger (drain at the inner end) may lead.
+proc shared_source {source lone kinds} {
+    set strips {}
+    set units {}
+    if {[llength $lone]} {
+        lassign $lone drain gate
+        lappend strips $drain $source
+        lappend units [list 1 $gate]
     } else {
-        set k [expr {2 * $u}]
-        set x [expr {$x0 + $k * [pitch $l]}]
-        fet n2_$u nmos $w $l 2 $x $yc $top [expr {!$top}]
-        set fingers [list [finger $x 2 $l 0] [finger $x 2 $l 1]]
+        lappend strips $source
     }
-    if {$top} {lappend tops {*}$fingers} else {lappend bottoms {*}$fingers}
-
-    # drain: via1 and via2 stacked on one pad, metal3 to the strap of its row
-    set x [expr {$x0 + $k * [pitch $l]}]
-    via $x $y_drain 1 2
-    rect metal2 [expr {$x - 0.2}] [expr {$yd_n2 + 0.63}] [expr {$x + 0.2}] [expr {$yd_n2 + 0.99}]
-    via $x $y_drain 2 3
-    dict set stubs $u [list $x $net]
-}
-for {set k 1} {$k < 30} {incr k 2} {via [expr {$x0 + $k * [pitch $l]}] $y_source 1 2}
-set x_n2 [expr {-$x0 + 0.15 + 0.5 + [span 1 $l]}]
-strap [expr {-$x_n2 - 1.3}] [expr {$x_n2 + 1.3}] $y_source 0.3
-via [expr {-$x_n2 - 1.12}] $y_source 1 2
-via [expr {$x_n2 + 1.12}] $y_source 1 2
-bar $tops $l $yd_n2 $w 1
-bar $bottoms $l $yd_n2 $w 0
-foreach x [list [expr {$x0 - 0.15 - 0.5 - [span 1 $l] / 2.0}] [expr {-$x0 + 0.15 + 0.5 + [span 1 $l] / 2.0}]] side {left right} {
-    dummy n2_dummy_$side nmos $w $l $x $yd_n2 [expr {$y_n2_top + 0.1}] [expr {$y_in_top + 0.3}]
-}
-ring p [expr {$x_n2 + 1.34}] $y_in_top [expr {$y_n2_top + 0.44}]
-
-# M15/M16, ABAB, gates on vbnc
-set l 1.0
-set w 4.0
-set n1 [dict create]
-foreach net {sp sn outn outp} y [straps $yd_n1 $w 4 0.28] {dict set n1 $net $y}
-set fingers [interleaved n1 nmos $w $l 10 $yd_n1 {sp outp} {sn outn} $n1 \
-    [expr {$y_n1_top + 0.1}] [expr {$y_n2_top + 0.3}] 1]
-set x_n1 [expr {[tcl::mathfunc::max {*}$fingers] + [pitch $l] / 2.0 + 0.15}]
-set y_vbnc [bar $fingers $l $yd_n1 $w 1]
-set x_bar [expr {[tcl::mathfunc::min {*}$fingers] - 0.3}]
-via $x_bar $y_vbnc 1 2
-strap -$edge [expr {$x_bar + 0.15}] $y_vbnc 0.29
-foreach net {sp sn outn outp} {strap -$x_n1 $x_n1 [dict get $n1 $net] 0.38}
-foreach net {outn outp} {strap $x_n1 $edge [dict get $n1 $net] 0.38}
-ring p [expr {$x_n1 + 0.5 + [span 1 $l] + 1.34}] $y_n2_top [expr {$y_n1_top + 0.44}]
-
-# shunt and sink drains up to M15/M16 sources, shunt drains down to the pair
-dict for {u stub} $stubs {
-    lassign $stub x net
-    if {$net in {sp sn}} {
-        set y [dict get $n1 $net]
-    } else {
-        set y [dict get $up $net]
+    foreach kind $kinds {
+        lassign $kind drain gate
+        lappend strips $drain $source
+        lappend units [list 2 $gate]
     }
-    lane 3 $x [expr {min($y, $y_drain)}] [expr {max($y, $y_drain)}] [list $y]
+    return [list $strips $units]
 }
 
-# follower gate lanes land on the shunt gate bars
-via -$lane_a [expr {$yd_n2 + 1.3}] 1 4
-via $lane_a [expr {$yd_n2 - 0.3}] 1 4
+# places shared-source units as abutting cells from u0 outward; each unit
+# gets its own bar and a stub to its gate level. Returns the outer u.
+proc unit_row {row type w l u0 yd strips units contact stub rail} {
+    set pitch [pitch $l]
+    set k 0
+    foreach unit $units {
+        lassign $unit nf gate
+        set u [expr {$u0 + $k * $pitch}]
+        island $row $type $w $l $nf $u $yd [lrange $strips $k [expr {$k + $nf}]] $contact $gate $stub $rail
+        incr k $nf
+    }
+    return [expr {$u0 + $k * $pitch + 0.3}]
+}
 
-# NWell rows
-set l 1.0
+# spreads count sink units over total slots from the axis outward
+proc spread {count total} {
+    set slots {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend slots [expr {int(($k + 0.5) * $total / double($count))}]
+    }
+    return $slots
+}
+
+# ---- NMOS groups, from VSS up
+
+set y_vss 1.16
+
+# M15/M16: drains on out, sources on s, gates on vbnc
 set w 5.0
+set l 0.5
+set yd_r1 [expr {$y_vss + $tie + $gap}]
+foreach name {out+ out- s- s+} y {0.4 1.2 3.8 4.6} {level r1.$name [expr {$yd_r1 + $y}] $name}
+crossover r1.out+ r1.out-
+crossover r1.s+ r1.s-
+set top_r1 [expr {$yd_r1 + $w + $gap}]
+lassign [row r1 nmos $w $l $yd_r1 {
+    {2 {out+ s+ out+} {} {}}
+    {2 {out- s- out-} {} {}}
+    {2 {out+ s+ out+} {} {}}
+} 1 {} [expr {$y_vss + $tie}]] last u_r1
+foreach side {-1 1} {set y_vbnc [bar $side -$last $last $l $yd_r1 $w 1]}
 
-# M13/M14, ABAB, gates on vbpc
-set p2 [dict create]
-foreach net {xn outn outp xp} y [straps $yd_p2 $w 4 0.28] {dict set p2 $net $y}
-set fingers [interleaved p2 pmos $w $l 12 $yd_p2 {xp outp} {xn outn} $p2 \
-    [expr {$y_p2_top + 0.1}] [expr {$y_p2_bottom + 0.3}] 1]
-set x_p2 [expr {[tcl::mathfunc::max {*}$fingers] + [pitch $l] / 2.0 + 0.15}]
-set y_p2_vbpc [bar $fingers $l $yd_p2 $w 1]
-set x_bar [expr {[tcl::mathfunc::min {*}$fingers] - 0.3}]
-via $x_bar $y_p2_vbpc 1 2
-strap [expr {$lane_vbpc - 0.15}] [expr {$x_bar + 0.15}] $y_p2_vbpc 0.29
-strap [expr {$lane_xp - 0.15}] $x_p2 [dict get $p2 xp] 0.38
-strap [expr {$lane_xn - 0.15}] $x_p2 [dict get $p2 xn] 0.38
-foreach net {outp outn} {strap -$x_p2 $x_p2 [dict get $p2 $net] 0.38}
-ring n [expr {$x_p2 + 0.5 + [span 1 $l] + 1.34}] $y_p2_bottom [expr {$y_p2_top + 0.44}]
+# shunts M7/M8 and sinks M17/M18 on VSS in two rows, drains on levels
+# outside, gates on two levels between the rows
+set w 0.9
+set l 0.9
+set y 0
+foreach name {b+ b- s- s+} {
+    level sl.$name [expr {$top_r1 + $tie + 0.5 + $y}] $name
+    set y [expr {$y + 0.62}]
+}
+set yd_sl [expr {[level_y sl.s+] + 0.55}]
+level g2.a+ [expr {$yd_sl + $w + 0.88}] a+
+level g2.a- [expr {[level_y g2.a+] + 0.62}] a-
+set yd_su [expr {[level_y g2.a-] + 0.88}]
+set y 0
+foreach name {s+ s- b- b+} {
+    level su.$name [expr {$yd_su + $w + 0.55 + $y}] $name
+    set y [expr {$y + 0.62}]
+}
+set top_g2 [expr {[level_y su.b+] + 0.65}]
+foreach row {sl su} {
+    crossover $row.b+ $row.b-
+    crossover $row.s+ $row.s-
+}
+crossover g2.a+ g2.a-
 
-# outputs between M13/M14 and M15/M16
-foreach x $lane_out {
-    foreach net {outp outn} side {-1 1} {
-        set lands [list [dict get $n1 $net] [dict get $p2 $net]]
-        lane 3 [expr {$side * $x}] [lindex $lands 0] [lindex $lands 1] $lands
+# each half holds as many M7 as M8 units and M17 as M18 units, in balanced
+# order; an odd sink count leaves one lone M17 finger next to the axis
+set lone [expr {$sink_fingers % 2}]
+set sink_units [expr {($sink_fingers - $lone) / 2}]
+set shunt_units [expr {$shunt_fingers / 2}]
+set u_g2 0
+foreach row {su sl} sinks [list [expr {($sink_units + 1) / 2}] [expr {$sink_units / 2}]] \
+        shunts [list [expr {($shunt_units + 1) / 2}] [expr {$shunt_units / 2}]] {
+    set total [expr {$sinks + $shunts}]
+    set slots [spread $sinks $total]
+    set kinds {}
+    set s 0
+    set t 0
+    for {set k 0} {$k < $total} {incr k} {
+        if {$k in $slots} {
+            set own [expr {($s % 2 == 0) == ($row eq "su")}]
+            lappend kinds [expr {$own ? {s+ g2.a+} : {s- g2.a-}}]
+            incr s
+        } else {
+            set own [expr {$t % 4 in {0 3}}]
+            lappend kinds [expr {$own ? {b+ g2.a+} : {b- g2.a-}}]
+            incr t
+        }
     }
+    set first [expr {$row eq "su" && $lone ? {s+ g2.a+} : {}}]
+    lassign [shared_source VSS $first $kinds] strips units
+    if {$row eq "sl"} {
+        set yd $yd_sl
+        set y_tie [expr {$top_r1 + $tie}]
+        set u [unit_row sl nmos $w $l 1.3 $yd $strips $units 1 inner [list VSS $y_tie]]
+    } else {
+        set yd $yd_su
+        set y_tie $top_g2
+        set u [unit_row su nmos $w $l 1.3 $yd $strips $units 0 outer [list VSS $y_tie]]
+    }
+    set u_g2 [expr {max($u_g2, [dummy nmos $w $l [expr {$u + 0.5}] $yd $y_tie])}]
 }
 
-# M11/M12, ABBA, gates on vbpc
-set one [span 1 $l]
-set two [span 2 $l]
-lassign [centres [list $one $one $two $one $one]] x_d1 x_a1 x_bb x_a2 x_d2
-set yc [expr {$yd_p3 + $w / 2.0}]
-fet m11_left pmos $w $l 1 $x_a1 $yc 0 1
-fet m12 pmos $w $l 2 $x_bb $yc 0 1
-fet m11_right pmos $w $l 1 $x_a2 $yc 0 1
-foreach x [list $x_d1 $x_d2] side {left right} {
-    dummy p3_dummy_$side pmos $w $l $x $yd_p3 [expr {$y_p3_top + 0.1}] [expr {$y_p2_top + 0.3}]
+# followers M5/M6, two rows ABBA over BAAB, gates on vg levels between
+set w 3.5
+set l 3.0
+set yd_fl [expr {$top_g2 + $tie + $gap}]
+foreach name {a+ a- b- b+} y {0.3 1.0 2.5 3.2} {level fl.$name [expr {$yd_fl + $y}] $name}
+level g3.vg+ [expr {$yd_fl + $w + 0.88}] vg+
+level g3.vg- [expr {[level_y g3.vg+] + 0.62}] vg-
+set yd_fu [expr {[level_y g3.vg-] + 0.88}]
+foreach name {b+ b- a- a+} y {0.3 1.0 2.5 3.2} {level fu.$name [expr {$yd_fu + $y}] $name}
+level g3.en_b [expr {$yd_fu + $w + 0.45}] en_b
+set top_g3 [expr {$yd_fu + $w + $gap}]
+foreach row {fl fu} {
+    crossover $row.a+ $row.a-
+    crossover $row.b+ $row.b-
 }
-set p3 [dict create]
-foreach net {ap an cp cn} y [straps $yd_p3 $w 4 0.28] {dict set p3 $net $y}
-hook $x_a1 1 $l {cp ap} $p3
-hook $x_bb 2 $l {cn an cn} $p3
-hook $x_a2 1 $l {ap cp} $p3
-set x_p3 [expr {$x_a2 + $one / 2.0}]
-foreach net {ap an} {strap -$x_p3 $x_p3 [dict get $p3 $net] 0.38}
-strap [expr {-$lane_c - 0.2}] $x_p3 [dict get $p3 cp] 0.38
-strap -$x_p3 [expr {$lane_c + 0.2}] [dict get $p3 cn] 0.38
-set fingers [list [finger $x_a1 1 $l 0] [finger $x_bb 2 $l 0] [finger $x_bb 2 $l 1] [finger $x_a2 1 $l 0]]
-set y_p3_vbpc [bar $fingers $l $yd_p3 $w 0]
-set x_bar [expr {[lindex $fingers 0] - 0.3}]
-via $x_bar $y_p3_vbpc 1 2
-strap [expr {$lane_vbpc - 0.15}] [expr {$x_bar + 0.15}] $y_p3_vbpc 0.29
-lane 3 $lane_vbpc $y_p2_vbpc $y_p3_vbpc [list $y_p2_vbpc $y_p3_vbpc]
-rect metal3 -$edge [expr {$y_p3_vbpc - 0.15}] [expr {$lane_vbpc + 0.15}] [expr {$y_p3_vbpc + 0.15}]
-ring n [expr {$x_d2 + $one / 2.0 + 1.34}] $y_p2_top [expr {$y_p3_top + 0.44}]
+crossover g3.vg+ g3.vg-
+lassign [row fl nmos $w $l $yd_fl {
+    {1 {a+ b+} g3.vg+ inner}
+    {2 {b- a- b-} g3.vg- inner}
+} 1 {} [expr {$top_g2 + $tie}]] - u_fl
+lassign [row fu nmos $w $l $yd_fu {
+    {1 {a- b-} g3.vg- outer}
+    {2 {b+ a+ b+} g3.vg+ outer}
+} 0 {} $top_g3] - u_fu
 
-# follower gates, metal4 from M11/M12 down to M5/M6
-foreach net {ap an} side {-1 1} {
-    lane 4 [expr {$side * $lane_a}] [dict get $n3 $net] [dict get $p3 $net] [list [dict get $n3 $net] [dict get $p3 $net]]
-}
+# power-down pulls M19/M20 past the upper dummies, drains on the a levels
+set u_pull [expr {$u_fu + 0.5}]
+set yd_pull [expr {[level_y fu.a+] - 0.5}]
+set u_pull [island fu nmos 1.0 0.5 1 $u_pull $yd_pull {a+ VSS} 1 g3.en_b inner]
+lappend tie_lines [list p [expr {$u_pull - 0.28}] [expr {$yd_pull + 0.5}]]
 
-# M9/M10, ABBA on one diffusion, sources on VDDA
-set yc [expr {$yd_p4 + $w / 2.0}]
-set four [span 4 $l]
-lassign [centres [list $one $four $one]] x_d1 x_main x_d2
-fet m9_m10 pmos $w $l 4 $x_main $yc 1 0
-foreach x [list $x_d1 $x_d2] side {left right} {
-    dummy p4_dummy_$side pmos $w $l $x $yd_p4 [expr {$y_p4_top + 0.1}] [expr {$y_p3_top + 0.3}]
+# input pair M1/M2, two rows ABBA over BAAB, gates on vg levels between
+set w 3.9
+set l 2.25
+set yd_pl [expr {$top_g3 + $tie + $gap}]
+foreach name {x+ x- b- b+} y {0.3 1.0 2.9 3.6} {level pl.$name [expr {$yd_pl + $y}] $name}
+level g4.vg+ [expr {$yd_pl + $w + 0.88}] vg+
+level g4.vg- [expr {[level_y g4.vg+] + 0.62}] vg-
+set yd_pu [expr {[level_y g4.vg-] + 0.88}]
+foreach name {b+ b- x- x+} y {0.3 1.0 2.9 3.6} {level pu.$name [expr {$yd_pu + $y}] $name}
+foreach row {pl pu} {
+    crossover $row.x+ $row.x-
+    crossover $row.b+ $row.b-
 }
-set p4 [dict create]
-foreach net {cp cn vdd} y [straps $yd_p4 $w 3 0.28] {dict set p4 $net $y}
-hook $x_main 4 $l {cp vdd cn vdd cp} $p4
-set x_p4 [expr {$x_d2 + $one / 2.0 + 1.34}]
-strap [expr {-$lane_c - 0.2}] [expr {$x_main + $four / 2.0}] [dict get $p4 cp] 0.38
-strap [expr {$x_main - $four / 2.0}] [expr {$lane_c + 0.2}] [dict get $p4 cn] 0.38
-strap -[expr {$x_p4 - 0.07}] [expr {$x_p4 - 0.07}] [dict get $p4 vdd] 0.38
-via -[expr {$x_p4 - 0.22}] [dict get $p4 vdd] 1 2
-via [expr {$x_p4 - 0.22}] [dict get $p4 vdd] 1 2
-set fingers {}
-for {set k 0} {$k < 4} {incr k} {lappend fingers [finger $x_main 4 $l $k]}
-set y_vbp [bar $fingers $l $yd_p4 $w 1]
-set x_bar [expr {[lindex $fingers 0] - 0.3}]
-via $x_bar $y_vbp 1 2
-strap -$edge [expr {$x_bar + 0.15}] $y_vbp 0.29
-foreach net {cp cn} side {-1 1} {
-    lane 3 [expr {$side * $lane_c}] [dict get $p3 $net] [dict get $p4 $net] [list [dict get $p3 $net] [dict get $p4 $net]]
-}
-ring n $x_p4 $y_p3_top [expr {$y_p4_top + 0.44}]
+crossover g4.vg+ g4.vg-
+lassign [row pl nmos $w $l $yd_pl {
+    {2 {b- x- b-} g4.vg+ inner}
+    {2 {b+ x+ b+} g4.vg- inner}
+} 1 {} [expr {$top_g3 + $tie}]] - u_pl
 
-# M3/M4 on one diffusion with shared VDDA sources, gates on cmfb; 21
-# fingers each, so the end drains take one finger: A BB AA .. BB AA B
-set yc [expr {$yd_p1 + $w / 2.0}]
-set main [span 42 $l]
-lassign [centres [list $one $main $one]] x_d1 x_main x_d2
-fet m3_m4 pmos $w $l 42 $x_main $yc 0 1
-foreach x [list $x_d1 $x_d2] side {left right} {
-    dummy p1_dummy_$side pmos $w $l $x $yd_p1 [expr {$y_vdd + 0.1}] [expr {$y_p4_top + 0.3}]
+# M28 above the upper pair row, drain on vba between two VSS sources
+set yd_m28 [expr {$yd_pu + $w + 1.5}]
+set top_g4 [expr {$yd_m28 + 1.0 + $gap}]
+lassign [row pu nmos $w $l $yd_pu {
+    {2 {b+ x+ b+} g4.vg- outer}
+    {2 {b- x- b-} g4.vg+ outer}
+} 0 {} $top_g4] - u_pu
+level m28.vba [expr {$yd_m28 + 0.5}] vba
+fet nmos 1.0 1.0 2 0 [expr {$yd_m28 + 0.5}] 0 1
+via 0 [level_y m28.vba] 1 2
+foreach side {-1 1} {
+    set x [expr {$side * [pitch 1.0]}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yd_m28 + 0.8}] [expr {$x + 0.13}] [expr {$top_g4 + 0.2}]
 }
-set p1 [dict create]
-foreach net {xn vdd xp} y [straps $yd_p1 $w 3 0.28] {dict set p1 $net $y}
-set nets {}
-for {set k 0} {$k <= 42} {incr k} {
+set y_vbn [expr {$yd_m28 - 0.285}]
+rect metal1 -1.17 [expr {$y_vbn - 0.145}] 1.17 [expr {$y_vbn + 0.145}]
+
+# ---- NWell groups
+
+# M13/M14: sources on x, drains on out, gates on vbpc
+set w 5.0
+set l 0.5
+set bottom_h1 [expr {$top_g4 + $tie + 1.5}]
+set yd_h1 [expr {$bottom_h1 + $tie + $gap}]
+foreach name {x+ x- out- out+} y {0.4 1.2 3.8 4.6} {level h1.$name [expr {$yd_h1 + $y}] $name}
+crossover h1.x+ h1.x-
+crossover h1.out+ h1.out-
+set top_h1 [expr {$yd_h1 + $w + $gap}]
+lassign [row h1 pmos $w $l $yd_h1 {
+    {2 {out+ x+ out+} {} {}}
+    {2 {out- x- out-} {} {}}
+    {2 {out+ x+ out+} {} {}}
+} 1 {} [expr {$bottom_h1 + $tie}]] last u_h1
+foreach side {-1 1} {set y_h1_vbpc [bar $side -$last $last $l $yd_h1 $w 1]}
+
+# M3/M4 in two rows on VDDA, gates on cmfb facing each other; each row half
+# holds half the units of a device, drains paired ABBA, the rows swapped
+set l 1.0
+set yd_p1a [expr {$top_h1 + $tie + $gap}]
+set yd_p1b [expr {$yd_p1a + $w + 1.36}]
+set top_h2 [expr {$yd_p1b + $w + $gap}]
+foreach row {p1a p1b} yd [list $yd_p1a $yd_p1b] {
+    level $row.x+ [expr {$yd + 1.9}] x+
+    level $row.x- [expr {$yd + 3.1}] x-
+    crossover $row.x+ $row.x-
+}
+set fingers [expr {$fold_units / 2}]
+foreach row {p1a p1b} yd [list $yd_p1a $yd_p1b] contact {1 0} rail [list [expr {$top_h1 + $tie}] $top_h2] {
+    set strips VDDA
+    for {set k 0} {$k < $fingers} {incr k} {
+        if {$k % 2} {
+            lappend strips VDDA
+        } else {
+            set own [expr {($k / 2) % 4 in {0 3}}]
+            if {$row eq "p1b"} {set own [expr {!$own}]}
+            lappend strips [expr {$own ? "x+" : "x-"}]
+        }
+    }
+    set u [island $row pmos $w $l $fingers 1.3 $yd $strips $contact {} {} [list VDDA $rail]]
+    set u_$row [dummy pmos $w $l [expr {$u + 0.5}] $yd $rail]
+    set last [expr {$u - 0.15 - [pitch $l] / 2.0}]
+    foreach side {-1 1} {set y_cmfb_$row [bar $side -$last $last $l $yd $w $contact]}
+}
+rect metal1 -0.15 $y_cmfb_p1a 0.15 $y_cmfb_p1b
+
+# M21/M22 with the phase-1 switches M23-M26 past a dummy; the coupled gate
+# q- of each half is the bar, the switches' shared drain and the top plate
+set yd_h2c [expr {$top_h2 + $tie + $gap}]
+set top_h2c [expr {$yd_h2c + $w + 1.5}]
+level h2c.x- [expr {$yd_h2c + 2.5}] x-
+set rail [list VDDA [expr {$top_h2 + $tie}]]
+set u [island h2c pmos $w $l 5 1.3 $yd_h2c {x- VDDA x- VDDA x- VDDA} 1 {} {} $rail]
+set last [expr {$u - 0.15 - [pitch $l] / 2.0}]
+foreach side {-1 1} {set y_q [bar $side 1.95 $last $l $yd_h2c $w 1]}
+set u_sw [expr {[dummy pmos $w $l [expr {$u + 0.5}] $yd_h2c [expr {$top_h2 + $tie}]] + 0.5}]
+
+# switch island: M23 (vba to q-, gate p1_b) and M25 (q- to VDDA, gate en)
+set yd_sw [expr {$yd_h2c + $w - 1.0}]
+level h2c.vba [expr {$yd_sw + 0.25}] vba
+set y_p1_b [expr {$top_h2c + 0.35}]
+set y_en [expr {$top_h2c + 0.95}]
+set l_sw 0.45
+island h2c pmos 1.0 $l_sw 2 $u_sw $yd_sw {vba - VDDA} 1 {} {} $rail
+set pitch_sw [pitch $l_sw]
+set u_q [expr {$u_sw + 0.15 + $pitch_sw}]
+set u_p1_b [expr {$u_sw + 0.15 + $pitch_sw / 2.0}]
+set u_en [expr {$u_p1_b + $pitch_sw}]
+foreach side {-1 1} {
+    set half [expr {$l_sw / 2.0 - 0.02}]
+    foreach u [list $u_p1_b $u_en] y [list $y_p1_b $y_en] {
+        urect metal1 $side [expr {$u - $half}] [expr {$yd_sw + 1.14}] [expr {$u + $half}] [expr {$yd_sw + 1.43}]
+        urect metal1 $side [expr {$u - 0.13}] [expr {$yd_sw + 1.14}] [expr {$u + 0.13}] [expr {$top_h2c - 0.25}]
+        cut via1 [expr {$side * $u}] [expr {$top_h2c - 0.4}]
+        urect metal2 $side [expr {$u - 0.15}] [expr {$top_h2c - 0.55}] [expr {$u + 0.15}] [expr {$y + 0.15}]
+    }
+    cut via1 [expr {$side * $u_q}] [expr {$yd_sw + 0.78}]
+    urect metal2 $side [expr {$u_q - 0.15}] [expr {$yd_sw + 0.63}] [expr {$u_q + 0.15}] [expr {$y_q + 0.15}]
+    urect metal2 $side [expr {$last - 0.3}] [expr {$y_q - 0.15}] [expr {$u_q + 0.15}] [expr {$y_q + 0.15}]
+    cut via1 [expr {$side * ($last - 0.15)}] $y_q
+}
+hline 2 -$u_p1_b $u_p1_b $y_p1_b
+hline 2 [expr {-$u_en - 0.15}] [expr {$u_en + 0.15}] $y_en
+set u_h2c [expr {$u_sw + [span 2 $l_sw]}]
+
+# M11/M12: sources on c, drains on a, gates on vbpc
+set l 1.0
+set yd_h3 [expr {$top_h2c + 1.3 + $gap}]
+foreach name {a+ a- c- c+} y {0.4 1.2 3.8 4.6} {level h3.$name [expr {$yd_h3 + $y}] $name}
+crossover h3.a+ h3.a-
+crossover h3.c+ h3.c-
+set top_h3 [expr {$yd_h3 + $w + $gap}]
+lassign [row h3 pmos $w $l $yd_h3 {
+    {2 {c+ a+ c+} {} {}}
+    {2 {c- a- c-} {} {}}
+    {1 {a+ c+} {} {}}
+} 0 {} $top_h3] last u_h3
+foreach side {-1 1} {set y_h3_vbpc [bar $side -$last $last $l $yd_h3 $w 0]}
+
+# M9/M10 on VDDA: drains c+ c- c+ from the axis on each half, gates on vbp
+set l 2.0
+set yd_h4 [expr {$top_h3 + $tie + $gap}]
+level h4.c+ [expr {$yd_h4 + 1.9}] c+
+level h4.c- [expr {$yd_h4 + 3.1}] c-
+crossover h4.c+ h4.c-
+set top_h4 [expr {$yd_h4 + $w + $gap}]
+lassign [row h4 pmos $w $l $yd_h4 {
+    {5 {VDDA c+ VDDA c- VDDA c+} {} {}}
+} 1 [list VDDA [expr {$top_h3 + $tie}]] [expr {$top_h3 + $tie}]] last u_h4
+foreach side {-1 1} {set y_vbp [bar $side -$last $last $l $yd_h4 $w 1]}
+
+# M27, the vba diode, across the axis with C3 above it
+set w 25.0
+set l 1.0
+set yd_h5 [expr {$top_h4 + $tie + $gap}]
+set y_vdd [expr {$yd_h5 + $w + $gap}]
+set nf 18
+fet pmos $w $l $nf 0 [expr {$yd_h5 + $w / 2.0}] 0 1
+set c3 20.0
+set y_c3 [expr {$yd_h5 + 1.9}]
+level h5.vba [expr {$y_c3 - 1.3}] vba
+set u0 [expr {-[span $nf $l] / 2.0}]
+for {set k 0} {$k <= $nf} {incr k} {
+    set x [expr {$u0 + 0.15 + $k * [pitch $l]}]
     if {$k % 2} {
-        lappend nets vdd
-    } elseif {$k == 0} {
-        lappend nets xp
-    } elseif {$k == 42} {
-        lappend nets xn
+        cut via1 $x [level_y h5.vba]
     } else {
-        lappend nets [expr {$k % 4 ? "xn" : "xp"}]
+        rect metal1 [expr {$x - 0.13}] [expr {$yd_h5 + $w - 0.2}] [expr {$x + 0.13}] [expr {$y_vdd + 0.2}]
     }
 }
-hook $x_main 42 $l $nets $p1
-set x_p1 [expr {$x_d2 + $one / 2.0 + 1.34}]
-foreach net {xn xp} {strap [expr {-$main / 2.0}] [expr {$main / 2.0}] [dict get $p1 $net] 0.38}
-strap -[expr {$x_p1 - 0.07}] [expr {$x_p1 - 0.07}] [dict get $p1 vdd] 0.38
-via -[expr {$x_p1 - 0.22}] [dict get $p1 vdd] 1 2
-via [expr {$x_p1 - 0.22}] [dict get $p1 vdd] 1 2
-set fingers {}
-for {set k 0} {$k < 42} {incr k} {lappend fingers [finger $x_main 42 $l $k]}
-set y_cmfb [bar $fingers $l $yd_p1 $w 0]
-set x_bar [expr {[lindex $fingers end] + 0.3}]
-via $x_bar $y_cmfb 1 2
-strap [expr {$x_bar - 0.15}] $edge $y_cmfb 0.29
-ring n $x_p1 $y_p4_top [expr {$y_vdd + 0.44}]
+set last [expr {-$u0 - 0.15 - [pitch $l] / 2.0}]
+set y_vba_bar [bar 1 -$last $last $l $yd_h5 $w 0]
+foreach k {1 9 17} {
+    set x [expr {$u0 + 0.15 + $k * [pitch $l]}]
+    cut via1 $x $y_vba_bar
+    vline 2 $x [expr {$y_vba_bar - 0.15}] [level_y h5.vba]
+}
+land h5.vba 1 [expr {-$u0}]
+set u_h5 [expr {-$u0}]
 
-# folding nodes: metal3 from the pair up to M13/M14 and M3/M4, both on the
-# left, where no gate line of the pair runs
-foreach net {xp xn} x [list $lane_xp $lane_xn] {
-    set lands [list [dict get $low $net] [dict get $up $net] [dict get $p2 $net] [dict get $p1 $net]]
-    lane 3 $x [lindex $lands 0] [lindex $lands end] $lands
+# ---- capacitors
+
+proc cap {x y size} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::cap_cmim cap[incr ::caps] w $size l $size
+}
+set caps 0
+
+# top plate through TopMetal1 and TopVia1 to a stack at x y below (dir -1)
+# or above (dir 1) the plate's edge at y_edge
+proc top_plate {x y_edge dir low} {
+    set y [expr {$y_edge + $dir * 1.3}]
+    rect metal6 [expr {$x - 0.82}] [expr {$y_edge - $dir * 1.2}] [expr {$x + 0.82}] [expr {$y_edge + $dir * 1.53}]
+    rect metal5 [expr {$x - 0.31}] [expr {$y_edge + $dir * 0.4}] [expr {$x + 0.31}] [expr {$y_edge + $dir * 1.45}]
+    rect via5 [expr {$x - 0.31}] [expr {$y_edge + $dir * 0.4}] [expr {$x + 0.31}] [expr {$y_edge + $dir * 1.02}]
+    via $x $y $low 5
 }
 
-# wells and supply straps
-rect nwell [expr {-$x_p1 - 0.62}] [expr {$y_p2_bottom - 0.62}] [expr {$x_p1 + 0.62}] [expr {$y_vdd + 1.06}]
-rect metal1 -$edge 0 $edge [expr {$y_vss + 0.37}]
-rect metal1 -$edge [expr {$y_vdd + 0.07}] $edge [expr {$y_vdd + 1.6}]
-
-# pins
-set pins [list \
-    VDDA metal1 [expr {$y_vdd + 0.9}] 0 \
-    VSS metal1 0.5 0 \
-    vgp metal4 [dict get $up vgp] 1 \
-    vgn metal4 [dict get $low vgn] 1 \
-    outp metal2 [dict get $n1 outp] 1 \
-    outn metal2 [dict get $n1 outn] 1 \
-    cmfb metal2 $y_cmfb 1 \
-    vbn metal2 [expr {$yd_up + 1.3}] -1 \
-    vbnc metal2 $y_vbnc -1 \
-    vbp metal2 $y_vbp -1 \
-    vbpc metal3 $y_p3_vbpc -1 \
-    en metal2 [expr {$yd_low + 1.3}] -1 \
-    en_b metal2 $y_en_b -1]
-foreach x [list $lane_vgp $lane_vgn] y [list [dict get $up vgp] [dict get $low vgn]] {
-    via $x $y 3 4
-    rect metal4 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+# C1 on the right and C2 on the left: top plate on q-, bottom plate on x+,
+# over the M3/M4 rows, whose x+ lane runs under its own plate
+set c_size 18.0
+set c_cell [expr {$c_size + 1.2}]
+set y_c_top [expr {$y_q - 1.3}]
+set y_c [expr {$y_c_top - $c_cell}]
+set u_x 3.0
+foreach side {-1 1} {
+    cap [expr {$side < 0 ? -0.8 - $c_cell : 0.8}] $y_c $c_size
+    top_plate [expr {$side * 4.0}] $y_c_top 1 1
+    set x [expr {$side * $u_x}]
+    rect metal5 [expr {$x - 0.3}] [expr {$y_c - 0.8}] [expr {$x + 0.3}] [expr {$y_c + 0.3}]
+    via $x [expr {$y_c - 0.45}] 3 5
 }
-rect metal2 -$edge [expr {$yd_up + 1.15}] [expr {-$edge + 1}] [expr {$yd_up + 1.45}]
-rect metal2 -$edge [expr {$yd_low + 1.15}] [expr {-$edge + 1}] [expr {$yd_low + 1.45}]
 
-# flatten, so that the build leaves no generator cells behind
+# C3: top plate on vba, bottom plate on VDDA
+cap [expr {-($c3 + 1.2) / 2.0}] $y_c3 $c3
+top_plate 0 $y_c3 -1 2
+set y_c3_top [expr {$y_c3 + $c3 + 1.2}]
+foreach x {-5.0 5.0} {
+    rect metal5 [expr {$x - 0.3}] [expr {$y_c3_top - 0.3}] [expr {$x + 0.3}] [expr {$y_vdd + 0.95}]
+    via $x [expr {$y_vdd + 0.8}] 1 5
+}
+
+# ---- lanes
+
+set y_jog [expr {$top_g4 + $tie + 0.75}]
+lane 3 $u_x [level_y pl.x+] [level_y p1b.x+] {pl.x+ pu.x+ h1.x+ p1a.x+ p1b.x+}
+lane 3 5.0 [level_y r1.out+] [level_y h1.out+] {r1.out+ h1.out+}
+lane 3 7.0 [level_y g3.vg+] [level_y g4.vg+] {g3.vg+ g4.vg+}
+lane 3 9.0 [level_y r1.s+] [level_y su.s+] {r1.s+ sl.s+ su.s+}
+lane 3 11.0 [level_y sl.b+] [level_y pu.b+] {sl.b+ su.b+ fl.b+ fu.b+ pl.b+ pu.b+}
+lane 3 6.5 [level_y p1b.x-] [level_y h2c.x-] {p1b.x- h2c.x-}
+lane 3 6.0 [level_y h3.c+] [level_y h4.c+] {h3.c+ h4.c+}
+
+# the a lane leaves the rows under the capacitors in the NWell gap
+set u_a_low 14.0
+set u_a 21.0
+lane 3 $u_a_low [level_y g2.a+] $y_jog {g2.a+ fl.a+ fu.a+}
+lane 3 $u_a $y_jog [level_y h3.a+] {h3.a+}
+foreach side {-1 1} {
+    via [expr {$side * $u_a_low}] $y_jog 3 4
+    via [expr {$side * $u_a}] $y_jog 3 4
+    hline 4 [expr {$side * $u_a_low}] [expr {$side * $u_a}] $y_jog
+}
+
+set u_vba 22.5
+lane 3 $u_vba [level_y m28.vba] [level_y h5.vba] {m28.vba h2c.vba h5.vba}
+
+# vbpc on the axis from the M13/M14 bar to the M11/M12 bar
+via 0 $y_h1_vbpc 1 4
+via 0 $y_h3_vbpc 1 4
+vline 4 0 $y_h1_vbpc $y_h3_vbpc
+
+# ---- rings, wells and rails
+
+set u_edge [expr {$u_vba + 0.65}]
+foreach side {-1 1} {
+    land r1.out+ $side $u_edge
+    land g4.vg+ $side $u_edge
+}
+straps
+
+set u_n [expr {max($u_r1, $u_g2, $u_fl, $u_pull, $u_pl, $u_pu) + 1.34}]
+set u_p [expr {max($u_h1, $u_p1a, $u_p1b, $u_h2c, $u_h3, $u_h4, $u_h5) + 1.34}]
+ring p $u_n $y_vss [expr {$top_r1 + $tie}]
+ring p $u_n $top_r1 [expr {$top_g2 + $tie}]
+ring p $u_n $top_g2 [expr {$top_g3 + $tie}]
+ring p $u_n $top_g3 [expr {$top_g4 + $tie}]
+ring n $u_p $bottom_h1 [expr {$top_h1 + $tie}]
+ring n $u_p $top_h1 [expr {$top_h2 + $tie}]
+ring n $u_p $top_h2 [expr {$top_h2c + 1.3}] 0.44 1.3
+ring n $u_p $top_h2c [expr {$top_h3 + $tie}]
+ring n $u_p $top_h3 [expr {$top_h4 + $tie}]
+ring n $u_p $top_h4 [expr {$y_vdd + $tie}]
+foreach line $tie_lines {
+    lassign $line kind u y
+    set u_ring [expr {$kind eq "p" ? $u_n : $u_p}]
+    foreach side {-1 1} {urect metal1 $side $u [expr {$y - 0.15}] [expr {$u_ring - 0.2}] [expr {$y + 0.15}]}
+}
+
+rect nwell [expr {-$u_p - 0.62}] [expr {$bottom_h1 - 0.62}] [expr {$u_p + 0.62}] [expr {$y_vdd + $tie + 0.62}]
+rect metal1 -$u_edge 0 $u_edge [expr {$y_vss + 0.37}]
+rect metal1 -$u_edge [expr {$y_vdd + 0.07}] $u_edge [expr {$y_vdd + 1.6}]
+
+# ---- flatten, so that the build leaves no generator cells behind, then label
+
 select top cell
-flatten ota
+flatten -nolabels ota
 load ota
-foreach {name layer y side} $pins {
-    if {$side == 0} {
-        box -1 [grid [expr {$y - 0.1}]] 1 [grid [expr {$y + 0.1}]]
-    } else {
-        set x [expr {$side * ($edge - 0.25)}]
-        box [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.2}]] [grid [expr {$y + 0.1}]]
-    }
+cellname delete ota_draw
+
+proc pin {name layer x y {port 1}} {
+    box [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
     label $name c $layer
-    port make
+    if {$port} {port make}
 }
+set y_cmfb [expr {($y_cmfb_p1a + $y_cmfb_p1b) / 2.0}]
+set x_edge [expr {$u_edge - 0.25}]
+pin VDDA metal1 0 [expr {$y_vdd + 1.0}]
+pin VSS metal1 0 0.5
+pin vgp metal2 -$x_edge [level_y g4.vg+]
+pin vgn metal2 $x_edge [level_y g4.vg+]
+pin outp metal2 -$x_edge [level_y r1.out+]
+pin outn metal2 $x_edge [level_y r1.out+]
+pin cmfb metal1 0 $y_cmfb
+pin vbn metal1 0 $y_vbn
+pin vbnc metal1 0 $y_vbnc
+pin vbp metal1 0 $y_vbp
+pin vbpc metal4 0 [expr {($y_h1_vbpc + $y_h3_vbpc) / 2.0}]
+pin en metal2 0 $y_en
+pin en_b metal2 0 [level_y g3.en_b]
+pin p1_b metal2 0 $y_p1_b
+
+# internal nets that benches probe by name
+foreach side {-1 1} {
+    set x [expr {$side * $u_x}]
+    pin [net x+ $side] metal3 $x [expr {($y_c + [level_y h1.x+]) / 2.0}] 0
+    pin [net q- $side] metal1 [expr {$side * 3.0}] $y_q 0
+    pin [net a+ $side] metal3 [expr {$side * $u_a}] [expr {$y_jog + 2.0}] 0
+    pin [net b+ $side] metal3 [expr {$side * 11.0}] [expr {[level_y pl.b+] - 1.0}] 0
+    pin [net c+ $side] metal3 [expr {$side * 6.0}] [expr {([level_y h3.c+] + [level_y h4.c+]) / 2.0}] 0
+    pin [net s+ $side] metal3 [expr {$side * 9.0}] [expr {[level_y r1.s+] + 1.0}] 0
+}
+pin vba metal3 $u_vba [expr {[level_y m28.vba] + 2.0}] 0
 
 select top cell
 puts "ota bounding box: [box values]"

@@ -232,7 +232,7 @@ proc row {row type w l yd islands contact rail y_tie} {
 proc lane {metal u y1 y2 names} {
     foreach side {-1 1} {
         set x [expr {$side * $u}]
-        vline $metal $x [expr {$y1 - 0.15}] [expr {$y2 + 0.15}]
+        vline $metal $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}]
         foreach name $names {
             via $x [level_y $name] 2 $metal
             land $name $side $u
@@ -252,14 +252,14 @@ proc straps {} {
         set right [expr {[dict exists $::reach $name,1] ? [dict get $::reach $name,1] : {}}]
         if {[string index $spec end] ni {+ -}} {
             set u [tcl::mathfunc::max 0 {*}$left {*}$right]
-            hline 2 [expr {-$u - 0.15}] [expr {$u + 0.15}] $y
+            hline 2 [expr {-$u - 0.15}] [expr {$u + 0.15}] $y 0.24
             continue
         }
         set inner [expr {$name in $paired ? 0.8 : 1.3}]
         foreach side {-1 1} reached [list $left $right] {
             if {![llength $reached]} continue
             set u [tcl::mathfunc::max {*}$reached]
-            urect metal2 $side $inner [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
+            urect metal2 $side $inner [expr {$y - 0.12}] [expr {$u + 0.15}] [expr {$y + 0.12}]
         }
     }
     foreach pair $::crossovers {
@@ -324,15 +324,46 @@ proc spread {count total} {
     return $slots
 }
 
-# ---- NMOS groups, from VSS up
+# ---- M9 to M12 in the lower NWell, from the VDDA rail up
 
-set y_vss 1.16
+set y_vdd_low 1.16
+set w 5.0
+
+# M9/M10 on VDDA: drains c+ c- c+ from the axis on each half, gates on vbp
+set l 2.0
+set yd_h4 [expr {$y_vdd_low + $tie + $gap}]
+level h4.c+ [expr {$yd_h4 + 1.5}] c+
+level h4.c- [expr {$yd_h4 + 3.5}] c-
+crossover h4.c+ h4.c-
+set top_h4 [expr {$yd_h4 + $w + $gap}]
+lassign [row h4 pmos $w $l $yd_h4 {
+    {5 {VDDA c+ VDDA c- VDDA c+} {} {}}
+} 1 [list VDDA [expr {$y_vdd_low + $tie}]] [expr {$y_vdd_low + $tie}]] last u_h4
+foreach side {-1 1} {set y_vbp [bar $side -$last $last $l $yd_h4 $w 1]}
+
+# M11/M12: sources on c, drains on a, gates on vbpc
+set l 1.0
+set yd_h3 [expr {$top_h4 + $tie + $gap}]
+foreach name {c+ c- a- a+} y {0.4 1.8 3.2 4.6} {level h3.$name [expr {$yd_h3 + $y}] $name}
+crossover h3.a+ h3.a-
+crossover h3.c+ h3.c-
+set top_h3 [expr {$yd_h3 + $w + $gap}]
+lassign [row h3 pmos $w $l $yd_h3 {
+    {2 {c+ a+ c+} {} {}}
+    {2 {c- a- c-} {} {}}
+    {1 {a+ c+} {} {}}
+} 1 {} [expr {$top_h4 + $tie}]] last u_h3
+foreach side {-1 1} {set y_h3_vbpc [bar $side -$last $last $l $yd_h3 $w 1]}
+
+# ---- NMOS groups
+
+set y_vss [expr {$top_h3 + $tie + 1.5}]
 
 # M15/M16: drains on out, sources on s, gates on vbnc
 set w 5.0
 set l 0.5
 set yd_r1 [expr {$y_vss + $tie + $gap}]
-foreach name {out+ out- s- s+} y {0.4 1.2 3.8 4.6} {level r1.$name [expr {$yd_r1 + $y}] $name}
+foreach name {out+ out- s- s+} y {0.4 1.8 3.2 4.6} {level r1.$name [expr {$yd_r1 + $y}] $name}
 crossover r1.out+ r1.out-
 crossover r1.s+ r1.s-
 set top_r1 [expr {$yd_r1 + $w + $gap}]
@@ -350,16 +381,16 @@ set l 0.9
 set y 0
 foreach name {b+ b- s- s+} {
     level sl.$name [expr {$top_r1 + $tie + 0.5 + $y}] $name
-    set y [expr {$y + 0.62}]
+    set y [expr {$y + 1.0}]
 }
 set yd_sl [expr {[level_y sl.s+] + 0.55}]
 level g2.a+ [expr {$yd_sl + $w + 0.88}] a+
-level g2.a- [expr {[level_y g2.a+] + 0.62}] a-
+level g2.a- [expr {[level_y g2.a+] + 1.0}] a-
 set yd_su [expr {[level_y g2.a-] + 0.88}]
 set y 0
 foreach name {s+ s- b- b+} {
     level su.$name [expr {$yd_su + $w + 0.55 + $y}] $name
-    set y [expr {$y + 0.62}]
+    set y [expr {$y + 1.0}]
 }
 set top_g2 [expr {[level_y su.b+] + 0.65}]
 foreach row {sl su} {
@@ -406,17 +437,18 @@ foreach row {su sl} sinks [list [expr {($sink_units + 1) / 2}] [expr {$sink_unit
     set u_g2 [expr {max($u_g2, [dummy nmos $w $l [expr {$u + 0.5}] $yd $y_tie])}]
 }
 
-# followers M5/M6, two rows ABBA over BAAB, gates on vg levels between
+# followers M5/M6, two rows ABBA over BAAB, gates on vg levels between and
+# the b levels outside, clear of the gates
 set w 3.5
 set l 3.0
-set yd_fl [expr {$top_g2 + $tie + $gap}]
-foreach name {a+ a- b- b+} y {0.3 1.0 2.5 3.2} {level fl.$name [expr {$yd_fl + $y}] $name}
+set yd_fl [expr {$top_g2 + $tie + $gap + 2.0}]
+foreach name {b+ b- a+ a-} y {-1.6 -0.6 0.9 2.6} {level fl.$name [expr {$yd_fl + $y}] $name}
 level g3.vg+ [expr {$yd_fl + $w + 0.88}] vg+
-level g3.vg- [expr {[level_y g3.vg+] + 0.62}] vg-
+level g3.vg- [expr {[level_y g3.vg+] + 1.0}] vg-
 set yd_fu [expr {[level_y g3.vg-] + 0.88}]
-foreach name {b+ b- a- a+} y {0.3 1.0 2.5 3.2} {level fu.$name [expr {$yd_fu + $y}] $name}
-level g3.en_b [expr {$yd_fu + $w + 0.45}] en_b
-set top_g3 [expr {$yd_fu + $w + $gap}]
+foreach name {a- a+ b- b+} y {0.9 2.6 4.1 5.1} {level fu.$name [expr {$yd_fu + $y}] $name}
+level g3.en_b [expr {$yd_fu + $w + 2.3}] en_b
+set top_g3 [expr {[level_y g3.en_b] + 0.6}]
 foreach row {fl fu} {
     crossover $row.a+ $row.a-
     crossover $row.b+ $row.b-
@@ -437,15 +469,16 @@ set yd_pull [expr {[level_y fu.a+] - 0.5}]
 set u_pull [island fu nmos 1.0 0.5 1 $u_pull $yd_pull {a+ VSS} 1 g3.en_b inner]
 lappend tie_lines [list p [expr {$u_pull - 0.28}] [expr {$yd_pull + 0.5}]]
 
-# input pair M1/M2, two rows ABBA over BAAB, gates on vg levels between
+# input pair M1/M2, two rows ABBA over BAAB, gates on vg levels between and
+# the b levels outside
 set w 3.9
 set l 2.25
-set yd_pl [expr {$top_g3 + $tie + $gap}]
-foreach name {x+ x- b- b+} y {0.3 1.0 2.9 3.6} {level pl.$name [expr {$yd_pl + $y}] $name}
+set yd_pl [expr {$top_g3 + $tie + $gap + 2.0}]
+foreach name {b+ b- x+ x-} y {-1.6 -0.6 1.0 2.9} {level pl.$name [expr {$yd_pl + $y}] $name}
 level g4.vg+ [expr {$yd_pl + $w + 0.88}] vg+
-level g4.vg- [expr {[level_y g4.vg+] + 0.62}] vg-
+level g4.vg- [expr {[level_y g4.vg+] + 1.0}] vg-
 set yd_pu [expr {[level_y g4.vg-] + 0.88}]
-foreach name {b+ b- x- x+} y {0.3 1.0 2.9 3.6} {level pu.$name [expr {$yd_pu + $y}] $name}
+foreach name {x- x+ b- b+} y {1.0 2.9 4.5 5.5} {level pu.$name [expr {$yd_pu + $y}] $name}
 foreach row {pl pu} {
     crossover $row.x+ $row.x-
     crossover $row.b+ $row.b-
@@ -457,7 +490,7 @@ lassign [row pl nmos $w $l $yd_pl {
 } 1 {} [expr {$top_g3 + $tie}]] - u_pl
 
 # M28 above the upper pair row, drain on vba between two VSS sources
-set yd_m28 [expr {$yd_pu + $w + 1.5}]
+set yd_m28 [expr {$yd_pu + $w + 2.6}]
 set top_g4 [expr {$yd_m28 + 1.0 + $gap}]
 lassign [row pu nmos $w $l $yd_pu {
     {2 {b+ x+ b+} g4.vg- outer}
@@ -480,7 +513,7 @@ set w 5.0
 set l 0.5
 set bottom_h1 [expr {$top_g4 + $tie + 1.5}]
 set yd_h1 [expr {$bottom_h1 + $tie + $gap}]
-foreach name {x+ x- out- out+} y {0.4 1.2 3.8 4.6} {level h1.$name [expr {$yd_h1 + $y}] $name}
+foreach name {x+ x- out- out+} y {0.4 1.8 3.2 4.6} {level h1.$name [expr {$yd_h1 + $y}] $name}
 crossover h1.x+ h1.x-
 crossover h1.out+ h1.out-
 set top_h1 [expr {$yd_h1 + $w + $gap}]
@@ -491,17 +524,19 @@ lassign [row h1 pmos $w $l $yd_h1 {
 } 1 {} [expr {$bottom_h1 + $tie}]] last u_h1
 foreach side {-1 1} {set y_h1_vbpc [bar $side -$last $last $l $yd_h1 $w 1]}
 
-# M3/M4 in two rows on VDDA, gates on cmfb facing each other; each row half
-# holds half the units of a device, drains paired ABBA, the rows swapped
+# M3/M4 in two rows on VDDA, gates on cmfb facing each other and drain
+# levels on the far sides; each row half holds half the units of a device,
+# drains paired ABBA, the rows swapped
 set l 1.0
-set yd_p1a [expr {$top_h1 + $tie + $gap}]
+set yd_p1a [expr {$top_h1 + $tie + $gap + 2.0}]
 set yd_p1b [expr {$yd_p1a + $w + 1.36}]
-set top_h2 [expr {$yd_p1b + $w + $gap}]
-foreach row {p1a p1b} yd [list $yd_p1a $yd_p1b] {
-    level $row.x+ [expr {$yd + 1.9}] x+
-    level $row.x- [expr {$yd + 3.1}] x-
-    crossover $row.x+ $row.x-
-}
+set top_h2 [expr {$yd_p1b + $w + $gap + 2.0}]
+level p1a.x+ [expr {$yd_p1a - 0.6}] x+
+level p1a.x- [expr {$yd_p1a - 1.6}] x-
+level p1b.x- [expr {$yd_p1b + $w + 0.6}] x-
+level p1b.x+ [expr {$yd_p1b + $w + 1.6}] x+
+crossover p1a.x+ p1a.x-
+crossover p1b.x+ p1b.x-
 set fingers [expr {$fold_units / 2}]
 foreach row {p1a p1b} yd [list $yd_p1a $yd_p1b] contact {1 0} rail [list [expr {$top_h1 + $tie}] $top_h2] {
     set strips VDDA
@@ -560,36 +595,10 @@ hline 2 -$u_p1_b $u_p1_b $y_p1_b
 hline 2 [expr {-$u_en - 0.15}] [expr {$u_en + 0.15}] $y_en
 set u_h2c [expr {$u_sw + [span 2 $l_sw]}]
 
-# M11/M12: sources on c, drains on a, gates on vbpc
-set l 1.0
-set yd_h3 [expr {$top_h2c + 1.3 + $gap}]
-foreach name {a+ a- c- c+} y {0.4 1.2 3.8 4.6} {level h3.$name [expr {$yd_h3 + $y}] $name}
-crossover h3.a+ h3.a-
-crossover h3.c+ h3.c-
-set top_h3 [expr {$yd_h3 + $w + $gap}]
-lassign [row h3 pmos $w $l $yd_h3 {
-    {2 {c+ a+ c+} {} {}}
-    {2 {c- a- c-} {} {}}
-    {1 {a+ c+} {} {}}
-} 0 {} $top_h3] last u_h3
-foreach side {-1 1} {set y_h3_vbpc [bar $side -$last $last $l $yd_h3 $w 0]}
-
-# M9/M10 on VDDA: drains c+ c- c+ from the axis on each half, gates on vbp
-set l 2.0
-set yd_h4 [expr {$top_h3 + $tie + $gap}]
-level h4.c+ [expr {$yd_h4 + 1.9}] c+
-level h4.c- [expr {$yd_h4 + 3.1}] c-
-crossover h4.c+ h4.c-
-set top_h4 [expr {$yd_h4 + $w + $gap}]
-lassign [row h4 pmos $w $l $yd_h4 {
-    {5 {VDDA c+ VDDA c- VDDA c+} {} {}}
-} 1 [list VDDA [expr {$top_h3 + $tie}]] [expr {$top_h3 + $tie}]] last u_h4
-foreach side {-1 1} {set y_vbp [bar $side -$last $last $l $yd_h4 $w 1]}
-
 # M27, the vba diode, across the axis with C3 above it
 set w 25.0
 set l 1.0
-set yd_h5 [expr {$top_h4 + $tie + $gap}]
+set yd_h5 [expr {$top_h2c + 1.3 + $gap}]
 set y_vdd [expr {$yd_h5 + $w + $gap}]
 set nf 18
 fet pmos $w $l $nf 0 [expr {$yd_h5 + $w / 2.0}] 0 1
@@ -659,7 +668,6 @@ foreach x {-5.0 5.0} {
 
 # ---- lanes
 
-set y_jog [expr {$top_g4 + $tie + 0.75}]
 lane 3 $u_x [level_y pl.x+] [level_y p1b.x+] {pl.x+ pu.x+ h1.x+ p1a.x+ p1b.x+}
 lane 3 5.0 [level_y r1.out+] [level_y h1.out+] {r1.out+ h1.out+}
 lane 3 7.0 [level_y g3.vg+] [level_y g4.vg+] {g3.vg+ g4.vg+}
@@ -668,28 +676,21 @@ lane 3 11.0 [level_y sl.b+] [level_y pu.b+] {sl.b+ su.b+ fl.b+ fu.b+ pl.b+ pu.b+
 lane 3 6.5 [level_y p1b.x-] [level_y h2c.x-] {p1b.x- h2c.x-}
 lane 3 6.0 [level_y h3.c+] [level_y h4.c+] {h3.c+ h4.c+}
 
-# the a lane leaves the rows under the capacitors in the NWell gap
-set u_a_low 14.0
-set u_a 21.0
-lane 3 $u_a_low [level_y g2.a+] $y_jog {g2.a+ fl.a+ fu.a+}
-lane 3 $u_a $y_jog [level_y h3.a+] {h3.a+}
-foreach side {-1 1} {
-    via [expr {$side * $u_a_low}] $y_jog 3 4
-    via [expr {$side * $u_a}] $y_jog 3 4
-    hline 4 [expr {$side * $u_a_low}] [expr {$side * $u_a}] $y_jog
-}
+set u_a 14.0
+lane 3 $u_a [level_y h3.a+] [level_y fu.a+] {h3.a+ g2.a+ fl.a+ fu.a+}
 
 set u_vba 22.5
 lane 3 $u_vba [level_y m28.vba] [level_y h5.vba] {m28.vba h2c.vba h5.vba}
 
-# vbpc on the axis from the M13/M14 bar to the M11/M12 bar
+# vbpc on the axis from the M11/M12 bar up to the M13/M14 bar
 via 0 $y_h1_vbpc 1 4
 via 0 $y_h3_vbpc 1 4
-vline 4 0 $y_h1_vbpc $y_h3_vbpc
+vline 4 0 $y_h3_vbpc $y_h1_vbpc
 
 # ---- rings, wells and rails
 
 set u_edge [expr {$u_vba + 0.65}]
+set u_side [expr {$u_edge + 1.3}]
 foreach side {-1 1} {
     land r1.out+ $side $u_edge
     land g4.vg+ $side $u_edge
@@ -705,9 +706,9 @@ ring p $u_n $top_g3 [expr {$top_g4 + $tie}]
 ring n $u_p $bottom_h1 [expr {$top_h1 + $tie}]
 ring n $u_p $top_h1 [expr {$top_h2 + $tie}]
 ring n $u_p $top_h2 [expr {$top_h2c + 1.3}] 0.44 1.3
-ring n $u_p $top_h2c [expr {$top_h3 + $tie}]
-ring n $u_p $top_h3 [expr {$top_h4 + $tie}]
-ring n $u_p $top_h4 [expr {$y_vdd + $tie}]
+ring n $u_p $top_h2c [expr {$y_vdd + $tie}]
+ring n $u_p $y_vdd_low [expr {$top_h4 + $tie}]
+ring n $u_p $top_h4 [expr {$top_h3 + $tie}]
 foreach line $tie_lines {
     lassign $line kind u y
     set u_ring [expr {$kind eq "p" ? $u_n : $u_p}]
@@ -715,8 +716,12 @@ foreach line $tie_lines {
 }
 
 rect nwell [expr {-$u_p - 0.62}] [expr {$bottom_h1 - 0.62}] [expr {$u_p + 0.62}] [expr {$y_vdd + $tie + 0.62}]
-rect metal1 -$u_edge 0 $u_edge [expr {$y_vss + 0.37}]
-rect metal1 -$u_edge [expr {$y_vdd + 0.07}] $u_edge [expr {$y_vdd + 1.6}]
+rect nwell [expr {-$u_p - 0.62}] 0 [expr {$u_p + 0.62}] [expr {$top_h3 + $tie + 0.62}]
+
+# VDDA rails at both ends, joined along the sides
+rect metal1 -$u_side 0 $u_side [expr {$y_vdd_low + 0.37}]
+rect metal1 -$u_side [expr {$y_vdd + 0.07}] $u_side [expr {$y_vdd + 1.6}]
+foreach side {-1 1} {urect metal1 $side [expr {$u_side - 1.0}] 0 $u_side [expr {$y_vdd + 1.6}]}
 
 # ---- flatten, so that the build leaves no generator cells behind, then label
 
@@ -733,7 +738,7 @@ proc pin {name layer x y {port 1}} {
 set y_cmfb [expr {($y_cmfb_p1a + $y_cmfb_p1b) / 2.0}]
 set x_edge [expr {$u_edge - 0.25}]
 pin VDDA metal1 0 [expr {$y_vdd + 1.0}]
-pin VSS metal1 0 0.5
+pin VSS metal1 0 [expr {$y_vss + 0.22}]
 pin vgp metal2 -$x_edge [level_y g4.vg+]
 pin vgn metal2 $x_edge [level_y g4.vg+]
 pin outp metal2 -$x_edge [level_y r1.out+]
@@ -752,12 +757,12 @@ foreach side {-1 1} {
     set x [expr {$side * $u_x}]
     pin [net x+ $side] metal3 $x [expr {($y_c + [level_y h1.x+]) / 2.0}] 0
     pin [net q- $side] metal1 [expr {$side * 3.0}] $y_q 0
-    pin [net a+ $side] metal3 [expr {$side * $u_a}] [expr {$y_jog + 2.0}] 0
+    pin [net a+ $side] metal3 [expr {$side * $u_a}] [expr {([level_y h3.a+] + [level_y g2.a+]) / 2.0}] 0
     pin [net b+ $side] metal3 [expr {$side * 11.0}] [expr {[level_y pl.b+] - 1.0}] 0
     pin [net c+ $side] metal3 [expr {$side * 6.0}] [expr {([level_y h3.c+] + [level_y h4.c+]) / 2.0}] 0
     pin [net s+ $side] metal3 [expr {$side * 9.0}] [expr {[level_y r1.s+] + 1.0}] 0
 }
-pin vba metal3 $u_vba [expr {[level_y m28.vba] + 2.0}] 0
+foreach side {-1 1} {pin vba metal3 [expr {$side * $u_vba}] [expr {[level_y m28.vba] + 2.0}] 0}
 
 select top cell
 puts "ota bounding box: [box values]"

@@ -36,12 +36,15 @@ build/logic/wake_seq.spice: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # each drawn cell from its Magic script, run in build/layout, which writes
-# CELL.mag and CELL.gds there
+# CELL.mag and CELL.gds there. Magic reports a Tcl error in the script and
+# carries on with the next command, so the log is searched for them.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -n 20 build/layout/$*.log; exit 1; }
+	@! grep -E "wrong # args|invalid command name|can't read|no such variable" build/layout/$*.log || \
+	  { rm -f $@; echo "Tcl errors in build/layout/$*.log"; exit 1; }
 
 # layout pictures for the documentation, committed with this rule
 PYTHON_EXE ?= python3

@@ -509,3 +509,122 @@ early. The delay's tolerance of 0.05 ns hid it, but the tail amplitude
 read 9% high at a 0.6 ns time constant. The synthetic clocks now have
 0.2 ns edges whose half level falls on the nominal edge time.
 
+
+OTA layout: two devices drawn into one generated cell
+-----------------------------------------------------
+
+The first extraction of revision B showed ``ap`` and ``an`` shorted to
+VSS. The power-down pulls M19/M20 (1/0.5 um, one finger) had come out as
+the M15/M16 unit (5/0.5 um, two fingers) with a one-finger device drawn
+over it, reaching across the substrate tie bar. Magic's generator names
+each cell by a 30-bit hash of its parameter values, and these two sets of
+values hash alike, so the second call drew into the first one's cell. The
+script now replaces the hash by a counter, so every generated cell has a
+name of its own.
+
+OTA layout: a procedure named like a Magic command
+--------------------------------------------------
+
+A helper procedure named ``units`` replaced Magic's own command of that
+name, which the device generator calls, so every generator call failed.
+Magic reported each Tcl error and went on with the script, and the build
+wrote a layout without devices. The procedure was renamed, and the
+Makefile's layout rule now fails when the Magic log holds a Tcl error.
+
+OTA layout: sources short of the tie bars
+-----------------------------------------
+
+The first LVS of revision B found the VDDA and VSS sources of the M3/M4,
+M9/M10, M21/M22 and shunt rows, and the dummies' gates, on nets of their
+own. Their Metal1 ran to the tie bar's outer edge, but the bar's Metal1
+starts 0.07 um inside its diffusion, so they never met. They now run 0.2
+um into the bar. The kit's DRC deck then flagged V1.c1 and M2.b at the
+phase-1 switch, whose 1 um diffusion left too little room for the via on
+the vba strip and the q strip; the two vias were moved apart within it.
+
+OTA layout revision B: wiring capacitance
+-----------------------------------------
+
+Three attempts were made on the wiring capacitance, each measured as the
+sum of every capacitor on a net in ``build/extracted/ota.spice`` after
+``signoff extract signoff/ota.toml ota``. The p and n figures agree within
+0.4 fF in every attempt, so one figure is given for each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Budget (fF)
+     - First (commit 9a7aedb)
+     - Second (not committed)
+     - Third (commit 771565d)
+   * - xp/xn
+     - 30
+     - 39.0
+     - 39.5
+     - 38.3
+   * - vgp/vgn
+     - 40
+     - 38.7
+     - 37.0
+     - 34.9
+   * - outp/outn
+     - 60
+     - 19.6
+     - 19.3
+     - 19.4
+   * - ap/an
+     - 20
+     - 38.7
+     - 32.1
+     - 29.6
+   * - bp/bn
+     - 20
+     - 40.0
+     - 34.4
+     - 34.1
+   * - cmfb
+     - 30
+     - 45.5
+     - 43.5
+     - 43.4
+   * - qp/qn
+     - 16
+     - 11.7
+     - 11.7
+     - 11.6
+   * - vba
+     - 20
+     - 99.9
+     - 98.7
+     - 98.6
+
+The second attempt moved M9 to M12 from the top of the cell to a second
+NWell below the sinks, which took the a lanes from about 80 um to 25 um,
+spread each row's levels apart and put the M3/M4 drain levels outside the
+diffusion. The third put the b levels of the pair and the followers
+outside their diffusion, where they no longer cross the vg gates, and
+narrowed every level to 0.24 um. The bp–vg coupling halved, but the
+levels outside added as much towards the substrate.
+
+Two causes remain. The kit's Magic rules count parts of every transistor
+as wiring: the gate over its well or the substrate (87 aF/um2), the poly
+ends and the coupling from the gate to each contact strip, on top of the
+transistor model's own capacitances. Each device size extracted alone in a
+one-off Magic run (not kept in the project) gave these per finger, for
+example 0.67 fF from gate to well and 0.14 fF to each contact strip for
+the 5/1 um PMOS. Summed over the devices of each net, that share is 38.1
+fF of ``cmfb`` (17.5 fF of it the M3/M4 channel area), 69.6 fF of
+``vba`` (M27), 22.4 fF of vg, 10.7 fF of x, 10.2 fF of a, 4.9 fF of q,
+4.3 fF of out and 3.3 fF of b. Beside it, every signed net has a strap on
+each half of each row, and the crossover on the axis puts each strap next
+to its partner of the other half: bp–bn coupling alone is 9.5 fF, ap–an
+6.0 fF and xp–xn 7.3 fF. The C1/C2 bottom plates add about 10 fF to the
+folding nodes (an extraction with the plates erased gave 29.6 fF on xp).
+
+Without the device share, x (27.6 fF), a (19.4 fF), vg, out, q and
+``cmfb`` (5.3 fF) are within budget, and b (30.9 fF) and ``vba`` (29.0
+fF, mostly C3's top plate and the lanes to M28 and the phase-1 switches)
+are not. The phase-1 margin, which the budget protects, is at least 59.0°
+at every corner on the third attempt (stb, see the README). Both overruns
+stand reported with the third attempt's figures.

@@ -57,18 +57,35 @@ Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the
 
 | Cell | Size | Area | DRC | LVS | Row on the extracted cell (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
-| ota | 70.0 × 56.1 µm | 3925.6 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 76.2, 76.8, 75.2 dB (signoff/ota.toml) |
+| ota | 48.9 × 136.8 µm | 6689.0 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 76.3, 76.8, 75.8 dB (signoff/ota.toml) |
 | cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.7, 10.8, 13.4 mV (signoff/cmfb.toml) |
 
-The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout; `signoff sim signoff/ota.toml ota_ac` with the deck of commit d7f13b3 gave 76.6, 77.1 and 75.8 dB at tt, slow_cold and fast_hot (76.2, 76.8 and 75.2 dB in the table came from ideal bias lines).
+The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout. The `ota` figures come from `signoff sim signoff/ota.toml ota_ac` and LVS from `signoff extract signoff/ota.toml ota`, both on the layout of commit 771565d. Its DRC figure comes from the kit's KLayout decks (ihp-sg13g2.drc with its front-end and back-end rules, and sg13g2_maximal.drc) run directly with KLayout on the same GDS, not from `signoff run`.
 
 ![OTA layout](doc/ota_layout.png)
 
 ![CMFB layout](doc/cmfb_layout.png)
 
-The input pair is a two-row common centroid (ABBAABBA over BAABBAAB) with a dummy at each row end; the follower groups are interleaved ABBA, the folding sources and cascodes ABAB. Every NMOS group sits in a substrate tie ring and every PMOS group in an NWell ring of well ties. The device rows are centred on one axis, but the routing is not a mirror image: both folding-node lanes run on the left and both vg lanes on the right. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 3.50 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
+From the bottom, `ota` holds a VDDA rail and a lower NWell with M9/M10 and M11/M12, then the NMOS groups, each in its own substrate tie ring: M15/M16, the shunts M7/M8 with the sinks M17/M18, the followers M5/M6 with the pulls M19/M20 at their ends, and the input pair with M28 above it. The upper NWell holds M13/M14, M3/M4, M21/M22 with the phase-1 switches M23 to M26, and the vba diode M27 under the top VDDA rail. C1 and C2 sit over the M3/M4 rows, each over the x lane of its own bottom-plate net, and C3 sits over M27. The two VDDA rails are joined along the sides.
 
-Wiring capacitance of each net, summed over every extracted capacitor on it (to the supplies and to other nets; the device junctions are in the transistor models), against twice the schematic's estimate (the plan's budget): vgp/vgn 29.4/28.2 fF (40), outp/outn 21.2/21.8 fF in `ota` (60), ap/an 16.7/15.8 fF and bp/bn 19.2/18.6 fF (20), but xp/xn 43.9/44.1 fF (30) and the `cmfb` net 51.9 fF in `ota` plus 24.0 fF in `cmfb` (30). Each folding node runs from the input pair up to the M3/M4 and M13/M14 rows: about 10 fF of it is to the VDDA well under the M3/M4 row, 6.2 fF to the other folding node and 3 to 6 fF each to `cmfb`, vg, the output and the cascode lines. The `cmfb` net has 40 fF to VDDA, and 18 fF of that is the M3/M4 channel area itself (42 fingers of 5 × 1 µm): the kit's Magic extraction rules count poly over well at 87 aF/µm² for transistor gates too (their `allpoly` holds the FET types), on top of the gate capacitance in the transistor model. One 5 µm wide hv PMOS placed alone by the kit's generator and extracted by Magic with the kit's rules (`extract all`, `ext2spice cthresh 0`, a one-off run not kept in the project) gave 0.60, 1.14 and 2.21 fF from gate to well at l = 1, 2 and 4 µm. Without that share the `cmfb` net in `ota` has about 34 fF of wiring. Both overruns stand in signoff/pending. Read from the extracted netlists of the CI runs of commits dec6f67 and 99c365a (build/signoff/pop_slew/netlists).
+Each half is the mirror image of the other about the input pair's axis, with every device, strap, lane and via of the p half on the left matched by its n counterpart on the right. The only exceptions are the crossovers on the axis, where each pair of signed straps changes sides: one net steps across on Metal2 and its partner hops over it on Metal3, within 1.2 µm of the axis. A one-off comparison of the GDS with its mirror image (KLayout, not kept in the project) found no other difference on any layer. Shared nets (the supplies, the bias lines, `cmfb`, `vba`, `en`, `en_b`, `p1_b`) run across the axis or as mirrored pairs, and their pins sit on the axis; vgp and outp have theirs on the left edge, vgn and outn on the right. The internal nets qp, qn, vba, xp, xn, ap, an, bp, bn, cp, cn, sp and sn are labelled, so the extracted netlist keeps their names.
+
+The input pair is a two-row common centroid, AABB AABB over BBAA BBAA, each row its own mirror image with A and B exchanged. The followers are AAB ABB over BBA BAA. M7/M8 and M17/M18 form two rows of abutting two-finger units on shared VSS sources, ordered so that each half holds as many units of each side and the two rows balance. That puts M7/M8 on one centroid, and M17/M18 within 0.25 µm of it, since their odd count leaves a lone finger next to the axis. M3/M4 are paired ABBA in each row half with the two rows swapped, which makes them a common centroid too, and M9/M10, M11/M12, M13/M14 and M15/M16 are interleaved. Every row ends in a dummy tied to its ring. The M17/M18 finger count and the M3/M4 unit count are the variables `sink_fingers` and `fold_units` at the top of layout/ota.tcl. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 8.40 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
+
+Wiring capacitance of each net in the extracted `ota`, summed over every capacitor on it in build/extracted/ota.spice (to the supplies and to other nets), against twice the schematic's estimate (the plan's budget). The extraction is that of `signoff extract signoff/ota.toml ota` on commit 771565d. The devices' own share is what the kit's Magic rules count inside the transistors themselves: the gate over its well or the substrate at 87 aF/µm², the poly ends and the coupling from the gate to each contact strip, all on top of the transistor model's capacitances. It was summed over each net's devices from every device size extracted alone, in a one-off Magic run not kept in the project.
+
+| Net | Budget | Sum | Devices' own share | Rest |
+|---|---|---|---|---|
+| xp/xn | 30 fF | 38.3/38.1 fF | 10.7 fF | 27.6/27.5 fF |
+| vgp/vgn | 40 fF | 34.9/35.0 fF | 22.4 fF | 12.5 fF |
+| outp/outn | 60 fF | 19.4/19.4 fF | 4.3 fF | 15.2 fF |
+| ap/an | 20 fF | 29.6/29.7 fF | 10.2 fF | 19.4/19.5 fF |
+| bp/bn | 20 fF | 34.1/34.1 fF | 3.3 fF | 30.9 fF |
+| cmfb | 30 fF | 43.4 fF | 38.1 fF | 5.3 fF |
+| qp/qn | 16 fF | 11.6/11.6 fF | 4.9 fF | 6.7 fF |
+| vba | 20 fF | 98.6 fF | 69.6 fF | 29.0 fF |
+
+By the sum, vg, out and q meet their budgets and x, a, b, `cmfb` and vba do not. Of `cmfb`'s 43.4 fF, 38.1 fF is the M3/M4 gates (17.5 fF of it their channel area), and 69.6 fF of vba's is M27. Without the devices' share x, a and `cmfb` are within budget, while b and vba still miss it after three attempts (design notes). The phase-1 margin that the budget protects is 62.0°, 64.3°, 59.0° and 59.1° at tt, slow_cold, slow_hot and fast_hot with this layout (`signoff sim signoff/pop_slew.toml stb --corner C`).
 
 ## Model
 

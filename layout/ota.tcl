@@ -1,8 +1,7 @@
-# ota layout in microns. The device rows are centred on x = 0 and each
-# half is the mirror image of the other: the left half carries the p nets
-# where the right half carries the n nets. Positions are given as u, the
-# distance from the axis, and nets as base+ (own half: p on the left) or
-# base- (other half); names without a sign are shared.
+# Microns. Each half is the mirror image of the other about x = 0, so most
+# shapes are given by u, the distance from the axis, and drawn on both
+# sides. A net base+ is the p net on the left half and the n net on the
+# right, base- the reverse; names without a sign are shared.
 
 file delete -force ota.mag ota.gds
 drc off
@@ -134,7 +133,7 @@ set fets 0
 set tie_lines {}
 
 # metal1 gate bar over the contacts of fingers from u1 to u2, on the top
-# (side 1) or the bottom (side 0) of a diffusion yd..yd+w; returns its y
+# (contact 1) or the bottom (contact 0) of a diffusion yd..yd+w; returns its y
 proc bar {side u1 u2 l yd w contact} {
     set half [expr {$l / 2.0 - 0.02}]
     if {$contact} {
@@ -324,7 +323,7 @@ proc spread {count total} {
     return $slots
 }
 
-# ---- M9 to M12 in the lower NWell, from the VDDA rail up
+# M9 to M12 in the lower NWell, from the VDDA rail up
 
 set y_vdd_low 1.16
 set w 5.0
@@ -355,7 +354,7 @@ lassign [row h3 pmos $w $l $yd_h3 {
 } 1 {} [expr {$top_h4 + $tie}]] last u_h3
 foreach side {-1 1} {set y_h3_vbpc [bar $side -$last $last $l $yd_h3 $w 1]}
 
-# ---- NMOS groups
+# NMOS groups
 
 set y_vss [expr {$top_h3 + $tie + 1.5}]
 
@@ -506,7 +505,7 @@ foreach side {-1 1} {
 set y_vbn [expr {$yd_m28 - 0.285}]
 rect metal1 -1.17 [expr {$y_vbn - 0.145}] 1.17 [expr {$y_vbn + 0.145}]
 
-# ---- NWell groups
+# NWell groups
 
 # M13/M14: sources on x, drains on out, gates on vbpc
 set w 5.0
@@ -624,7 +623,7 @@ foreach k {1 9 17} {
 land h5.vba 1 [expr {-$u0}]
 set u_h5 [expr {-$u0}]
 
-# ---- capacitors
+# capacitors
 
 proc cap {x y size} {
     box [snap $x] [snap $y] [snap $x] [snap $y]
@@ -666,7 +665,7 @@ foreach x {-5.0 5.0} {
     via $x [expr {$y_vdd + 0.8}] 1 5
 }
 
-# ---- lanes
+# lanes
 
 lane 3 $u_x [level_y pl.x+] [level_y p1b.x+] {pl.x+ pu.x+ h1.x+ p1a.x+ p1b.x+}
 lane 3 5.0 [level_y r1.out+] [level_y h1.out+] {r1.out+ h1.out+}
@@ -687,7 +686,7 @@ via 0 $y_h1_vbpc 1 4
 via 0 $y_h3_vbpc 1 4
 vline 4 0 $y_h3_vbpc $y_h1_vbpc
 
-# ---- rings, wells and rails
+# rings, wells and rails
 
 set u_edge [expr {$u_vba + 0.65}]
 set u_side [expr {$u_edge + 1.3}]
@@ -723,7 +722,7 @@ rect metal1 -$u_side 0 $u_side [expr {$y_vdd_low + 0.37}]
 rect metal1 -$u_side [expr {$y_vdd + 0.07}] $u_side [expr {$y_vdd + 1.6}]
 foreach side {-1 1} {urect metal1 $side [expr {$u_side - 1.0}] 0 $u_side [expr {$y_vdd + 1.6}]}
 
-# ---- flatten, so that the build leaves no generator cells behind, then label
+# flatten, so that the build leaves no generator cells behind, then label
 
 select top cell
 flatten -nolabels ota

@@ -620,7 +620,8 @@ fF of ``cmfb`` (17.5 fF of it the M3/M4 channel area), 69.6 fF of
 each half of each row, and the crossover on the axis puts each strap next
 to its partner of the other half: bp–bn coupling alone is 9.5 fF, ap–an
 6.0 fF and xp–xn 7.3 fF. The C1/C2 bottom plates add about 10 fF to the
-folding nodes (an extraction with the plates erased gave 29.6 fF on xp).
+folding nodes: on the second attempt xp read 39.5 fF, and 29.6 fF in a
+one-off Magic extraction with the capacitors and Metal5 erased.
 
 Without the device share, x (27.6 fF), a (19.4 fF), vg, out, q and
 ``cmfb`` (5.3 fF) are within budget, and b (30.9 fF) and ``vba`` (29.0

@@ -164,6 +164,8 @@ offset: all
 # class AB against the class A copy of the OTA (tests/cases/ota_class_a.patch)
 # at equal quiescent current, both from their schematics. The copy's sink
 # gate voltage is the one measured on the class AB schematic at each corner.
+# A row that the class AB settle run misses does not stop the loop, since
+# only its record is used here.
 CLASS_A_CORNERS := tt slow_hot
 class-a: all
 	@rm -f build/class_a.log
@@ -177,8 +179,9 @@ class-a: all
 	  sed -i "s/{sink_gate_v}/$$gate/" build/class_a/$$corner/ota.spice; \
 	  signoff sim signoff/sweeps/class_a.toml sink_bias settle -D copy=$$corner --schematic --corner $$corner \
 	    --samples 0 -j 1 --out $(RUNS)/class_a_$$corner | tee -a build/class_a.log || exit 1; \
-	  signoff sim signoff/pop_slew.toml settle --schematic --corner $$corner --samples 0 -j 1 \
-	    --out $(RUNS)/settle_ab_$$corner | tee -a build/class_a.log || exit 1; \
+	  { signoff sim signoff/pop_slew.toml settle --schematic --corner $$corner --samples 0 -j 1 \
+	    --out $(RUNS)/settle_ab_$$corner || true; } | tee -a build/class_a.log; \
+	  test -s $(RUNS)/settle_ab_$$corner/spec/settle/$$corner/settle.raw || exit 1; \
 	done
 	$(TCLSH) scripts/plots.tcl step doc/class_ab_step.png \
 	  $(foreach corner,$(CLASS_A_CORNERS),class_AB_$(corner)=$(RUNS)/settle_ab_$(corner)/spec/settle/$(corner)/settle.raw sinks_held_$(corner)=$(RUNS)/class_a_$(corner)/spec/settle/$(corner)/settle.raw)

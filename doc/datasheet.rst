@@ -333,24 +333,22 @@ integrator is an estimate from ``.noise``. It adds two parts, each referred
 to the differential input of one sample. The sampling in phase 1 leaves
 2kT/Cs on the two 1 pF sampling capacitors. In phase 2 the charge on the
 vg island is fixed, so the only phase-2 noise that stays in the integrator
-is the charge that Cs takes away when S3 opens, Cs times the voltage across
-it. An input sample adds Cs times the input, so that voltage is referred to
-the input one to one, like the amplifier's offset, and not through the
-0.5 V/V of a cycle. The noise bench holds the integrator in phase 2 (as the
-stb bench does, with 1 TH DC fixtures) and integrates the differential
-voltage across the two Cs from 1 kHz to 100 GHz, as Cs holds it when S3
-opens. That voltage is the differential noise at the vg nodes less the
-drops on S2 and S3, whose resistance with Cs filters the amplifier's noise
-above about 100 MHz and adds the switches' own. The bench also prints
-the vg noise (``.noise v(vgn,vgp)``) for comparison.
+is the charge that Cs takes away from vg when S3 opens. An input sample
+adds Cs times the input, so the vg noise is referred to the input one to
+one, like the amplifier's offset, and not through the 0.5 V/V of a cycle.
+The noise bench holds the integrator in phase 2 (as the stb bench does,
+with 1 TH DC fixtures, and the coupled gates of the adaptive folding
+sources held at vba) and integrates the differential noise at the vg nodes
+(``.noise v(vgn,vgp)``) from 1 kHz to 100 GHz. It also prints the noise
+across the two Cs, vg less the drops on S2 and S3, whose resistance with
+Cs filters the amplifier's noise above about 100 MHz.
 
 The figures below are estimates from ``.noise`` on the extracted OTA and
-CMFB, with every other cell from its schematic. They come from ``make
-noise`` at commit a3e17cf, which runs ``signoff sim
+CMFB of revision B, with every other cell from its schematic. They come
+from ``make noise`` at commit ccdd2e9, which runs ``signoff sim
 signoff/sweeps/datasheet.toml noise --corner C --samples 0 -j 1`` at tt,
-slow_cold, slow_hot and fast_hot, and the same command gives them for a
-later revision of the circuit. The total is the root sum of squares of the
-phase-2 noise and 2kT/Cs.
+slow_cold, slow_hot and fast_hot. The total is the root sum of squares of
+the phase-2 noise and 2kT/Cs.
 
 .. list-table::
    :header-rows: 1
@@ -358,41 +356,46 @@ phase-2 noise and 2kT/Cs.
    * - Corner
      - Density at 10 kHz
      - Density at 1 MHz
-     - Phase 2, rms
-     - vg nodes, rms
+     - Phase 2 at vg, rms
+     - Across Cs, rms
      - Sampling 2kT/Cs, rms
      - Total, rms
    * - tt
-     - 109.9 nV/√Hz
-     - 17.6 nV/√Hz
-     - 183.6 µV
-     - 196.5 µV
+     - 54.0 nV/√Hz
+     - 10.8 nV/√Hz
+     - 139.7 µV
+     - 131.0 µV
      - 91.0 µV
-     - 204.9 µV
+     - 166.8 µV
    * - slow_cold
-     - 105.0 nV/√Hz
-     - 16.1 nV/√Hz
-     - 158.5 µV
-     - 175.0 µV
+     - 52.2 nV/√Hz
+     - 9.9 nV/√Hz
+     - 126.7 µV
+     - 114.3 µV
      - 83.6 µV
-     - 179.2 µV
+     - 151.8 µV
    * - slow_hot
-     - 126.4 nV/√Hz
-     - 21.1 nV/√Hz
-     - 194.2 µV
-     - 217.9 µV
+     - 60.7 nV/√Hz
+     - 12.8 nV/√Hz
+     - 152.1 µV
+     - 136.4 µV
      - 99.4 µV
-     - 218.2 µV
+     - 181.7 µV
    * - fast_hot
-     - 116.4 nV/√Hz
-     - 19.7 nV/√Hz
-     - 213.2 µV
-     - 224.7 µV
+     - 57.0 nV/√Hz
+     - 12.1 nV/√Hz
+     - 157.2 µV
+     - 150.7 µV
      - 99.4 µV
-     - 235.3 µV
+     - 186.0 µV
 
-The densities are those of the voltage across the two Cs, referred one to
-one like the rms figures.
+Revision A gave 196.5, 175.0, 217.9 and 224.7 µV of phase-2 noise at vg
+with the same bench at commit a3e17cf, and 109.9 nV/√Hz at 10 kHz at tt.
+The phase-2 noise is still 1.4 to 1.6 times the 2kT/Cs share at every
+corner, against the revision's aim of at most that share. The amplifier's
+integrated noise is about kT/C of its load times its excess factor, and the
+follower inputs, the follower current sources, the pair, the folding
+sources and the sinks each add to that factor in this topology.
 
 ``make noise-shares`` runs the same bench on the schematics at the same
 four corners, because the devices of the extracted cells are renumbered,
@@ -403,11 +406,12 @@ groups add up to the total at both spot frequencies and over the sweep
 (the script fails beyond 1%). The rms of each device is integrated from
 its density by the script, because the device totals of ngspice's
 integrated plot do not match those densities for the PSP devices. On the
-schematics the phase-2 noise is 186.1 µV at tt (109.9 and 17.7 nV/√Hz at
-10 kHz and 1 MHz) and 160.3 µV at slow_cold (105.0 and 16.3 nV/√Hz).
-The leading groups below come from ``make noise-shares`` at commit a3e17cf
-(``signoff sim signoff/sweeps/datasheet.toml noise --schematic --corner C
---samples 0 -j 1``, then the script on the run's noise_devices.raw and
+schematics of revision B, which carry no wiring capacitance, the phase-2
+noise is 153.8 µV at tt (54.1 and 11.1 nV/√Hz at 10 kHz and 1 MHz) and
+140.2 µV at slow_cold (52.3 and 10.1 nV/√Hz). The shares below come from
+``make noise-shares`` at commit d7d2c5c (``signoff sim
+signoff/sweeps/datasheet.toml noise --schematic --corner C --samples 0
+-j 1``, then the script on the run's noise_devices.raw and
 noise_total.raw), which writes every group to build/noise_shares.log.
 Shares are of the noise power. The OTA's mirror-image devices are paired,
 and each switch of the integrator counts both halves and all its tgate
@@ -423,70 +427,77 @@ units.
      - slow_cold, 10 kHz
      - slow_cold, 1 MHz
      - slow_cold, rms
-   * - M5/M6, follower inputs
-     - 35.0%
-     - 34.8%
-     - 28.8%
-     - 33.9%
-     - 33.8%
-     - 28.2%
-   * - M9/M10, follower current sources
-     - 18.9%
-     - 34.1%
-     - 38.7%
-     - 17.6%
-     - 32.1%
-     - 38.3%
    * - M17/M18, output sinks
-     - 20.9%
-     - 9.6%
-     - 3.2%
-     - 22.5%
-     - 10.9%
-     - 3.4%
+     - 32.5%
+     - 11.9%
+     - 3.5%
+     - 35.1%
+     - 13.5%
+     - 3.8%
    * - M7/M8, follower shunts
-     - 16.5%
+     - 16.8%
+     - 6.9%
+     - 4.0%
+     - 18.1%
      - 7.8%
-     - 2.8%
-     - 18.0%
-     - 9.0%
-     - 3.1%
-   * - M1/M2, input pair
-     - 6.8%
-     - 6.7%
-     - 5.8%
-     - 6.4%
-     - 6.5%
-     - 5.8%
-   * - M3/M4, folding sources
-     - 1.8%
-     - 3.6%
-     - 4.5%
-     - 1.7%
-     - 3.4%
-     - 4.4%
-   * - S2 and S3, integrator switches
-     - 0.1%
-     - 3.4%
+     - 4.6%
+   * - M5/M6, follower inputs
+     - 15.5%
+     - 26.0%
+     - 27.3%
+     - 14.4%
+     - 25.0%
+     - 26.7%
+   * - M9/M10, follower current sources
      - 13.1%
-     - 0.1%
-     - 4.3%
-     - 14.0%
+     - 29.5%
+     - 21.5%
+     - 12.0%
+     - 28.8%
+     - 22.2%
+   * - M1/M2, input pair
+     - 12.6%
+     - 13.5%
+     - 15.8%
+     - 11.6%
+     - 13.0%
+     - 14.7%
+   * - M3/M4, folding sources
+     - 9.5%
+     - 12.2%
+     - 7.4%
+     - 8.7%
+     - 11.8%
+     - 7.2%
+   * - S2 and S3, integrator switches
+     - 0.0%
+     - 0.0%
+     - 15.4%
+     - 0.0%
+     - 0.0%
+     - 14.9%
    * - M11/M12, follower cascodes
      - 0.0%
      - 0.0%
-     - 2.2%
+     - 3.0%
      - 0.0%
      - 0.0%
-     - 1.9%
+     - 3.6%
+   * - M21/M22, adaptive folding sources
+     - 0.0%
+     - 0.1%
+     - 0.2%
+     - 0.0%
+     - 0.1%
+     - 0.2%
 
-At 10 kHz the flicker noise of the follower inputs M5/M6 leads, followed by
-the sinks M17/M18, the current sources M9/M10 and the shunts M7/M8. At
-1 MHz M5/M6 and M9/M10 lead with about a third each. Over the whole sweep
-M9/M10 lead, then M5/M6 and the two phase-2 switches, whose noise is white
-and counts mostly above 1 MHz, as does that of the cascodes M11/M12. The
-CMFB, the bias and the other switches give under 0.1% each. The bias
-noise is common to both halves. The phase-2 figure includes the whole
+At 10 kHz the flicker noise of the sinks M17/M18 leads, then the shunts
+M7/M8, the follower inputs M5/M6, the current sources M9/M10 and the pair.
+At 1 MHz M9/M10 and M5/M6 lead with over a quarter each. Over the whole
+sweep M5/M6 lead, then M9/M10, the pair and the two phase-2 switches,
+whose noise is white and counts mostly above 1 MHz. The adaptive folding
+sources, at 0.55 µA each, add 0.2%. The CMFB, the bias and the other
+switches give under 0.1% each. The phase-2 figure includes the whole
 closed-loop bandwidth of about 100 MHz, because nothing but the switches'
 RC with Cs filters the noise before S3 opens.
 

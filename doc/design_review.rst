@@ -127,9 +127,21 @@ wire loads.
      - LU.b is measured from every point of N+ outside NWell to the nearest contacted substrate tie; the wide-metal tiers apply width and parallel run.
      - tcltest ``layout_rules-*`` (26 cases) in CI, and the rule script on both drawn cells in CI.
      - All 26 cases pass: Metal1 widths 0.29/0.31 um, Metal2 0.38/0.40 um, runs 0.9/1.1 um, the 10 um tier at 0.5 um spacing, TopMetal2 runs of 49/51 um, a 40 um N+ strip tied at one end (fails, 40.5 um) and beside its middle (passes), the unequal cases in both orders and sides, placed cells rotated, mirrored and arrayed, and missing, truncated and garbled files (exit 2). On the drawn cells: LU.b worst 3.50 um in ``ota`` and 3.15 um in ``cmfb`` (at most 20), no wide-metal spacing violation in either.
+   * - R16
+     - The coupled PMOS gates of the adaptive folding sources float in power-down. Their only DC path is the phase-1 switch, and PD stops the clocks, so from 0 V each gate would turn its device fully on and feed tens of uA into the folding node.
+     - breaks pd_current, wake
+     - M25/M26 pull each coupled gate to VDDA whenever the amplifier enable ``en`` (``amp_en``) is low, that is in power-down and until four PHI1 cycles after ``en``; the gates then hold VDDA until the first phase 1 sets them to vba. vba itself rises to VDDA in power-down, since vbn is pulled low and its diode feed stops. No pseudo-resistor.
+     - pdcur at fast_hot, which also prints how far the coupled gates sit below VDDA in power-down (``coupled_gate_below_vdda_mv``); startup in both supply ramp orders at every corner.
+     - See the results below the table.
+   * - R17
+     - With the coupled gate floating through phase 2 the coupling reaches down to DC, and the two coupled devices form a positive loop between the folding nodes. With its gain at 1 or above the open-loop gain inverts, which the gain bench's equal steps hide.
+     - breaks model, hides a gain miss
+     - The coupled devices rest at about 0.55 uA in weak inversion on a line of their own (vba, a 450/1 diode fed by one vbn unit and held by a MIM capacitor), which sets the loop gain near 0.5 or below. ota_ac measures it on the OTA alone as 1 - A_closed/A_open at 10 Hz, with the phase-1 switch closed and open and the floating gates held at vba by 1 TH fixtures, and gives the open-loop gain with the switch open only with the right sign.
+     - ota_ac in signoff/pop_slew.toml at every corner (rows ``coupled_loop`` at most 1 and ``open_loop_gain`` at least 66 dB) and in signoff/ota.toml at three corners (the cell's gain row).
+     - See the results below the table.
    * - R20
      - The datasheet's noise estimate divided the output noise of the integrator frozen in phase 2 by the 0.5 V/V of a cycle, which counts the amplifier's noise about 3.4 times over. Only the charge that Cs takes from vg when S3 opens stays in the integrator, so that noise reaches the input one to one, like the offset. The old method read 584 uV of phase-2 noise at tt.
      - false miss, wrong sizing
-     - The noise bench integrates the differential voltage across the two Cs in phase 2 (the vg noise less the drops on S2 and S3) from 1 kHz to 100 GHz and refers it to the input one to one; it prints the vg noise beside it. ``make noise-shares`` prints each device group's part on the schematics.
+     - The noise bench integrates the differential noise at the vg nodes in phase 2 (``.noise v(vgn,vgp)``) from 1 kHz to 100 GHz and refers it to the input one to one; it prints the noise across the two Cs beside it. ``make noise-shares`` prints each device group's part on the schematics.
      - ``make noise`` (extracted OTA and CMFB) and ``make noise-shares`` (schematics) at commit a3e17cf, at tt, slow_cold, slow_hot and fast_hot; tcltest ``noise_shares-*``.
      - Phase 2 183.6 uV at tt (vg nodes 196.5 uV), 158.5, 194.2 and 213.2 uV at slow_cold, slow_hot and fast_hot; with 2kT/Cs the total is 204.9 uV at tt, against 591 uV by the old method, and 179.2 to 235.3 uV over the corners. On the schematics the device groups add up to the total at 10 kHz, at 1 MHz and over the sweep. M5/M6 lead at 10 kHz (35% of the power at tt), M5/M6 and M9/M10 at 1 MHz (35% and 34%), M9/M10 over the sweep (39%, then M5/M6 29% and S2 with S3 13%); slow_cold within 2 points of tt. All 11 cases pass.

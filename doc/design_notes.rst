@@ -137,6 +137,42 @@ for 1 us of settling and 20 cycles. The settling time before the average
 was cut to 0.5 us, after which the figure was unchanged (0.669 uA at
 fast_hot) and the run took 90 s.
 
+Second stable state: the common-mode return
+-------------------------------------------
+
+The row on the second-state bench allows 10 cycles, and revision B's
+extracted OTA takes 21 at every corner (``signoff sim signoff/pop_slew.toml
+second_state --corner C`` at commit fc2cbc9), the differential output being
+back in 1. The time is the CMFB's: the forced cycle leaves the sense
+capacitors 0.3 to 0.4 V off, and the refresh takes back a quarter of that a
+cycle. Three changes were tried on the schematic (a scratch copy with
+revision A's OTA wiring, not kept), and none is in the design.
+
+1. The refresh capacitors as large as the sense capacitors (12.6 µm):
+   12 cycles at tt, but each Ccr then pulls its output towards VCM by a
+   third of the output's excursion at every phase 2, and the settle bench
+   at slow_hot gave 42.3 ns with a 11 ns tail, over the specification's
+   40 ns.
+2. A detector of the state (two 1 µm NMOS on the outputs against a weak
+   PMOS on vbp, so that it fires only with both outputs under about 0.7 V)
+   that asserts the integrator's reset. The reset closes S5 and the
+   output reset switches, but the OTA, still in the state, holds the
+   outputs low against them, and S5 keeps vg with the outputs: the
+   outputs stayed near 0.45 V for 12 cycles, longer than without it.
+3. The same detector also taking the amplifier's enable away, so that
+   M19/M20 turn the sinks off while the reset lifts the outputs. The
+   outputs left the state in 2 cycles, but the reset ended as soon as they
+   passed the detector's threshold, with the sense capacitors charged at
+   that level, and the common mode again took 21 cycles. Stretching the
+   reset with a slow hold node, and gating the CMFB's clocks off while the
+   detector fires, broke the common-mode loop in normal operation in a way
+   that was not found in the time given to it.
+
+The row stays open with its best figure. A refresh in both phases, each
+with its own pair of capacitors, would square the return a cycle (0.55)
+and load the outputs equally in both phases, at the cost of drawing the
+CMFB again.
+
 Record of the second-state bench too short for the common mode
 ---------------------------------------------------------------
 
@@ -704,3 +740,36 @@ fF, mostly C3's top plate and the lanes to M28 and the phase-1 switches)
 are not. The phase-1 margin, which the budget protects, is at least 59.0°
 at every corner on the third attempt (stb, see the README). Both overruns
 stand reported with the third attempt's figures.
+
+Revision B: offset
+------------------
+
+Revision A's offset at slow_cold came from the follower inputs M5/M6, the
+sinks M17/M18, the shunts M7/M8, the follower sources M9/M10 and the pair,
+in that order. A sensitivity run on the schematic (each device's threshold
+moved by 1 mV through a source in its gate, times the kit's mismatch
+sigma of 7 mV·µm for hv NMOS and 4.5 mV·µm for hv PMOS over the root of its
+area; a scratch deck, not kept) gave 1.42, 1.11, 1.01, 0.78 and 0.62 mV a
+device. The follower input reaches the input at half weight whatever its
+current, so its share falls only with area, and it went to ten times
+revision A's area (21/3) at the pair's current density. M7/M8 and M17/M18
+went to 0.9 µm, about twice the area, M9/M10 to 5 µm by 2 µm units (the
+vbp diode with them), which also halves their gate-length error share, and
+the pair to 2.25 µm. The kit also draws a 3 nm length error for every
+device regardless of its area, which is 0.3% of current in a 1 µm device.
+The settle bench's 30 fixed-seed samples at slow_cold gave a worst
+magnitude of 4.70 mV with the follower at 14.6/2.6 and 20 µA more follower
+current than revision A, and 4.29 mV (rms 2.0 mV) with the final sizes on
+the extracted OTA (``signoff sim signoff/pop_slew.toml settle --corner
+slow_cold --samples 30`` at commit fc2cbc9), against the row's 4.5 mV.
+
+Revision B: the sink ratio after extraction
+-------------------------------------------
+
+On the extracted OTA the slowest output slope was 98.7 V/µs at tt with 9
+sink fingers against 16 shunt fingers. With 10 sink fingers (the layout's
+``sink_fingers``, and M17/M18 at 9/0.9 µm in the schematic) it was 132.1,
+144.2 and 127.7 V/µs at tt, slow_cold and fast_hot, but 46.7 V/µs at
+slow_hot, where the rising output could no longer keep up with the common
+mode (``signoff sim signoff/pop_slew.toml settle`` on a build with that
+change, not kept). Nine fingers stay.

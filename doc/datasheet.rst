@@ -510,88 +510,86 @@ other three corners.
 Class AB output stage
 ---------------------
 
-The class AB sinks are compared with a copy of the same OTA whose sinks
-M17/M18 take their gates from one ideal source at the quiescent voltage of
-the shunt-gate nodes, measured on the class AB schematic at the same
-corner. Both amplifiers then draw the same quiescent current (each sink
-115.5 µA, each folding source 221.7 µA, VDDA 535.5 µA in the frozen
-phase-2 operating point at tt, and 119.1, 223.1 and 537.6 µA at slow_hot),
-and only the sinks' drive during a step differs. The copy is a patch of the
-netlisted schematic (tests/cases/ota_class_a.patch) for this comparison
-alone. Both are simulated from their schematics through the settle bench,
-so the comparison is like for like. Its class AB figures differ from the
-extracted ones of the table: on the schematic the response approaches its
-settled value without overshoot and leaves the 0.1% band at 12.4 ns at tt,
-while the extracted one passes through the settled value near 10 ns and
-stays inside the band from 9.8 ns. Runs ``make class-a`` at commit b6771b3, with the settle deck's 0.25 ns step.
+Revision B drives both outputs in class AB. The falling output is pulled
+by its sink M17/M18, whose gate is the follower's shunt node, and the
+rising output is lifted by the adaptive folding source M21/M22, whose gate
+follows the opposite folding node down through C1/C2 while it floats in
+phase 2. Both are compared with a copy of the same OTA whose sinks take
+their gates from one ideal source at the quiescent voltage of the
+shunt-gate nodes, measured on the class AB schematic at the same corner,
+and whose adaptive sources take their gates from vba. Both amplifiers then
+draw the same quiescent current (each sink 92.2 µA, each folding source
+195.9 µA, VDDA 557.6 µA in the frozen phase-2 operating point at tt, and
+95.5, 197.1 and 558.6 µA at slow_hot), and only the class AB drive during a
+step differs. The copy is a patch of the netlisted schematic
+(tests/cases/ota_class_a.patch) for this comparison alone. Both are
+simulated from their schematics through the settle bench, so the
+comparison is like for like, and the schematics carry no wiring. Runs
+``make class-a`` at commit ccdd2e9.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (schematic)
      - Class AB, tt
-     - Sinks held, tt
+     - Held, tt
      - Class AB, slow_hot
-     - Sinks held, slow_hot
+     - Held, slow_hot
    * - slew, down step
-     - 230.5 V/µs
-     - 92.3 V/µs
-     - 216.1 V/µs
-     - 71.7 V/µs
+     - 313.6 V/µs
+     - 71.4 V/µs
+     - 229.6 V/µs
+     - 58.5 V/µs
    * - slew, up step
-     - 233.6 V/µs
-     - 92.8 V/µs
-     - 215.2 V/µs
-     - 72.5 V/µs
+     - 314.1 V/µs
+     - 71.5 V/µs
+     - 227.1 V/µs
+     - 59.3 V/µs
    * - falling output, down step
-     - −169.8 V/µs
-     - −51.6 V/µs
-     - −161.6 V/µs
-     - −48.9 V/µs
+     - −76.7 V/µs
+     - −38.4 V/µs
+     - −121.9 V/µs
+     - −35.6 V/µs
    * - rising output, down step
-     - 47.7 V/µs
-     - 39.5 V/µs
-     - 33.2 V/µs
-     - 27.6 V/µs
+     - 197.2 V/µs
+     - 34.8 V/µs
+     - 115.0 V/µs
+     - 24.4 V/µs
    * - settle to 0.1%, down step
-     - 12.42 ns
-     - 26.14 ns
-     - 17.98 ns
-     - 35.49 ns
+     - 20.30 ns
+     - 31.00 ns
+     - 16.46 ns
+     - 40.54 ns
    * - settle to 0.1%, up step
-     - 12.11 ns
-     - 25.90 ns
-     - 17.26 ns
-     - 35.04 ns
+     - 20.07 ns
+     - 30.72 ns
+     - 15.99 ns
+     - 40.06 ns
    * - tail time constant, down step
-     - 2.03 ns
-     - 3.20 ns
-     - 3.10 ns
-     - 4.47 ns
+     - 2.29 ns
+     - 3.81 ns
+     - 1.52 ns
+     - 5.07 ns
    * - settle to 0.01%, worse step
-     - 16.94 ns
-     - 33.64 ns
-     - 26.30 ns
-     - 46.02 ns
-   * - lowest output common mode, down step
-     - 1.385 V
-     - 1.463 V
-     - 1.352 V
-     - 1.444 V
+     - 25.66 ns
+     - 39.89 ns
+     - 26.13 ns
+     - 52.35 ns
 
 .. figure:: class_ab_step.png
 
-   The up step of the settle bench with class AB sinks and with the sinks
-   held at their quiescent bias, at tt and slow_hot, both from their
-   schematics (``make class-a``).
+   The down step of the settle bench with class AB drive and with the
+   sinks and adaptive sources held at their quiescent bias, at tt and
+   slow_hot, both from their schematics (``make class-a``).
 
-With its sinks held, the OTA slews at 40% of the class AB rate at tt and
-33% at slow_hot, and takes about twice as long to settle. The tail time
-constant grows as well, since the class AB sinks follow the shunt nodes for
-small signals too and add their transconductance to the output. The held
-sinks leave the output common mode steadier during a step. At slow_hot the
-held copy still settles within 40 ns, with 4.5 ns to spare against 22 ns
-for the class AB OTA.
+With both drives held, the OTA slews at 23% of the class AB rate at tt and
+26% at slow_hot. The class AB OTA settles to 0.1% 1.5 times as fast at tt
+and 2.5 times as fast at slow_hot, against revision A's 2.1 times at tt
+and the revision's aim of 3. At tt the adaptive sources lift the rising
+output at 197 V/µs and carry the differential output 0.21 V past its final
+value, and that overshoot, not the slewing, sets the settling time there.
+At slow_hot the two outputs move at 115 to 122 V/µs and the response
+barely overshoots. With its drives held the copy misses 40 ns at slow_hot.
 
 Layout
 ------

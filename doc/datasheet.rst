@@ -578,7 +578,7 @@ comparison is like for like, and the schematics carry no wiring. Runs
 
 .. figure:: class_ab_step.png
 
-   The down step of the settle bench with class AB drive and with the
+   The up step of the settle bench with class AB drive and with the
    sinks and adaptive sources held at their quiescent bias, at tt and
    slow_hot, both from their schematics (``make class-a``).
 

@@ -315,6 +315,22 @@ proc unit_row {row type w l u0 yd strips units contact stub rail} {
 }
 
 # spreads count sink units over total slots from the axis outward
+# one cascode row of three two-finger islands, drains on net a and
+# sources on net b, on four levels in the order given; returns the last
+# unit, the unit count and the y of the gate bars
+proc cascode_row {row type w l yd y_tie names a b} {
+    foreach name $names y {0.4 1.8 3.2 4.6} {level $row.$name [expr {$yd + $y}] $name}
+    foreach name [list [string range [lindex $names 0] 0 end-1] [string range [lindex $names 2] 0 end-1]] {
+        crossover $row.$name+ $row.$name-
+    }
+    lassign [row $row $type $w $l $yd [list \
+        [list 2 [list $a+ $b+ $a+] {} {}] \
+        [list 2 [list $a- $b- $a-] {} {}] \
+        [list 2 [list $a+ $b+ $a+] {} {}]] 1 {} $y_tie] last units
+    foreach side {-1 1} {set y_bars [bar $side -$last $last $l $yd $w 1]}
+    list $last $units $y_bars
+}
+
 proc spread {count total} {
     set slots {}
     for {set k 0} {$k < $count} {incr k} {
@@ -362,16 +378,8 @@ set y_vss [expr {$top_h3 + $tie + 1.5}]
 set w 5.0
 set l 0.5
 set yd_r1 [expr {$y_vss + $tie + $gap}]
-foreach name {out+ out- s- s+} y {0.4 1.8 3.2 4.6} {level r1.$name [expr {$yd_r1 + $y}] $name}
-crossover r1.out+ r1.out-
-crossover r1.s+ r1.s-
 set top_r1 [expr {$yd_r1 + $w + $gap}]
-lassign [row r1 nmos $w $l $yd_r1 {
-    {2 {out+ s+ out+} {} {}}
-    {2 {out- s- out-} {} {}}
-    {2 {out+ s+ out+} {} {}}
-} 1 {} [expr {$y_vss + $tie}]] last u_r1
-foreach side {-1 1} {set y_vbnc [bar $side -$last $last $l $yd_r1 $w 1]}
+lassign [cascode_row r1 nmos $w $l $yd_r1 [expr {$y_vss + $tie}] {out+ out- s- s+} out s] last u_r1 y_vbnc
 
 # shunts M7/M8 and sinks M17/M18 on VSS in two rows, drains on levels
 # outside, gates on two levels between the rows
@@ -512,16 +520,8 @@ set w 5.0
 set l 0.5
 set bottom_h1 [expr {$top_g4 + $tie + 1.5}]
 set yd_h1 [expr {$bottom_h1 + $tie + $gap}]
-foreach name {x+ x- out- out+} y {0.4 1.8 3.2 4.6} {level h1.$name [expr {$yd_h1 + $y}] $name}
-crossover h1.x+ h1.x-
-crossover h1.out+ h1.out-
 set top_h1 [expr {$yd_h1 + $w + $gap}]
-lassign [row h1 pmos $w $l $yd_h1 {
-    {2 {out+ x+ out+} {} {}}
-    {2 {out- x- out-} {} {}}
-    {2 {out+ x+ out+} {} {}}
-} 1 {} [expr {$bottom_h1 + $tie}]] last u_h1
-foreach side {-1 1} {set y_h1_vbpc [bar $side -$last $last $l $yd_h1 $w 1]}
+lassign [cascode_row h1 pmos $w $l $yd_h1 [expr {$bottom_h1 + $tie}] {x+ x- out- out+} out x] last u_h1 y_h1_vbpc
 
 # M3/M4 in two rows on VDDA, gates on cmfb facing each other and drain
 # levels on the far sides; each row half holds half the units of a device,

@@ -1,6 +1,6 @@
 # pop-slew
 
-pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13G2, the first stage of a sensor hub's readout ADC. Each 10 MHz cycle it samples the differential input on 1 pF and adds half of it to the charge on 2 pF, so the output moves by 0.5 Vin,diff a cycle, and a 0.6 V differential step settles to 0.1% within 40 ns of the PHI2 edge. The amplifier is a class AB folded cascode whose NMOS input pair is driven at its sources by two flipped-voltage followers of the opposite input, with the output sinks tied to the followers' shunt gates. Around it sit a switched-capacitor common-mode loop, transmission-gate switches, a wide-swing cascode bias, level shifters, a clock generator and a wake-up sequencer in SystemVerilog. The analog part runs from VDDA (3.0 to 3.6 V, sg13_hv devices), the sequencer from VDDD (1.08 to 1.32 V, sg13g2_stdcell).
+pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13G2, the first stage of a sensor hub's readout ADC. Each 10 MHz cycle it samples the differential input on 1 pF and adds half of it to the charge on 2 pF, so the output moves by 0.5 Vin,diff a cycle, and a 0.6 V differential step settles to 0.1% within 40 ns of the PHI2 edge. The amplifier is a class AB folded cascode whose NMOS input pair is driven at its sources by two flipped-voltage followers of the opposite input, with the output sinks tied to the followers' shunt gates and, in revision B, adaptive folding sources whose gates follow the opposite folding node in phase 2, so that both outputs are driven in class AB. Around it sit a switched-capacitor common-mode loop, transmission-gate switches, a wide-swing cascode bias, level shifters, a clock generator and a wake-up sequencer in SystemVerilog. The analog part runs from VDDA (3.0 to 3.6 V, sg13_hv devices), the sequencer from VDDD (1.08 to 1.32 V, sg13g2_stdcell).
 
 ```
  PD ────────►┌──────────┐ en_in, amp_en_in,┌────────┐ en, amp_en, rst (VDDA level)
@@ -114,7 +114,7 @@ model/pop_slew_model.sv is a real-number SystemVerilog model of the integrator, 
 
 PD must be high while the supplies ramp.
 
-The leaf cells keep the ports of the architecture, with two changes. `vbn` of `bias` is left unconnected inside `ota`, whose output sinks take their gates from the followers' shunt devices, and the `en` port of `ota` is unused, because the CMFB's reset holds `cmfb` at `vbcm`. The amplifier is enabled by its own signal, `amp_en`, which the sequencer raises four PHI1 cycles after `en`. `pop_slew_core` is the macro without its sequencer: VDDA VDDD VSS INP INN VCM OUTP OUTN IREF PHI1 PHI2 en_in amp_en_in rst_in.
+The leaf cells keep the ports of the architecture, with two changes. `ota` has one more input, `p1_b`, which resets the coupled gates of its adaptive folding sources to their bias line vba in phase 1; its `en` pulls those gates to VDDA while the amplifier is off, and its `vbn` feeds the vba diode. The output sinks take their gates from the followers' shunt devices, and the CMFB's reset holds `cmfb` at `vbcm`. The amplifier is enabled by its own signal, `amp_en`, which the sequencer raises four PHI1 cycles after `en`. `pop_slew_core` is the macro without its sequencer: VDDA VDDD VSS INP INN VCM OUTP OUTN IREF PHI1 PHI2 en_in amp_en_in rst_in.
 
 ## Set-up
 

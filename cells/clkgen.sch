@@ -224,22 +224,22 @@ C {lab_pin.sym} 880 900 0 1 {name=l167 sig_type=std_logic lab=phi2_e_n}
 C {lab_pin.sym} 920 930 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l169 sig_type=std_logic lab=VSS}
 T {fall delay} 500 1130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1200 0 0 {name=M24p l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1200 0 0 {name=M24p l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l170 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 480 1200 0 1 {name=l171 sig_type=std_logic lab=phi2_n}
 C {lab_pin.sym} 520 1230 0 0 {name=l172 sig_type=std_logic lab=phi2_delay1}
 C {lab_pin.sym} 520 1200 0 0 {name=l173 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1300 0 0 {name=M24n l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1300 0 0 {name=M24n l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1270 0 0 {name=l174 sig_type=std_logic lab=phi2_delay1}
 C {lab_pin.sym} 480 1300 0 1 {name=l175 sig_type=std_logic lab=phi2_n}
 C {lab_pin.sym} 520 1330 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1300 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1200 0 0 {name=M25p l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1200 0 0 {name=M25p l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 0 {name=l178 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 680 1200 0 1 {name=l179 sig_type=std_logic lab=phi2_delay1}
 C {lab_pin.sym} 720 1230 0 0 {name=l180 sig_type=std_logic lab=phi2_delay2}
 C {lab_pin.sym} 720 1200 0 0 {name=l181 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1300 0 0 {name=M25n l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1300 0 0 {name=M25n l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1270 0 0 {name=l182 sig_type=std_logic lab=phi2_delay2}
 C {lab_pin.sym} 680 1300 0 1 {name=l183 sig_type=std_logic lab=phi2_delay1}
 C {lab_pin.sym} 720 1330 0 0 {name=l184 sig_type=std_logic lab=VSS}

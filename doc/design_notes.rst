@@ -773,3 +773,19 @@ sink fingers against 16 shunt fingers. With 10 sink fingers (the layout's
 slow_hot, where the rising output could no longer keep up with the common
 mode (``signoff sim signoff/pop_slew.toml settle`` on a build with that
 change, not kept). Nine fingers stay.
+
+Phase-2 non-overlap at a supply crossing after the wire loads
+-------------------------------------------------------------
+
+With the estimated wire loads of commit 0dc1303 on the level shifters and
+switches, the crossings configuration's gap from the last phase-2 gate
+off to the first phase-1 gate on read 0.485 ns at slow_hot_bcs, under its
+0.5 ns (CI run of commit ba123ec). The last gate off was p2_b, which rises
+one long-channel delay after the early phase, about 1.2 ns there. A wider
+PMOS in the p2_b driver made it worse (0.479 ns), because it loads the
+NAND before it. The phase-2 delay chain (M24, M25) now has twice its
+widths at the same 0.5 µm length: the gap is 1.067 ns at slow_hot_bcs and
+the early phase 2 still falls 0.41 to 0.64 ns ahead of the late one at the
+three crossings, where nothing in the integrator uses p2e. The phase-1
+chain, which sets the bottom-plate lead of p1e over p1, is unchanged
+(``signoff sim signoff/crossings.toml clocks``).

@@ -168,17 +168,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 630 -1600 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_pmos.sym} -1030 -1600 0 1 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1030 -1600 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2680 -1600 0 1 {name=M27 l=1u w=450u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -2720 -440 0 0 {name=M28 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2720 -440 0 0 {name=M28 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -200 -1430 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 200 -1430 0 0 {name=C2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -2560 -1550 2 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 T {folding source on cmfb, 20 units of the
 vbcm unit for the pair and the sink current} -2020 -1555 0 0 0.25 0.25 {}
 T {adaptive folding source, gate coupled
-from xn: 0.55 uA at rest, hundreds of uA
+from xn: 0.3 uA at rest, hundreds of uA
 while xn falls; 1/18 of the vba diode keeps
 the positive loop between the folding
-nodes at 0.46 to 0.52} -1540 -1610 0 0 0.25 0.25 {}
+nodes at 0.10 to 0.12, which keeps the
+gain the same in 47.5 ns and stretched phases} -1540 -1610 0 0 0.25 0.25 {}
 T {holds the coupled gate at VDDA while
 the amplifier is off, so its device
 stays off in power-down} -1030 -1545 0 0 0.25 0.25 {}
@@ -211,7 +212,7 @@ T {input pair, source on the vgn follower
 31.2/2.25: its Vth share at the input
 fell from 0.62 to 0.41 mV a device} 450 -710 0 0 0.25 0.25 {}
 T {vba diode, 10 uA} -2790 -1610 0 1 0.25 0.25 {}
-T {one vbn unit, 10 uA} -2800 -448 0 1 0.25 0.25 {}
+T {half a vbn unit, 5 uA} -2800 -448 0 1 0.25 0.25 {}
 T {vba decoupling, holds the line
 while the gates are reset} -2640 -1475 0 0 0.25 0.25 {}
 C {lab_pin.sym} -1010 -1600 0 1 {name=l1 sig_type=std_logic lab=en}

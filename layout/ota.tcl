@@ -504,14 +504,16 @@ lassign [row pu nmos $w $l $yd_pu {
     {2 {b- x- b-} g4.vg+ outer}
 } 0 {} $top_g4] - u_pu
 level m28.vba [expr {$yd_m28 + 0.5}] vba
-fet nmos 1.0 1.0 2 0 [expr {$yd_m28 + 0.5}] 0 1
+set l_m28 2.0
+fet nmos 1.0 $l_m28 2 0 [expr {$yd_m28 + 0.5}] 0 1
 via 0 [level_y m28.vba] 1 2
 foreach side {-1 1} {
-    set x [expr {$side * [pitch 1.0]}]
+    set x [expr {$side * [pitch $l_m28]}]
     rect metal1 [expr {$x - 0.13}] [expr {$yd_m28 + 0.8}] [expr {$x + 0.13}] [expr {$top_g4 + 0.2}]
 }
 set y_vbn [expr {$yd_m28 - 0.285}]
-rect metal1 -1.17 [expr {$y_vbn - 0.145}] 1.17 [expr {$y_vbn + 0.145}]
+set x_vbn [expr {[pitch $l_m28] / 2.0 + $l_m28 / 2.0 - 0.02}]
+rect metal1 -$x_vbn [expr {$y_vbn - 0.145}] $x_vbn [expr {$y_vbn + 0.145}]
 
 # NWell groups
 

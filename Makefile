@@ -184,7 +184,7 @@ class-a: all
 	  test -s $(RUNS)/settle_ab_$$corner/spec/settle/$$corner/settle.raw || exit 1; \
 	done
 	$(TCLSH) scripts/plots.tcl step doc/class_ab_step.png \
-	  $(foreach corner,$(CLASS_A_CORNERS),class_AB_$(corner)=$(RUNS)/settle_ab_$(corner)/spec/settle/$(corner)/settle.raw sinks_held_$(corner)=$(RUNS)/class_a_$(corner)/spec/settle/$(corner)/settle.raw)
+	  $(foreach corner,$(CLASS_A_CORNERS),class_AB_$(corner)=$(RUNS)/settle_ab_$(corner)/spec/settle/$(corner)/settle.raw drives_held_$(corner)=$(RUNS)/class_a_$(corner)/spec/settle/$(corner)/settle.raw)
 
 # outside CI: the model alone over a 10,000-cycle ramp, with its typical
 # parameters or PARAMETERS="name=value ..." in SI units

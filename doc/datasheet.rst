@@ -345,7 +345,7 @@ Cs filters the amplifier's noise above about 100 MHz.
 
 The figures below are estimates from ``.noise`` on the extracted OTA and
 CMFB of revision B, with every other cell from its schematic. They come
-from ``make noise`` at commit ccdd2e9, which runs ``signoff sim
+from ``make noise`` at commit e71e08e, which runs ``signoff sim
 signoff/sweeps/datasheet.toml noise --corner C --samples 0 -j 1`` at tt,
 slow_cold, slow_hot and fast_hot. The total is the root sum of squares of
 the phase-2 noise and 2kT/Cs.
@@ -361,33 +361,33 @@ the phase-2 noise and 2kT/Cs.
      - Sampling 2kT/Cs, rms
      - Total, rms
    * - tt
-     - 54.0 nV/√Hz
+     - 54.2 nV/√Hz
      - 10.8 nV/√Hz
-     - 139.7 µV
-     - 131.0 µV
+     - 139.5 µV
+     - 130.8 µV
      - 91.0 µV
-     - 166.8 µV
+     - 166.6 µV
    * - slow_cold
-     - 52.2 nV/√Hz
+     - 52.4 nV/√Hz
      - 9.9 nV/√Hz
-     - 126.7 µV
-     - 114.3 µV
+     - 126.5 µV
+     - 114.1 µV
      - 83.6 µV
-     - 151.8 µV
+     - 151.6 µV
    * - slow_hot
-     - 60.7 nV/√Hz
+     - 60.8 nV/√Hz
      - 12.8 nV/√Hz
-     - 152.1 µV
-     - 136.4 µV
+     - 151.8 µV
+     - 136.2 µV
      - 99.4 µV
-     - 181.7 µV
+     - 181.5 µV
    * - fast_hot
-     - 57.0 nV/√Hz
+     - 57.1 nV/√Hz
      - 12.1 nV/√Hz
-     - 157.2 µV
-     - 150.7 µV
+     - 157.0 µV
+     - 150.4 µV
      - 99.4 µV
-     - 186.0 µV
+     - 185.8 µV
 
 Revision A gave 196.5, 175.0, 217.9 and 224.7 µV of phase-2 noise at vg
 with the same bench at commit a3e17cf, and 109.9 nV/√Hz at 10 kHz at tt.
@@ -407,9 +407,9 @@ groups add up to the total at both spot frequencies and over the sweep
 its density by the script, because the device totals of ngspice's
 integrated plot do not match those densities for the PSP devices. On the
 schematics of revision B, which carry no wiring capacitance, the phase-2
-noise is 153.8 µV at tt (54.1 and 11.1 nV/√Hz at 10 kHz and 1 MHz) and
-140.2 µV at slow_cold (52.3 and 10.1 nV/√Hz). The shares below come from
-``make noise-shares`` at commit d7d2c5c (``signoff sim
+noise is 153.7 µV at tt (54.2 and 11.1 nV/√Hz at 10 kHz and 1 MHz) and
+140.3 µV at slow_cold (52.4 and 10.1 nV/√Hz). The shares below come from
+``make noise-shares`` at commit e71e08e (``signoff sim
 signoff/sweeps/datasheet.toml noise --schematic --corner C --samples 0
 -j 1``, then the script on the run's noise_devices.raw and
 noise_total.raw), which writes every group to build/noise_shares.log.
@@ -428,26 +428,26 @@ units.
      - slow_cold, 1 MHz
      - slow_cold, rms
    * - M17/M18, output sinks
-     - 32.5%
-     - 11.9%
+     - 32.7%
+     - 12.0%
      - 3.5%
-     - 35.1%
-     - 13.5%
+     - 35.3%
+     - 13.6%
      - 3.8%
    * - M7/M8, follower shunts
-     - 16.8%
+     - 16.9%
      - 6.9%
      - 4.0%
-     - 18.1%
-     - 7.8%
+     - 18.2%
+     - 7.9%
      - 4.6%
    * - M5/M6, follower inputs
-     - 15.5%
+     - 15.4%
      - 26.0%
      - 27.3%
      - 14.4%
      - 25.0%
-     - 26.7%
+     - 26.8%
    * - M9/M10, follower current sources
      - 13.1%
      - 29.5%
@@ -456,18 +456,18 @@ units.
      - 28.8%
      - 22.2%
    * - M1/M2, input pair
-     - 12.6%
+     - 12.5%
      - 13.5%
-     - 15.8%
-     - 11.6%
+     - 15.7%
+     - 11.5%
      - 13.0%
      - 14.7%
    * - M3/M4, folding sources
-     - 9.5%
-     - 12.2%
-     - 7.4%
+     - 9.4%
+     - 12.1%
+     - 7.3%
      - 8.7%
-     - 11.8%
+     - 11.7%
      - 7.2%
    * - S2 and S3, integrator switches
      - 0.0%
@@ -482,21 +482,21 @@ units.
      - 3.0%
      - 0.0%
      - 0.0%
-     - 3.6%
+     - 3.7%
    * - M21/M22, adaptive folding sources
      - 0.0%
      - 0.1%
-     - 0.2%
+     - 0.1%
      - 0.0%
      - 0.1%
-     - 0.2%
+     - 0.1%
 
 At 10 kHz the flicker noise of the sinks M17/M18 leads, then the shunts
 M7/M8, the follower inputs M5/M6, the current sources M9/M10 and the pair.
 At 1 MHz M9/M10 and M5/M6 lead with over a quarter each. Over the whole
 sweep M5/M6 lead, then M9/M10, the pair and the two phase-2 switches,
 whose noise is white and counts mostly above 1 MHz. The adaptive folding
-sources, at 0.55 µA each, add 0.2%. The CMFB, the bias and the other
+sources, at about 0.3 µA each, add 0.1%. The CMFB, the bias and the other
 switches give under 0.1% each. The phase-2 figure includes the whole
 closed-loop bandwidth of about 100 MHz, because nothing but the switches'
 RC with Cs filters the noise before S3 opens.
@@ -519,13 +519,13 @@ their gates from one ideal source at the quiescent voltage of the
 shunt-gate nodes, measured on the class AB schematic at the same corner,
 and whose adaptive sources take their gates from vba. Both amplifiers then
 draw the same quiescent current (each sink 92.2 µA, each folding source
-195.9 µA, VDDA 557.6 µA in the frozen phase-2 operating point at tt, and
-95.5, 197.1 and 558.6 µA at slow_hot), and only the class AB drive during a
+196.2 µA, VDDA 551.6 µA in the frozen phase-2 operating point at tt, and
+95.5, 197.4 and 553.0 µA at slow_hot), and only the class AB drive during a
 step differs. The copy is a patch of the netlisted schematic
 (tests/cases/ota_class_a.patch) for this comparison alone. Both are
 simulated from their schematics through the settle bench, so the
 comparison is like for like, and the schematics carry no wiring. Runs
-``make class-a`` at commit ccdd2e9.
+``make class-a`` at commit e71e08e.
 
 .. list-table::
    :header-rows: 1
@@ -536,44 +536,44 @@ comparison is like for like, and the schematics carry no wiring. Runs
      - Class AB, slow_hot
      - Held, slow_hot
    * - slew, down step
-     - 313.6 V/µs
-     - 71.4 V/µs
-     - 229.6 V/µs
+     - 306.5 V/µs
+     - 71.5 V/µs
+     - 217.8 V/µs
      - 58.5 V/µs
    * - slew, up step
-     - 314.1 V/µs
-     - 71.5 V/µs
-     - 227.1 V/µs
+     - 311.9 V/µs
+     - 71.6 V/µs
+     - 222.0 V/µs
      - 59.3 V/µs
    * - falling output, down step
-     - −76.7 V/µs
-     - −38.4 V/µs
-     - −121.9 V/µs
+     - −104.7 V/µs
+     - −38.3 V/µs
+     - −126.1 V/µs
      - −35.6 V/µs
    * - rising output, down step
-     - 197.2 V/µs
-     - 34.8 V/µs
-     - 115.0 V/µs
-     - 24.4 V/µs
+     - 188.9 V/µs
+     - 34.9 V/µs
+     - 99.5 V/µs
+     - 24.5 V/µs
    * - settle to 0.1%, down step
-     - 20.30 ns
+     - 20.26 ns
      - 31.00 ns
-     - 16.46 ns
-     - 40.54 ns
+     - 18.48 ns
+     - 40.53 ns
    * - settle to 0.1%, up step
-     - 20.07 ns
+     - 20.15 ns
      - 30.72 ns
-     - 15.99 ns
+     - 13.29 ns
      - 40.06 ns
    * - tail time constant, down step
-     - 2.29 ns
+     - 2.30 ns
      - 3.81 ns
-     - 1.52 ns
+     - 5.91 ns
      - 5.07 ns
    * - settle to 0.01%, worse step
-     - 25.66 ns
+     - 25.65 ns
      - 39.89 ns
-     - 26.13 ns
+     - 28.90 ns
      - 52.35 ns
 
 .. figure:: class_ab_step.png
@@ -583,13 +583,13 @@ comparison is like for like, and the schematics carry no wiring. Runs
    slow_hot, both from their schematics (``make class-a``).
 
 With both drives held, the OTA slews at 23% of the class AB rate at tt and
-26% at slow_hot. The class AB OTA settles to 0.1% 1.5 times as fast at tt
-and 2.5 times as fast at slow_hot, against revision A's 2.1 times at tt
+27% at slow_hot. The class AB OTA settles to 0.1% 1.5 times as fast at tt
+and 2.2 times as fast at slow_hot, against revision A's 2.1 times at tt
 and the revision's aim of 3. At tt the adaptive sources lift the rising
-output at 197 V/µs and carry the differential output 0.21 V past its final
-value, and that overshoot, not the slewing, sets the settling time there.
-At slow_hot the two outputs move at 115 to 122 V/µs and the response
-barely overshoots. With its drives held the copy misses 40 ns at slow_hot.
+output at 189 V/µs and carry the differential output past its final value,
+and that overshoot, not the slewing, sets the settling time there. At
+slow_hot the rising output moves at 100 V/µs against the falling one's
+126 V/µs. With its drives held the copy misses 40 ns at slow_hot.
 
 Layout
 ------

@@ -763,10 +763,30 @@ current than revision A, and 4.29 mV (rms 2.0 mV) with the final sizes on
 the extracted OTA (``signoff sim signoff/pop_slew.toml settle --corner
 slow_cold --samples 30`` at commit fc2cbc9), against the row's 4.5 mV.
 
+Revision B: the model row and the positive loop
+-----------------------------------------------
+
+The first CI run with revision B (commit ba123ec) missed the model row at
+three corners, 0.89 to 1.38 mV against 1 mV, with the positive loop of
+the adaptive sources at 0.21 to 0.29. The difference grew by up to 30 µV
+a cycle while the output dwelled at -1 V, a 12% error in the leakage that
+the model takes from the gain bench. The gain curve had also turned
+lopsided (9037 at +0.6 V and 4908 at -0.6 V at tt). The positive loop
+acts through the folding node's own resistance and capacitance, tens of
+ns, so it adds more gain in a 150 ns stretched phase, where the gain is
+measured, than in a 47.5 ns phase, where it is used. With the vba diode fed
+by half a vbn unit (M28 2u/2u instead of 2u/1u), the coupled devices rest
+at about 0.3 µA, the loop gain is 0.10 to 0.12 and the model met the
+transistors within 0.27 to 0.43 mV (``signoff sim signoff/pop_slew.toml
+model`` at the four corners, commit e71e08e and its layout; 0.45 and 0.53
+mV at slow_cold and slow_hot on the schematics first). The rising outputs
+lost some of their drive: the slowest slope is now 92.1 V/µs at slow_hot,
+and 108.3, 120.2 and 105.2 V/µs at tt, slow_cold and fast_hot.
+
 Revision B: the sink ratio after extraction
 -------------------------------------------
 
-On the extracted OTA the slowest output slope was 98.7 V/µs at tt with 9
+With M28 at 2u/1u, the slowest output slope on the extracted OTA was 98.7 V/µs at tt with 9
 sink fingers against 16 shunt fingers. With 10 sink fingers (the layout's
 ``sink_fingers``, and M17/M18 at 9/0.9 µm in the schematic) it was 132.1,
 144.2 and 127.7 V/µs at tt, slow_cold and fast_hot, but 46.7 V/µs at

@@ -91,9 +91,10 @@ RUNS := build/runs
 BUILT := $(NETLISTS) build/logic/wake_seq.spice $(SCHEDULES) $(LAYOUTS:%=build/layout/%.gds)
 raw = $(RUNS)/$(1)_$(2)/spec/$(1)/$(2)/$(1).raw
 
+# a row that a run misses does not stop the plots, which need its record
 define run_rule
 $(call raw,$(1),$(2)): benches/$(1).sp $(BUILT)
-	signoff sim $(3) $(1) --corner $(2) --samples 0 -j 1 --out $(RUNS)/$(1)_$(2)
+	-signoff sim $(3) $(1) --corner $(2) --samples 0 -j 1 --out $(RUNS)/$(1)_$(2)
 	@test -s $$@ || { echo "$$@ was not written"; exit 1; }
 endef
 $(foreach corner,$(PLOT_CORNERS),$(eval $(call run_rule,settle,$(corner),signoff/pop_slew.toml)))

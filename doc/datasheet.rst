@@ -12,7 +12,9 @@ The amplifier is a class AB folded cascode. Its NMOS input pair is driven
 at the sources by two flipped-voltage followers of the opposite input, and
 the gates of the output sinks are tied to the followers' shunt gates, so a
 large input both steers the pair and drives the falling output through its
-sink. A switched-capacitor loop holds the output common mode at VCM, and
+sink. Adaptive folding sources, whose gates follow the opposite folding
+node through a capacitor while they float in phase 2, lift the rising
+output in the same way (revision B). A switched-capacitor loop holds the output common mode at VCM, and
 transmission-gate switches, a wide-swing cascode bias, level shifters, a
 clock generator and a wake-up sequencer complete the macro. The analog part
 runs from VDDA on sg13_hv devices, the sequencer from VDDD on
@@ -201,11 +203,11 @@ and every other cell from its schematic, which signoff's own table calls
 .. include:: datasheet_table.rst
 
 Further figures printed by the same benches, from the runs of the plots
-below (extracted OTA and CMFB, on the circuits of commit 03cf11a, which
-the cells and the stb, gain and integrate decks have kept since): the differential loop in phase 2 crosses
-0 dB at 86.5 MHz at tt (74.1 MHz at slow_hot), the phase-1 margin is 49.1°
-at tt and 46.2° at fast_hot, and at tt the macro draws 604.7 µA from VDDA
-(the reference included) and 2.7 µA from VDDD while integrating.
+below (``make plots`` at commit 0934e2e, extracted OTA and CMFB): the
+differential loop in phase 2 crosses 0 dB at 64.6 MHz at tt (55.9 MHz at
+slow_hot), the phase-1 margin is 62.2° at tt and 59.1° at fast_hot, and at
+tt the macro draws 618.2 µA from VDDA (the reference included) and 2.7 µA
+from VDDD while integrating.
 
 Step response
 -------------
@@ -215,16 +217,20 @@ Step response
    Differential output during the up step of the settle bench (−0.6 to
    0 V, 1.2 V sampled) at the four corners, and its distance from the
    settled value. Runs ``signoff sim signoff/pop_slew.toml settle --corner
-   C --samples 0`` at commit b6771b3 (``make plots``), OTA and CMFB
-   extracted (settle 9.78, 15.21, 18.48 and 9.85 ns at tt, slow_cold,
+   C --samples 0`` at commit 0934e2e (``make plots``), OTA and CMFB
+   extracted (settle 21.10, 21.87, 20.34 and 20.03 ns at tt, slow_cold,
    slow_hot and fast_hot, the worse of both polarities, as in the table).
 
 The output first moves against the step for about 2 ns. The charge that Cs
 delivers reaches the output through Ci before the amplifier responds. The
 falling output then slews on its class AB sink and the rising one on the
-folding current, so the two sides move at about 170 and 48 V/µs at tt and
-the differential slew is 233 V/µs. The output common mode dips by at most
-0.14 V during a step (1.360 V at slow_hot).
+folding current and the adaptive folding source, at 111 and 181 V/µs at tt
+in the down step, and the differential slew is 296 V/µs. At tt, slow_cold
+and fast_hot the adaptive sources carry the differential output about
+0.2 V past its final value near 8 ns, and the settling time is the decay
+of that overshoot. At slow_hot, where the rising output moves at 92 V/µs,
+it barely overshoots. The output common mode dips by at most 26 mV during
+a step (1.474 V at slow_hot).
 
 Loop gain
 ---------
@@ -236,9 +242,9 @@ Loop gain
    (voltage and current injected at the same break, combined as
    (Tv·Ti − 1)/(Tv + Ti + 2)). Runs
    ``signoff sim signoff/pop_slew.toml stb --corner C --samples 0``,
-   OTA and CMFB extracted. Phase margins 74.7°, 78.3°, 76.9° and 71.9°
-   (differential) and 80.9°, 80.6°, 79.0° and 82.3° (common mode) at tt,
-   slow_cold, slow_hot and fast_hot.
+   OTA and CMFB extracted, at commit 0934e2e (``make plots``). Phase
+   margins 79.3°, 82.0°, 80.2° and 76.9° (differential) and 82.8°, 82.4°,
+   80.6° and 83.4° (common mode) at tt, slow_cold, slow_hot and fast_hot.
 
 Gain against output level
 -------------------------
@@ -250,8 +256,10 @@ Gain against output level
    held by an ideal loop (``signoff sim signoff/sweeps/datasheet.toml
    gain_sweep --corner C --samples 0``), and the gains between the gain
    bench's five levels in the clocked macro at tt (``signoff sim
-   signoff/pop_slew.toml gain --corner tt --samples 0``: 74.21, 76.34,
-   76.36 and 74.34 dB). OTA and CMFB extracted. The dashed lines bound the
+   signoff/pop_slew.toml gain --corner tt --samples 0``: 74.72, 73.69,
+   73.82 and 72.93 dB). OTA and CMFB extracted, at commit 0934e2e (``make
+   plots``). The DC sweep holds the coupled gates of the adaptive sources
+   at vba, as phase 1 leaves them. The dashed lines bound the
    range of the gain row.
 
 Wake-up
@@ -272,8 +280,9 @@ falling to READY rising takes 1125.3 to 1125.6 ns over the corners.
 
    PD, READY and PHI1 at the pins, and the outputs, through the wake-up and
    the alternating steps that follow it. Run ``signoff sim
-   signoff/pop_slew.toml integrate --corner tt --samples 0``, OTA and CMFB
-   extracted (wake 1125.4 ns, first step settled in 9.86 ns).
+   signoff/pop_slew.toml integrate --corner tt --samples 0`` at commit
+   0934e2e (``make plots``), OTA and CMFB extracted (wake 1125.4 ns, first
+   step settled in 21.11 ns).
 
 Offset and gain error
 ---------------------
@@ -285,12 +294,11 @@ sample the settled up and down steps, the differential output from the
 PHI2 edge at the pin to 1 ns before the end of the 150 ns stretched phase,
 are set against the differential input 1 ns before the PHI1 edge that
 sampled it (+1.2 and −1.2 V). With step = g (vin + Vos) for both
-polarities, g and Vos follow, and the gain error is g/0.5 − 1. Runs at
-commit b6771b3 of the commands of ``make offset`` (``signoff sim
-signoff/pop_slew.toml settle --corner slow_cold --samples 30``, here with
-six runs at once, then tcl/offset.tcl over the samples' records), and of
-tcl/offset.tcl on the record of the settle run at slow_cold without
-mismatch (``make plots``).
+polarities, g and Vos follow, and the gain error is g/0.5 − 1. The figures
+come from tcl/offset.tcl over the records of the settle bench's 30
+samples and of its run without mismatch at slow_cold in the CI run of
+commit 0934e2e (``make offset`` runs the same), revision B of the OTA. The
+project row on the worst offset magnitude, at most 4.5 mV, is met there.
 
 .. list-table::
    :header-rows: 1
@@ -301,29 +309,29 @@ mismatch (``make plots``).
      - Worst of 30
      - Without mismatch
    * - offset, referred to the differential input
-     - −0.94 mV
-     - 3.45 mV
-     - −7.83 mV (sample 27)
-     - +0.11 mV
+     - +0.39 mV
+     - 2.13 mV
+     - +4.42 mV (sample 4)
+     - +0.08 mV
    * - static gain error
-     - −0.029%
+     - −0.018%
      - 0.027%
-     - −0.089% (sample 24)
-     - −0.036%
+     - −0.078% (sample 24)
+     - −0.025%
 
 Vos is the offset of the whole integrator. It holds the OTA's own offset,
 which a bottom-plate integrator without offset storage passes to its input
 one to one, the mismatch of the charge that the switches inject when
 phase 1 ends, and the finite-gain leak between the two steps' starting
-levels (0 and −0.6 V), about +90 µV. The charge injected when S3 opens at
+levels (0 and −0.6 V), about +85 µV. The charge injected when S3 opens at
 the end of phase 2 falls after the measured window and is left out. The
-gain bench reads the OTA's input offset without mismatch as 0.02 µV at tt.
+gain bench reads the OTA's input offset without mismatch as −12.2 µV at tt (0.02 µV in revision A), in the CI run of commit 0934e2e.
 
 Note that the benches' step check, which holds each settled step to 0.5
 times the sampled input within 1%, passes an input offset of up to about
-±12 mV at the 1.2 V input. The worst sample's offset uses 65% of that, so
-a larger mismatch draw could fail the settling rows on step size before it
-fails them on time.
+±12 mV at the 1.2 V input. The worst sample's offset uses 37% of that.
+Revision A's sigma was 3.45 mV and its worst sample −7.83 mV (CI run of
+commit b6771b3), against revision B's aim of 1.5 mV sigma.
 
 Noise
 -----
@@ -596,7 +604,10 @@ Layout
 
 The OTA and the CMFB are drawn by one Magic Tcl script each, which places
 the kit's device generators and draws every wire by coordinates. The other
-cells are simulated from their schematics.
+cells are simulated from their schematics. DRC is the kit's KLayout deck
+and LVS Magic with netgen, both in signoff's runs of signoff/ota.toml and
+signoff/cmfb.toml in the CI run of commit 0934e2e. The wiring capacitance
+of each OTA net against its budget is in the README.
 
 .. list-table::
    :header-rows: 1
@@ -607,8 +618,8 @@ cells are simulated from their schematics.
      - DRC
      - LVS
    * - ota
-     - 70.0 × 56.1 µm
-     - 3925.6 µm²
+     - 48.9 × 136.8 µm
+     - 6689.0 µm²
      - 0 errors
      - match
    * - cmfb
@@ -619,10 +630,12 @@ cells are simulated from their schematics.
 
 .. figure:: ota_layout.png
 
-   ``ota``: the input pair in a two-row common centroid in the middle, the
-   follower groups interleaved ABBA, the folding sources and cascodes ABAB,
-   each NMOS group in a substrate tie ring and each PMOS group in an NWell
-   ring.
+   ``ota``, revision B: the routing of each half is the mirror image of
+   the other about the input pair's axis. The input pair, the followers,
+   M7/M8 with M17/M18 and M3/M4 are common centroids, each NMOS group sits
+   in a substrate tie ring and each PMOS group in an NWell ring, and the
+   coupling capacitors C1/C2 sit over the folding sources, C3 over the
+   vba diode.
 
 .. figure:: cmfb_layout.png
 

@@ -23,33 +23,52 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 
 | Row | Limit | Typical (tt) | Worst corner | Bench |
 |---|---|---|---|---|
-| model: 100 integrate phases of a ramp over ±1.0 V, model against transistors | ≤ 1 mV | 0.19 mV | 0.35 mV (fast_hot) | model |
-| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 9.88 ns | 19.04 ns (slow_hot) | integrate |
-| settle: both polarities, analog core | ≤ 40 ns | 9.78 ns | 18.48 ns (slow_hot) | settle |
-| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 16.13 ns (sample 16) | settle |
-| gain: lowest over Vod −0.6 to 0.6 V | ≥ 66 dB | 76.3 dB | 74.8 dB (slow_hot) | gain |
-| phase_margin: differential loop, phase 2 | ≥ 60° | 74.7° | 71.9° (fast_hot) | stb |
-| cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 80.9° | 79.0° (slow_hot) | stb |
+| model: 100 integrate phases of a ramp over ±1.0 V, model against transistors | ≤ 1 mV | 0.34 mV | 0.43 mV (slow_hot) | model |
+| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 21.11 ns | 21.88 ns (slow_cold) | integrate |
+| settle: both polarities, analog core | ≤ 40 ns | 21.10 ns | 21.87 ns (slow_cold) | settle |
+| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 23.40 ns (sample 25) | settle |
+| gain: lowest over Vod −0.6 to 0.6 V | ≥ 66 dB | 73.7 dB | 70.3 dB (slow_hot) | gain |
+| phase_margin: differential loop, phase 2 | ≥ 60° | 79.3° | 76.9° (fast_hot) | stb |
+| cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 82.8° | 80.6° (slow_hot) | stb |
 | wake: PD release to READY, first step checked | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | integrate |
 | startup: both supply ramp orders | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | startup |
-| recover_wake (project row): as wake, from OUTP, OUTN and vg forced to VDDA | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | recover |
-| power: 10 normal cycles after READY | ≤ 3 mW | 2.00 mW | | integrate |
+| power: 10 normal cycles after READY | ≤ 3 mW | 2.04 mW | | integrate |
 | pd_current: fast_hot, clocks and reference running | ≤ 2 µA | | 0.67 µA (fast_hot) | pdcur |
 | sequencer_bench: self-checking sequencer bench around the model | 0 failures | 0 | | sequencer |
 | sequencer_reset: outputs unknown after PD from an unknown state, RTL and cell netlist | 0 | 0 | | sequencer |
 | flow_setup_slack: worst over the slow and fast Liberty, 5% derate, routed | ≥ 0 ns | | 9.263 ns | flow |
 | flow_hold_slack: as above | ≥ 0 ns | | 0.121 ns | flow |
 | flow_violations: route DRC | 0 | | 0 | flow |
-| slew (stretch): worse polarity | ≥ 150 V/µs | 233 V/µs | 210 V/µs (slow_hot) | settle |
-| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 17.0 ns | | settle |
+| slew (stretch): worse polarity | ≥ 150 V/µs | 296 V/µs | 209 V/µs (slow_hot) | settle |
+| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 26.8 ns | | settle |
+| recover_wake (project): as wake, from OUTP, OUTN and vg forced to VDDA | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | recover |
+| offset (project): worst magnitude of 30 samples at slow_cold | ≤ 4.5 mV | | 4.42 mV (sample 4) | settle |
+| phase1_margin (project): differential loop, phase 1 | ≥ 55° | 62.2° | 59.1° (fast_hot) | stb |
+| open_loop_gain (project): OTA alone, phase-1 switch open, right sign | ≥ 66 dB | 74.9 dB | 73.4 dB (slow_hot) | ota_ac |
+| coupled_loop (project): positive loop of the adaptive sources | ≤ 1 | 0.108 | 0.120 (slow_cold) | ota_ac |
+| slope (project, open): slowest of the four single-ended slopes | ≥ 100 V/µs | 108.3 V/µs | 92.1 V/µs (slow_hot) | settle |
+| second_state (project, open): cycles back to 0.1% after a forced second state | ≤ 10 | 21 | 21 (every corner) | second_state |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit b6771b3 (`.ci/run` on a clean clone, every configuration SIGNOFF PASS; the run of commit dee18ee gave the same figures), with the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners: setup 9.263 ns at slow, 9.689 ns at fast, hold 0.355 ns at slow, 0.121 ns at fast. The sequencer bench's ten checks (synchroniser, en_timing, amp_en_timing, wake_count, wake_count_longest, ready_with_rst, ready_settled, pd_during_count, pd_short_pulse, clock_stopped) all passed. Other figures printed by the benches (not rows): DC gain at the range ends 69.7 dB (slow_hot), phase-1 margin 46.2° (fast_hot), peak reset loop gain −5.0 dB (slow_hot), output and vg common mode 1 ns before the PHI1 edge that raises READY within 11.9 mV of VCM (fast_hot; read at READY's edge, inside that edge's switching kick, 22.3 mV at slow_hot), input offset without mismatch under 0.1 µV. The clock generator and shifters also meet their own rows at the supply crossings (`signoff run signoff/crossings.toml`), and `make crossings` runs the analog rows at nine further crossings of the specification's ranges (doc/corners.rst). doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
+Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit 0934e2e (`.ci/run` on a clean clone: signoff/ota.toml, signoff/cmfb.toml and signoff/crossings.toml SIGNOFF PASS, signoff/pop_slew.toml SIGNOFF OPEN with the two open rows of signoff/pending), with revision B of the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). Every row of the specification is met on the extracted cells. The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners. The sequencer bench's ten checks all passed. The two open rows are listed with their best figures and three recorded attempts each in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
+
+### Revision B of the OTA
+
+Revision B adds margin where revision A was weakest. Each figure below names its run; "extracted" means the OTA and CMFB from their layouts.
+
+| Figure | Revision A | Revision B | Run (revision B) |
+|---|---|---|---|
+| phase-2 noise at vg, referred to the input, tt | 196.5 µV | 139.5 µV (2kT/Cs 91.0 µV) | `make noise` at commit e71e08e, extracted |
+| offset, 30 samples at slow_cold: sigma, worst | 3.45 mV, 7.83 mV | 2.13 mV, 4.42 mV | CI run of commit 0934e2e, extracted |
+| slowest single-ended slope | 34.9 V/µs (slow_hot) | 92.1 V/µs (slow_hot) | CI run of commit 0934e2e, extracted |
+| phase-1 margin, worst corner | 46.2° (fast_hot) | 59.1° (fast_hot) | CI run of commit 0934e2e, extracted |
+| 0.1% settling against the copy with its class AB drives held, tt | 2.1 times | 1.5 times (2.2 at slow_hot) | `make class-a` at commit e71e08e, schematics |
+| power at tt | 2.00 mW | 2.04 mW | CI run of commit 0934e2e, extracted |
+
+The phase-2 noise is still 1.4 to 1.6 times the 2kT/Cs share (aim: at most that share), the offset sigma is over the aim of 1.5 mV, and the class AB settling ratio is under the aim of 3; the datasheet says why. Settling at tt is slower than revision A's (21.1 against 9.8 ns): the input pair runs at a lower transconductance for the phase-1 margin, and at tt the adaptive sources carry the output past its final value.
 
 The cells still simulated from their schematics carry estimated wire loads: `bias`, `clkgen` and, since commit 0dc1303, `tgate`, `lshift` and the sampling and integrating capacitors' plates and the vg and output routes of spice/integrator.spice, each argued there from a wire length and the kit's Magic capacitance rules. Those of commit 0dc1303 moved settle at tt from 9.781 to 9.797 ns, the slew rate from 233.2 to 226.8 V/µs and the phase margin from 74.7° to 75.0° (`signoff sim signoff/pop_slew.toml settle` and `stb --corner tt`, before and after that commit).
 
 The settle bench takes its largest time step at 0.25 ns since commit 3454bb4 (0.1 ns before), which moved its figures by at most 0.08 ns at tt, and the recovery bench 0.5 ns since commit 91256e1 (design notes).
-
-Against the schematics with estimated wire loads (CI run of commit 6fb3f39), the extracted cells (CI run of commit dec6f67) moved the settling figures at tt by more than 10% (settle 8.63 to 9.80 ns, function_tt 8.81 to 9.88 ns) and the worst corner by 7 to 8% (settle 17.30 to 18.51 ns, function 17.61 to 19.04 ns); the fast_hot phase margin fell from 73.3° to 71.9°. Every other row moved by 2% or less.
 
 ## Layout
 
@@ -139,22 +158,24 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
 
 ## Run time
 
-The CI run of commit b6771b3 (`.ci/run` on a clean clone, empty HOME) took 1539 s on 8 cores. `signoff run signoff/pop_slew.toml` took 1528 s of that (its spec stage 1468 s, its two faults 59 s), and the drawn cells' and the crossings' configurations ran beside it in 14 to 23 s each (DRC, LVS, extraction, the cell's row and, for the OTA, its two faults). The tcltest suite and the rule script take a few seconds. Each simulation run is one ngspice thread, or one command bench, and the runs shared the 8 cores. Their wall times in that run:
+The CI run of commit 0934e2e (`.ci/run` on a clean clone, empty HOME) took 1545 s on 8 cores. `signoff run signoff/pop_slew.toml` took 1532 s of that (its spec stage 1472 s, its two faults 59 s), and the drawn cells' and the crossings' configurations ran beside it in 12 to 21 s each (DRC, LVS, extraction, the cell's row and, for the OTA, its two faults). The tcltest suite and the rule script take a few seconds. Each simulation run is one ngspice thread, or one command bench, and the runs shared the 8 cores. Their wall times in that run:
 
 | Bench | Time a corner | Budget |
 |---|---|---|
-| model | 812 to 892 s | 1000 s |
-| integrate | 298 to 337 s | 300 s |
-| startup | 281 to 308 s an order | 300 s |
-| recover | 163 to 192 s | (as integrate) 300 s |
-| settle | 57 to 78 s, mismatch samples included | 60 s |
-| gain | 136 to 154 s | 100 s |
-| pdcur | 117 s | 90 s |
-| stb | 7 to 9 s | 5 s |
-| flow | 54 s, once | 300 s |
+| model | 733 to 820 s | 1000 s |
+| startup | 300 to 325 s an order | 300 s |
+| second_state | 247 to 284 s | (as recover) 300 s |
+| integrate | 230 to 255 s | 300 s |
+| recover | 178 to 213 s | (as integrate) 300 s |
+| gain | 131 to 153 s | 100 s |
+| pdcur | 118 s | 90 s |
+| settle | 42 to 63 s, mismatch samples included | 60 s |
+| stb | 4 to 8 s | 5 s |
+| ota_ac | 1 to 2 s | |
+| flow | 50 s, once | 300 s |
 | sequencer | under 1 s, once | |
-| ota_ac (signoff/ota.toml) | 2 to 3 s | |
-| cmfb_sense (signoff/cmfb.toml) | 9 to 11 s | |
-| clocks (crossings) | 17 to 21 s | |
+| ota_ac (signoff/ota.toml) | 2 to 6 s | |
+| cmfb_sense (signoff/cmfb.toml) | 7 to 8 s | |
+| clocks (crossings) | 14 to 19 s | |
 
-The CI run of commit dee18ee after it, with the same figures, took 1342 s (pop_slew 1331 s; model 669 to 762 s a corner, integrate 270 to 293 s, startup 231 to 263 s, recover 149 to 166 s, settle 47 to 68 s, gain 122 to 141 s); run times vary by about 15% between runs on this machine. The run of commit 1e9fc61 gave the same figures again in 1336 s. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The second-state bench, new with revision B, starts among the last runs because its row is the project's own, and the whole run still ended within 26 minutes. Revision A's CI runs of commits b6771b3, dee18ee and 1e9fc61 took 1539, 1342 and 1336 s. Run times vary by about 15% between runs on this machine. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -5,7 +5,7 @@ The plan was reviewed once before any circuit existed, by reading and hand
 calculation only (R1 to R10), and a second time after the first circuit
 (R11 to R15). A reading of the plan against the specification added S1
 and S2, and a later review of the project as built, again by reading and
-hand calculation, found the noise estimate's fault (R20). Each finding below names the run or test that covers it and what
+hand calculation, found the noise estimate's fault (R20), and a third review, of the plan for revision B, the drawn core and the modulator, found R16 to R22; R18, R19, R21 and R22 belong to the modulator. Each finding below names the run or test that covers it and what
 that run showed. Unless a row says otherwise, figures come from the CI runs
 of commits dec6f67 and 99c365a, which gave the same figures (``.ci/run``: ``signoff run`` of signoff/pop_slew.toml,
 signoff/crossings.toml, signoff/ota.toml and signoff/cmfb.toml), with the
@@ -132,16 +132,16 @@ wire loads.
      - breaks pd_current, wake
      - M25/M26 pull each coupled gate to VDDA whenever the amplifier enable ``en`` (``amp_en``) is low, that is in power-down and until four PHI1 cycles after ``en``; the gates then hold VDDA until the first phase 1 sets them to vba. vba itself rises to VDDA in power-down, since vbn is pulled low and its diode feed stops. No pseudo-resistor.
      - pdcur at fast_hot, which also prints how far the coupled gates sit below VDDA in power-down (``coupled_gate_below_vdda_mv``); startup in both supply ramp orders at every corner.
-     - See the results below the table.
+     - In the CI run of commit 0934e2e: pd_current 0.666 uA at fast_hot (row at most 2 uA), with the coupled gates 0.001 mV below VDDA through the power-down window (``coupled_gate_below_vdda_mv``, also 0.001 mV at tt, slow_cold and slow_hot in ``signoff sim ... pdcur`` at commit e71e08e); startup in both ramp orders 1125.3 to 1125.6 ns at every corner, the first step after READY settled.
    * - R17
      - With the coupled gate floating through phase 2 the coupling reaches down to DC, and the two coupled devices form a positive loop between the folding nodes. With its gain at 1 or above the open-loop gain inverts, which the gain bench's equal steps hide.
      - breaks model, hides a gain miss
-     - The coupled devices rest at about 0.55 uA in weak inversion on a line of their own (vba, a 450/1 diode fed by one vbn unit and held by a MIM capacitor), which sets the loop gain near 0.5 or below. ota_ac measures it on the OTA alone as 1 - A_closed/A_open at 10 Hz, with the phase-1 switch closed and open and the floating gates held at vba by 1 TH fixtures, and gives the open-loop gain with the switch open only with the right sign.
+     - The coupled devices rest at about 0.3 uA in weak inversion on a line of their own (vba, a 450/1 diode fed by half a vbn unit and held by a MIM capacitor), which sets the loop gain near 0.1. ota_ac measures it on the OTA alone as 1 - A_closed/A_open at 10 Hz, with the phase-1 switch closed and open and the floating gates held at vba by 1 TH fixtures, and gives the open-loop gain with the switch open only with the right sign.
      - ota_ac in signoff/pop_slew.toml at every corner (rows ``coupled_loop`` at most 1 and ``open_loop_gain`` at least 66 dB) and in signoff/ota.toml at three corners (the cell's gain row).
-     - See the results below the table.
+     - In the CI run of commit 0934e2e: loop gain 0.108, 0.120, 0.114 and 0.098 at tt, slow_cold, slow_hot and fast_hot; open-loop gain with the switch open 74.9, 74.9, 73.4 and 74.7 dB with the right sign, and the same 74.9, 74.9 and 74.7 dB at tt, slow_cold and fast_hot for the cell's gain row in signoff/ota.toml (at least 66 dB). With the loop near 0.25 (the first layout, CI run of commit ba123ec) the gain was larger in 150 ns phases than in 47.5 ns ones and the model row failed at 0.89 to 1.38 mV; the coupled bias was halved (design notes) and the model row met 0.27 to 0.43 mV.
    * - R20
      - The datasheet's noise estimate divided the output noise of the integrator frozen in phase 2 by the 0.5 V/V of a cycle, which counts the amplifier's noise about 3.4 times over. Only the charge that Cs takes from vg when S3 opens stays in the integrator, so that noise reaches the input one to one, like the offset. The old method read 584 uV of phase-2 noise at tt.
      - false miss, wrong sizing
      - The noise bench integrates the differential noise at the vg nodes in phase 2 (``.noise v(vgn,vgp)``) from 1 kHz to 100 GHz and refers it to the input one to one; it prints the noise across the two Cs beside it. ``make noise-shares`` prints each device group's part on the schematics.
-     - ``make noise`` (extracted OTA and CMFB) and ``make noise-shares`` (schematics) at commit a3e17cf, at tt, slow_cold, slow_hot and fast_hot; tcltest ``noise_shares-*``.
-     - Phase 2 183.6 uV at tt (vg nodes 196.5 uV), 158.5, 194.2 and 213.2 uV at slow_cold, slow_hot and fast_hot; with 2kT/Cs the total is 204.9 uV at tt, against 591 uV by the old method, and 179.2 to 235.3 uV over the corners. On the schematics the device groups add up to the total at 10 kHz, at 1 MHz and over the sweep. M5/M6 lead at 10 kHz (35% of the power at tt), M5/M6 and M9/M10 at 1 MHz (35% and 34%), M9/M10 over the sweep (39%, then M5/M6 29% and S2 with S3 13%); slow_cold within 2 points of tt. All 11 cases pass.
+     - ``make noise`` (extracted OTA and CMFB) and ``make noise-shares`` (schematics) at tt, slow_cold, slow_hot and fast_hot, at commit a3e17cf for revision A and e71e08e for revision B; tcltest ``noise_shares-*``.
+     - Revision A: phase-2 noise at vg 196.5 uV at tt (175.0, 217.9 and 224.7 uV at the other corners), against 591 uV by the old method. Revision B: 139.5 uV at tt and 126.5, 151.8 and 157.0 uV, with 2kT/Cs 91.0 to 99.4 uV a total of 151.6 to 185.8 uV; still 1.4 to 1.6 times the 2kT/Cs share. On the schematics the device groups add up to the total at 10 kHz, at 1 MHz and over the sweep; in revision B M17/M18 lead at 10 kHz (33% of the power at tt), M9/M10 and M5/M6 at 1 MHz (29% and 26%), M5/M6 over the sweep (27%). All 11 cases pass.

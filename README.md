@@ -76,10 +76,10 @@ The settle bench takes its largest time step at 0.25 ns since commit 3454bb4 (0.
 
 | Cell | Size | Area | DRC | LVS | Row on the extracted cell (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
-| ota | 48.9 × 136.8 µm | 6689.0 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 76.3, 76.8, 75.8 dB (signoff/ota.toml) |
+| ota | 48.9 × 136.8 µm | 6689.0 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 74.9, 74.9, 74.7 dB (signoff/ota.toml) |
 | cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.6, 10.8, 13.4 mV (signoff/cmfb.toml) |
 
-The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout. The `ota` figures come from `signoff sim signoff/ota.toml ota_ac` and LVS from `signoff extract signoff/ota.toml ota`, both on the layout of commit 771565d. Its DRC figure comes from the kit's KLayout decks (ihp-sg13g2.drc with its front-end and back-end rules, and sg13g2_maximal.drc) run directly with KLayout on the same GDS, not from `signoff run`.
+The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout. The table's DRC, LVS and row figures come from `signoff run` of signoff/ota.toml and signoff/cmfb.toml in the CI run of commit 0934e2e (DRC by the kit's KLayout deck, LVS by Magic and netgen). The wiring figures below come from the extraction of the OTA's layout at commit 771565d; commit e71e08e lengthened M28 from 1 to 2 µm, which changes only vbn and vba locally.
 
 ![OTA layout](doc/ota_layout.png)
 

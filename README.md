@@ -104,7 +104,7 @@ Wiring capacitance of each net in the extracted `ota`, summed over every capacit
 | qp/qn | 16 fF | 11.6/11.6 fF | 4.9 fF | 6.7 fF |
 | vba | 20 fF | 98.6 fF | 69.6 fF | 29.0 fF |
 
-By the sum, vg, out and q meet their budgets and x, a, b, `cmfb` and vba do not. Of `cmfb`'s 43.4 fF, 38.1 fF is the M3/M4 gates (17.5 fF of it their channel area), and 69.6 fF of vba's is M27. Without the devices' share x, a and `cmfb` are within budget, while b and vba still miss it after three attempts (design notes). The phase-1 margin that the budget protects is 62.0°, 64.3°, 59.0° and 59.1° at tt, slow_cold, slow_hot and fast_hot with this layout (`signoff sim signoff/pop_slew.toml stb --corner C`).
+By the sum, vg, out and q meet their budgets and x, a, b, `cmfb` and vba do not. Of `cmfb`'s 43.4 fF, 38.1 fF is the M3/M4 gates (17.5 fF of it their channel area), and 69.6 fF of vba's is M27. Without the devices' share x, a and `cmfb` are within budget, while b and vba still miss it after three attempts (design notes). The phase-1 margin that the budget protects is 62.2°, 64.6°, 59.2° and 59.1° at tt, slow_cold, slow_hot and fast_hot in the CI run of commit 0934e2e.
 
 In `cmfb` the two halves are routed as mirror images: outp leaves at the left edge and outn at the right, each on a 34.3 µm Metal3 track with a 4.3 µm Metal4 drop to its sense capacitor, and the `VCM` track runs under both. Their extracted wiring is 22.1 fF on outp and 22.1 fF on outn, 1.3 fF of each to the `cmfb` net. Up to commit f5ff8da both outputs left at the right edge, so the outp track crossed the whole cell (80.3 µm of Metal3 against 34.3 µm) and carried 28.6 fF against 23.2 fF on outn. Both pairs of figures are read from the extracted netlists of `signoff sim signoff/cmfb.toml cmfb_sense --corner tt` on commits f5ff8da and a038ddd; the row figures in the table come from the same command at each corner on commit a038ddd.
 
@@ -150,10 +150,10 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
     make currents   # the OTA's device currents on the schematic at four corners (doc/design_review.rst, R2 and R6)
     make model-ramp # the model alone over a 10,000-cycle ramp, tt parameters or PARAMETERS="name=value ..."
     make plots      # the datasheet's curves (doc/*.png) from runs under build/runs, and the layout pictures
-    make noise      # input-referred noise estimate (phase 2 across Cs, one to one, and 2kT/Cs) and the switches' kT/C check at four corners
+    make noise      # input-referred noise estimate (phase 2 at vg, one to one, and 2kT/Cs) and the switches' kT/C check at four corners
     make noise-shares # each device group's part of that phase-2 noise at 10 kHz, 1 MHz and over the sweep (schematics, four corners)
     make offset     # offset and gain error over the settle bench's 30 mismatch samples at slow_cold
-    make class-a    # class AB against the OTA with its sinks held at their quiescent bias (schematics, tt and slow_hot)
+    make class-a    # class AB against the OTA with its sinks and adaptive sources held at their quiescent bias (schematics, tt and slow_hot)
     make table TABLE_RUN=build/signoff/pop_slew TABLE_LABEL="..."   # doc/datasheet_table.rst from a signoff run
 
 ## Run time

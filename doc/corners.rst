@@ -276,7 +276,7 @@ same clock figures, from the schematics:
      - 1.450
      - 0.761
 
-Every row was met at every crossing in both runs. The tightest case is the
+Every row was met at every crossing in runs 1 and 2. The tightest case is the
 phase-2 to phase-1 gap at slow_hot_bcs: slow MOS at 85 C with the small
 capacitor corner, where the shifters' outputs are slowest against the
 gating edge. That crossing was added to the supply-crossing configuration
@@ -289,3 +289,141 @@ Against run 1, the extracted cells added up to 1.5 ns to the settling time
 (slow_hot_bcs, 14.08 to 15.54 ns; at fast_hot_wcs it fell by 1.2 ns) and
 took up to 2.1 degrees from the differential phase margin (slow_hot_bcs,
 75.2 to 73.1 degrees); the gain moved by 0.01 dB at most.
+
+Run 3, on revision B of the OTA (commit 028de5b with its circuits and
+layouts): the OTA and CMFB extracted from their drawn layouts, every other
+cell from its schematic with its estimated wire loads, and the phase-2
+delay chain of the clock generator widened (``make crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold_3v6
+     - fast_hot_3v0
+     - fast_cold_3v6
+     - sf_cold_3v0
+     - sf_hot_3v0
+     - fs_cold_3v0
+     - fs_hot_3v0
+     - slow_hot_bcs
+     - fast_hot_wcs
+   * - settle, ns (at most 40), extracted
+     - 21.216
+     - 20.134
+     - 22.399
+     - 20.566
+     - 17.884
+     - 20.317
+     - 21.086
+     - 17.849
+     - 24.114
+   * - gain, dB (at least 66), extracted
+     - 74.13
+     - 70.82
+     - 74.67
+     - 73.27
+     - 70.53
+     - 73.44
+     - 70.57
+     - 70.28
+     - 73.58
+   * - phase_margin, deg (at least 60), extracted
+     - 80.28
+     - 78.05
+     - 78.22
+     - 80.74
+     - 78.96
+     - 80.70
+     - 79.58
+     - 77.13
+     - 79.36
+   * - cm_phase_margin, deg (at least 60), extracted
+     - 82.59
+     - 83.03
+     - 83.95
+     - 82.60
+     - 81.24
+     - 83.54
+     - 82.67
+     - 79.67
+     - 83.94
+   * - clock delay p2, ns (at most 2)
+     - 1.090
+     - 1.270
+     - 0.800
+     - 1.345
+     - 1.587
+     - 1.226
+     - 1.476
+     - 1.825
+     - 0.988
+   * - clock delay p1, ns (at most 2)
+     - 1.099
+     - 1.261
+     - 0.791
+     - 1.338
+     - 1.577
+     - 1.214
+     - 1.456
+     - 1.825
+     - 0.981
+   * - gap p1 to p2, ns (at least 0.5)
+     - 1.290
+     - 0.993
+     - 1.566
+     - 1.304
+     - 0.897
+     - 1.195
+     - 0.767
+     - 0.625
+     - 1.241
+   * - gap p2 to p1, ns (at least 0.5)
+     - 1.539
+     - 1.387
+     - 1.777
+     - 1.571
+     - 1.304
+     - 1.469
+     - 1.177
+     - 1.067
+     - 1.570
+   * - lead of p1e, ns (at least 0.5)
+     - 0.788
+     - 1.063
+     - 0.631
+     - 0.841
+     - 1.139
+     - 0.888
+     - 1.192
+     - 1.292
+     - 0.861
+   * - shift_en, ns (at most 10)
+     - 3.374
+     - 3.493
+     - 2.330
+     - 3.153
+     - 3.892
+     - 3.552
+     - 4.377
+     - 4.925
+     - 2.895
+   * - shift_rst, ns (at most 10)
+     - 0.908
+     - 1.036
+     - 0.648
+     - 1.094
+     - 1.315
+     - 1.005
+     - 1.232
+     - 1.542
+     - 0.812
+
+Every row is met at every crossing on revision B as well. The settling time
+rose to 17.8 to 24.1 ns (revision A 9.7 to 15.7 ns in run 2), the worst at
+fast_hot_wcs, and the gain's lowest reading fell to 70.3 dB at slow_hot_bcs,
+both the effects of revision B's lower input-pair transconductance and
+shorter cascodes that the corners of the specification show too. The
+phase-2 to phase-1 gap at slow_hot_bcs, the tightest case before, is
+1.067 ns with the widened delay chain; the tightest gap is now the phase-1
+to phase-2 one there, 0.625 ns.

@@ -5,7 +5,7 @@ The plan was reviewed once before any circuit existed, by reading and hand
 calculation only (R1 to R10), and a second time after the first circuit
 (R11 to R15). A reading of the plan against the specification added S1
 and S2, and a later review of the project as built, again by reading and
-hand calculation, found the noise estimate's fault (R20), and a third review, of the plan for revision B, the drawn core and the modulator, found R16 to R22; R18, R19, R21 and R22 belong to the modulator. Each finding below names the run or test that covers it and what
+hand calculation, found the noise estimate's fault (R20), and a third review, of the design of revision B, the drawn core and the modulator, found R16 to R22; R18, R19, R21 and R22 belong to the modulator. Each finding below names the run or test that covers it and what
 that run showed. Unless a row says otherwise, figures come from the CI runs
 of commits dec6f67 and 99c365a, which gave the same figures (``.ci/run``: ``signoff run`` of signoff/pop_slew.toml,
 signoff/crossings.toml, signoff/ota.toml and signoff/cmfb.toml), with the

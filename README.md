@@ -91,7 +91,7 @@ Each half is the mirror image of the other about the input pair's axis, with eve
 
 The input pair is a two-row common centroid, AABB AABB over BBAA BBAA, each row its own mirror image with A and B exchanged. The followers are AAB ABB over BBA BAA. M7/M8 and M17/M18 form two rows of abutting two-finger units on shared VSS sources, ordered so that each half holds as many units of each side and the two rows balance. That puts M7/M8 on one centroid, and M17/M18 within 0.25 µm of it, since their odd count leaves a lone finger next to the axis. M3/M4 are paired ABBA in each row half with the two rows swapped, which makes them a common centroid too, and M9/M10, M11/M12, M13/M14 and M15/M16 are interleaved. Every row ends in a dummy tied to its ring. The M17/M18 finger count and the M3/M4 unit count are the variables `sink_fingers` and `fold_units` at the top of layout/ota.tcl. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 8.40 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
 
-Wiring capacitance of each net in the extracted `ota`, summed over every capacitor on it in build/extracted/ota.spice (to the supplies and to other nets), against twice the schematic's estimate (the plan's budget). The extraction is that of `signoff extract signoff/ota.toml ota` on commit 771565d. The devices' own share is what the kit's Magic rules count inside the transistors themselves: the gate over its well or the substrate at 87 aF/µm², the poly ends and the coupling from the gate to each contact strip, all on top of the transistor model's capacitances. It was summed over each net's devices from every device size extracted alone, in a one-off Magic run not kept in the project.
+Wiring capacitance of each net in the extracted `ota`, summed over every capacitor on it in build/extracted/ota.spice (to the supplies and to other nets), against twice the schematic's estimate (the wiring budget). The extraction is that of `signoff extract signoff/ota.toml ota` on commit 771565d. The devices' own share is what the kit's Magic rules count inside the transistors themselves: the gate over its well or the substrate at 87 aF/µm², the poly ends and the coupling from the gate to each contact strip, all on top of the transistor model's capacitances. It was summed over each net's devices from every device size extracted alone, in a one-off Magic run not kept in the project.
 
 | Net | Budget | Sum | Devices' own share | Rest |
 |---|---|---|---|---|

@@ -178,4 +178,4 @@ The CI run of commit 0934e2e (`.ci/run` on a clean clone, empty HOME) took 1545 
 | cmfb_sense (signoff/cmfb.toml) | 7 to 8 s | |
 | clocks (crossings) | 14 to 19 s | |
 
-The second-state bench, new with revision B, starts among the last runs because its row is the project's own, and the whole run still ended within 26 minutes. Revision A's CI runs of commits b6771b3, dee18ee and 1e9fc61 took 1539, 1342 and 1336 s. Run times vary by about 15% between runs on this machine. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The second-state bench, new with revision B, starts among the last runs because its row is the project's own. The CI run of commit 7447b9c, with the same benches, took 1789 s, 14 s under 30 minutes: every bench ran 10 to 50% slower than in the run above (gain 187 to 224 s, pdcur 176 s, the flow 87 s), so run times vary by more than the 15% seen with revision A, whose CI runs of commits b6771b3, dee18ee and 1e9fc61 took 1539, 1342 and 1336 s. Revision B leaves little room under 30 minutes: about 206 minutes of CPU time on 8 cores. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -37,7 +37,6 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 lqp xota.qp xota.vba 1t
 lqn xota.qn xota.vba 1t
 
-
 * Each Ci is bridged at DC by an inductor in series with half of a swept
 * differential source, so the output follows the sweep (vod = -sweep
 * within 1/A) and vg_diff = -vod - sweep is the OTA's own input.

@@ -37,7 +37,6 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 lqp xota.qp xota.vba 1t
 lqn xota.qn xota.vba 1t
 
-
 * Only the charge that Cs carries away from vg when S3 opens stays in the
 * integrator, and an input sample adds Cs times the input, so the noise
 * across vg is referred to the differential input one to one. The voltage

@@ -37,7 +37,6 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 lqp xota.qp xota.vba 1t
 lqn xota.qn xota.vba 1t
 
-
 * DC fixtures as in stb: an inductor across each Ci and an ideal common-mode loop
 lfbp vgn outp 1g
 lfbn vgp outn 1g

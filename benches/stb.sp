@@ -39,7 +39,6 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 lqp xota.qp xota.vba 1t
 lqn xota.qn xota.vba 1t
 
-
 * probes: a series source and a shunt current at each break. Each loop
 * gain combines the voltage injection's Tv and the current injection's Ti
 * as (Tv Ti - 1)/(Tv + Ti + 2), after Middlebrook's "Measurement of loop

@@ -1,4 +1,4 @@
-settle: analog core with en static, one up and one down 0.6 V step in stretched phases
+settle: analog core with en static, 0.6 V steps in stretched phases, two of them to the ends of the output range
 .param vcm=1.5
 
 * pin waveforms and the transient (tcl/schedule.tcl settle)

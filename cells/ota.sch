@@ -7,8 +7,6 @@ E {}
 N -2050 -1600 -2050 -1630 {lab=VDDA}
 N -2050 -1630 -2050 -1700 {lab=VDDA}
 N -2050 -1570 -2050 -1400 {lab=xp}
-N -1600 -1600 -1600 -1630 {lab=VDDA}
-N -1600 -1630 -1600 -1700 {lab=VDDA}
 N -1600 -1570 -1600 -1400 {lab=xp}
 N -1560 -1600 -1560 -1460 {lab=qp}
 N -1050 -1600 -1050 -1630 {lab=VDDA}
@@ -61,8 +59,6 @@ N -380 -610 -260 -610 {lab=vgn}
 N 2050 -1600 2050 -1630 {lab=VDDA}
 N 2050 -1630 2050 -1700 {lab=VDDA}
 N 2050 -1570 2050 -1400 {lab=xn}
-N 1600 -1600 1600 -1630 {lab=VDDA}
-N 1600 -1630 1600 -1700 {lab=VDDA}
 N 1600 -1570 1600 -1400 {lab=xn}
 N 1560 -1600 1560 -1460 {lab=qn}
 N 1050 -1600 1050 -1630 {lab=VDDA}
@@ -175,9 +171,9 @@ C {sg13g2_pr/cap_cmim.sym} -2560 -1550 2 0 {name=C3 model=cap_cmim w=20u l=20u m
 T {folding source on cmfb, 20 units of the
 vbcm unit for the pair and the sink current} -2020 -1555 0 0 0.25 0.25 {}
 T {adaptive folding source, gate coupled
-from xn: 0.3 uA at rest, hundreds of uA
-while xn falls; 1/18 of the vba diode keeps
-the positive loop between the folding
+from xn: 0.3 uA at rest, up to the limiter's
+100 uA while xn falls; 1/18 of the vba diode
+keeps the positive loop between the folding
 nodes at 0.10 to 0.12, which keeps the
 gain the same in 47.5 ns and stretched phases} -1540 -1610 0 0 0.25 0.25 {}
 T {holds the coupled gate at VDDA while
@@ -276,3 +272,35 @@ C {ipin.sym} -2950 -1080 0 0 {name=p11 lab=vbpc}
 C {ipin.sym} -2950 -1040 0 0 {name=p12 lab=en}
 C {ipin.sym} -2950 -1000 0 0 {name=p13 lab=en_b}
 C {ipin.sym} -2950 -960 0 0 {name=p14 lab=p1_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1580 -1850 0 1 {name=M29 l=0.5u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -1850 0 0 {name=M30 l=0.5u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -1850 0 1 {name=M31 l=0.5u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1980 0 0 {name=M32 l=1u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {current limiter, 10 x the vbl diode: 100 uA
+lifts the rising output but can't carry the
+folding nodes from rail to rail, where the
+coupled pair latches at fast, cold, 3.6 V} -1540 -1880 0 0 0.25 0.25 {}
+T {vbl diode, 10 uA at half the overdrive
+of vbp, so the limiter drops little
+below its limit} -470 -1900 0 1 0.25 0.25 {}
+T {one vbn unit} 60 -1990 0 0 0.25 0.25 {}
+C {lab_pin.sym} -1600 -1630 0 0 {name=l48 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -1600 -1600 0 0 {name=l49 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1600 -1630 0 1 {name=l50 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1600 -1600 0 1 {name=l51 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1600 -1820 0 0 {name=l52 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -1600 -1880 0 0 {name=l53 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1600 -1850 0 0 {name=l54 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1560 -1850 0 1 {name=l55 sig_type=std_logic lab=vbl}
+C {lab_pin.sym} 1600 -1820 0 1 {name=l56 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1600 -1880 0 1 {name=l57 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1600 -1850 0 1 {name=l58 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1560 -1850 0 0 {name=l59 sig_type=std_logic lab=vbl}
+C {lab_pin.sym} -420 -1820 0 0 {name=l60 sig_type=std_logic lab=vbl}
+C {lab_pin.sym} -420 -1880 0 0 {name=l61 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -420 -1850 0 0 {name=l62 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -380 -1850 0 1 {name=l63 sig_type=std_logic lab=vbl}
+C {lab_pin.sym} 20 -2010 0 1 {name=l64 sig_type=std_logic lab=vbl}
+C {lab_pin.sym} 20 -1950 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -1980 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 -1980 0 0 {name=l67 sig_type=std_logic lab=vbn}

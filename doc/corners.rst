@@ -63,11 +63,19 @@ Crossings
      - 85 C
      - wcs
      - 1.32 V
+   * - fast_cold_wcs
+     - ff
+     - 3.6 V
+     - -20 C
+     - wcs
+     - 1.32 V
 
-The benches are settle (the analog core, both step polarities), gain, stb
+The benches are settle (the analog core, both step polarities; since run 4
+also the steps to both ends of the output range), gain, stb
 (both loops) and clocks (the clock generator and the ``en`` and ``rst``
 level shifters). The slow and cold corner at 3.0 V is a corner of the
-specification and runs in CI.
+specification and runs in CI, and so does the settle bench at
+fast_cold_wcs (signoff/crossings.toml).
 
 Results
 -------
@@ -427,3 +435,161 @@ shorter cascodes that the corners of the specification show too. The
 phase-2 to phase-1 gap at slow_hot_bcs, the tightest case before, is
 1.067 ns with the widened delay chain; the tightest gap is now the phase-1
 to phase-2 one there, 0.625 ns.
+
+Run 4, with the current limiters M29/M30 in the adaptive folding sources
+and the crossing fast_cold_wcs added (``make crossings``, 907 s for the
+spec stage on eight cores): the OTA and CMFB extracted from their drawn
+layouts, every other cell from its schematic. The settle bench steps from
+0 to −0.6 V and back, then from 0.6 to 1.2 V and from −0.6 to −1.2 V, and
+its figure is the slowest of the four. Runs 1 to 3 had the first two steps
+only and no fast_cold_wcs; on the circuits of run 3 that crossing fails
+(design notes, the adaptive sources latched at fast, cold, 3.6 V, wcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold_3v6
+     - fast_hot_3v0
+     - fast_cold_3v6
+     - sf_cold_3v0
+     - sf_hot_3v0
+     - fs_cold_3v0
+     - fs_hot_3v0
+     - slow_hot_bcs
+     - fast_hot_wcs
+     - fast_cold_wcs
+   * - settle, ns (at most 40), extracted
+     - 19.546
+     - 17.845
+     - 17.895
+     - 18.511
+     - 14.428
+     - 18.840
+     - 18.173
+     - 20.952
+     - 22.030
+     - 20.663
+   * - gain, dB (at least 66), extracted
+     - 74.13
+     - 70.85
+     - 74.67
+     - 73.28
+     - 70.56
+     - 73.45
+     - 70.60
+     - 70.30
+     - 73.58
+     - 74.67
+   * - phase_margin, deg (at least 60), extracted
+     - 80.28
+     - 78.04
+     - 78.21
+     - 80.73
+     - 78.96
+     - 80.70
+     - 79.57
+     - 77.13
+     - 79.36
+     - 80.37
+   * - cm_phase_margin, deg (at least 60), extracted
+     - 82.59
+     - 83.04
+     - 83.95
+     - 82.60
+     - 81.25
+     - 83.54
+     - 82.67
+     - 79.67
+     - 83.95
+     - 84.42
+   * - clock delay p2, ns (at most 2)
+     - 1.090
+     - 1.270
+     - 0.800
+     - 1.345
+     - 1.587
+     - 1.226
+     - 1.476
+     - 1.825
+     - 0.988
+     - 0.807
+   * - clock delay p1, ns (at most 2)
+     - 1.099
+     - 1.261
+     - 0.791
+     - 1.338
+     - 1.577
+     - 1.214
+     - 1.456
+     - 1.825
+     - 0.981
+     - 0.801
+   * - gap p1 to p2, ns (at least 0.5)
+     - 1.290
+     - 0.993
+     - 1.566
+     - 1.304
+     - 0.897
+     - 1.195
+     - 0.767
+     - 0.625
+     - 1.241
+     - 1.564
+   * - gap p2 to p1, ns (at least 0.5)
+     - 1.539
+     - 1.387
+     - 1.777
+     - 1.571
+     - 1.304
+     - 1.469
+     - 1.177
+     - 1.067
+     - 1.570
+     - 1.777
+   * - lead of p1e, ns (at least 0.5)
+     - 0.788
+     - 1.063
+     - 0.631
+     - 0.841
+     - 1.139
+     - 0.888
+     - 1.192
+     - 1.292
+     - 0.861
+     - 0.631
+   * - shift_en, ns (at most 10)
+     - 3.374
+     - 3.493
+     - 2.330
+     - 3.153
+     - 3.892
+     - 3.552
+     - 4.377
+     - 4.925
+     - 2.895
+     - 2.332
+   * - shift_rst, ns (at most 10)
+     - 0.908
+     - 1.036
+     - 0.648
+     - 1.094
+     - 1.315
+     - 1.005
+     - 1.232
+     - 1.542
+     - 0.812
+     - 0.655
+
+Every row is met at every crossing. The settling time is 14.4 to 22.0 ns,
+the slowest at fast_hot_wcs and fast_cold_wcs, where the coupling
+capacitors are largest; gain, phase margins and clocks are those of run 3
+within 0.03 dB, 0.01 degrees and 1 ps, since the limiters act only
+during large steps.
+
+Mismatch at fast_cold_3v6, six fixed-seed samples of the settle bench with
+its range-end steps (``signoff sim signoff/sweeps/corners.toml settle
+--corner fast_cold_3v6 --samples 6``, the same circuits and layouts):
+every step of every sample settled, the slowest in 17.2 to 18.7 ns
+(17.9 ns without mismatch), with the slowest single-ended slope 106.9 to
+130.4 V/us and the offset 0.53 to 2.53 mV.

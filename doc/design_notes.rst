@@ -809,3 +809,62 @@ the early phase 2 still falls 0.41 to 0.64 ns ahead of the late one at the
 three crossings, where nothing in the integrator uses p2e. The phase-1
 chain, which sets the bottom-plate lead of p1e over p1, is unchanged
 (``signoff sim signoff/crossings.toml clocks``).
+
+Revision B: the adaptive sources latched at fast, cold, 3.6 V, wcs
+------------------------------------------------------------------
+
+At ff MOS, VDDA 3.6 V, −20 °C and wcs passives (the crossing
+``fast_cold_wcs``, which the sweep had not held) the integrator stopped
+integrating. The settle bench with its range-end steps, on the circuits
+and layouts of commit c2e2b19 (``signoff sim signoff/crossings.toml
+settle --corner fast_cold_wcs``, OTA and CMFB extracted), settled the
+first step (0 to −0.6 V) in 33.7 ns. The second step ended 1.245 V from
+where it started instead of 0.6 V, the range-end steps gave 1.181 V and
+−0.562 V, and the extractor gave no settling figure. On the schematics
+the same corner settled, but in 46.3 ns.
+
+Cause. The same bench on the schematics with the internal nodes saved
+(a scratch copy of the deck) showed the failing second step. The folding
+nodes swung in antiphase between 0.85 and 3.35 V, and each coupled gate
+followed the opposite one through its capacitor. The coupled devices
+took turns at 380 to 480 µA, the output overshot by up to half a step
+each time, and the common mode rose to 1.76 V while the CMFB cut M3/M4
+to 85 µA. The positive loop between the
+folding nodes (0.1 in small signal, the ``coupled_loop`` row) regenerates
+once the folding nodes leave the cascodes' range. It is strongest where
+the MOS are fast, the supply is high (the folding nodes swing further)
+and the coupling capacitors are largest.
+
+Attempts, each on a scratch copy of the schematic netlist with the
+range-end settle bench at tt, slow_hot, fast_cold_wcs and further corners
+(not kept):
+
+1. Coupling each gate from the opposite virtual ground instead of the
+   opposite folding node removes the loop. Every step settled in 15 to
+   24 ns, but the vg swing is a few hundred mV for a few ns, so the boost
+   is gone: the rising outputs moved at 30 to 48 V/µs and the differential
+   slew fell to 114 V/µs at fast_cold_wcs, under the 150 V/µs stretch row.
+   Twice and four times the coupled device changed nothing.
+2. Bounding the gate or the folding-node swing. Two PMOS diodes from VDDA
+   to each coupled gate still left 40.4 ns at fast_cold_wcs; coupling
+   capacitors of 14 µm instead of 18 µm gave 31.1 ns with ringing. The
+   coupled devices' drains moved to the outputs latched at every corner.
+3. A current limiter in series with each coupled device (kept). On vbp,
+   as 10 to 60 units of the follower source, it settled fast_cold_wcs
+   from 10 units up, but its drop cost the coupled device its headroom at
+   slow_hot (slowest slope 35 V/µs with 10 units), and from 40 units the
+   load on vbp made the first step slower (33.4 ns at slow_hot with 60
+   units). On a line of its own at half the overdrive (vbl, a 5/0.5 diode
+   fed by one vbn unit) the limit sets the balance between the two
+   outputs: at 100 µA the slowest slopes were 109, 68 and 75 V/µs at tt,
+   slow_hot and fast_cold_wcs, at 200 µA 120, 83 and 53 V/µs, and every
+   step settled in 18 to 23 ns.
+
+M29/M30 (50/0.5 µm) now feed each coupled device from vbl (M31, 5/0.5 µm,
+fed by M32 from vbn), so each adaptive source gives at most about 100 µA.
+Small-signal figures are unchanged (the limiter sits in triode under the
+0.3 µA rest current). The slowest of the four slopes falls to about
+65 V/µs at slow_hot, where the rising output now lags the class AB sink,
+so the slope row stays open (signoff/pending). The settle bench now also
+steps to both ends of the output range, and the crossing stands as a row
+in signoff/crossings.toml.

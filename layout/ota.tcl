@@ -512,7 +512,22 @@ foreach side {-1 1} {
     rect metal1 [expr {$x - 0.13}] [expr {$yd_m28 + 0.8}] [expr {$x + 0.13}] [expr {$top_g4 + 0.2}]
 }
 set y_vbn [expr {$yd_m28 - 0.285}]
-set x_vbn [expr {[pitch $l_m28] / 2.0 + $l_m28 / 2.0 - 0.02}]
+
+# M32, the vbl feed, one finger on each side of M28: source strip inside
+# up to the tie, drain strip outside up to a vbl level under the tie
+set l_m32 1.0
+set u_m32 [expr {[span 2 $l_m28] / 2.0 + 0.57}]
+level m28.vbl [expr {$yd_m28 + 1.45}] vbl
+foreach side {-1 1} {
+    fet nmos 1.0 $l_m32 1 [expr {$side * ($u_m32 + [span 1 $l_m32] / 2.0)}] [expr {$yd_m28 + 0.5}] 0 1
+    set x [expr {$side * ($u_m32 + 0.15)}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yd_m28 + 0.8}] [expr {$x + 0.13}] [expr {$top_g4 + 0.2}]
+    set u [expr {$u_m32 + 0.15 + [pitch $l_m32]}]
+    urect metal1 $side [expr {$u - 0.13}] [expr {$yd_m28 + 0.8}] [expr {$u + 0.13}] [expr {[level_y m28.vbl] + 0.15}]
+    cut via1 [expr {$side * $u}] [level_y m28.vbl]
+    land m28.vbl $side $u
+}
+set x_vbn [expr {$u_m32 + [span 1 $l_m32] / 2.0 + $l_m32 / 2.0 - 0.02}]
 rect metal1 -$x_vbn [expr {$y_vbn - 0.145}] $x_vbn [expr {$y_vbn + 0.145}]
 
 # NWell groups
@@ -558,12 +573,14 @@ foreach row {p1a p1b} yd [list $yd_p1a $yd_p1b] contact {1 0} rail [list [expr {
 rect metal1 -0.15 $y_cmfb_p1a 0.15 $y_cmfb_p1b
 
 # M21/M22 with the phase-1 switches M23-M26 past a dummy; the coupled gate
-# q- of each half is the bar, the switches' shared drain and the top plate
+# q- of each half is the bar, the switches' shared drain and the top plate;
+# the sources are the limiter's node t-
 set yd_h2c [expr {$top_h2 + $tie + $gap}]
 set top_h2c [expr {$yd_h2c + $w + 1.5}]
 level h2c.x- [expr {$yd_h2c + 2.5}] x-
+level h2c.t- [expr {$yd_h2c + 1.0}] t-
 set rail [list VDDA [expr {$top_h2 + $tie}]]
-set u [island h2c pmos $w $l 5 1.3 $yd_h2c {x- VDDA x- VDDA x- VDDA} 1 {} {} $rail]
+set u [island h2c pmos $w $l 5 1.3 $yd_h2c {x- t- x- t- x- t-} 1 {} {} $rail]
 set last [expr {$u - 0.15 - [pitch $l] / 2.0}]
 foreach side {-1 1} {set y_q [bar $side 1.95 $last $l $yd_h2c $w 1]}
 set u_sw [expr {[dummy pmos $w $l [expr {$u + 0.5}] $yd_h2c [expr {$top_h2 + $tie}]] + 0.5}]
@@ -596,10 +613,31 @@ hline 2 -$u_p1_b $u_p1_b $y_p1_b
 hline 2 [expr {-$u_en - 0.15}] [expr {$u_en + 0.15}] $y_en
 set u_h2c [expr {$u_sw + [span 2 $l_sw]}]
 
+# limiters M29/M30 (drains on t-) and the vbl diode M31, one 2.5 um
+# finger on each side, its drain strip joined to the row's gate bar
+set l 0.5
+set yd_h6 [expr {$top_h2c + 1.3 + $gap}]
+set top_h6 [expr {$yd_h6 + $w + 1.2}]
+level h6.t- [expr {$yd_h6 + 2.5}] t-
+set y_vbl [expr {$yd_h6 + $w + 0.285}]
+level h6.vbl $y_vbl vbl
+set rail [list VDDA [expr {$top_h2c + 1.3}]]
+set u [island h6 pmos $w $l 10 1.3 $yd_h6 {VDDA t- VDDA t- VDDA t- VDDA t- VDDA t- VDDA} 1 {} {} $rail]
+set u [expr {$u + 0.5}]
+set w_diode 2.5
+set u_diode [expr {$u + 0.15 + [pitch $l]}]
+island h6 pmos $w_diode $l 1 $u [expr {$yd_h6 + $w - $w_diode}] {VDDA vbl} 1 {} {} $rail
+set last [expr {$u + 0.15 + [pitch $l] / 2.0}]
+foreach side {-1 1} {
+    bar $side -$last $last $l $yd_h6 $w 1
+    urect metal1 $side $last [expr {$y_vbl - 0.145}] [expr {$u_diode + 0.13}] [expr {$y_vbl + 0.145}]
+}
+set u_h6 [dummy pmos $w $l [expr {$u + [span 1 $l] + 0.5}] $yd_h6 $top_h6]
+
 # M27, the vba diode, across the axis with C3 above it
 set w 25.0
 set l 1.0
-set yd_h5 [expr {$top_h2c + 1.3 + $gap}]
+set yd_h5 [expr {$top_h6 + $tie + $gap}]
 set y_vdd [expr {$yd_h5 + $w + $gap}]
 set nf 18
 fet pmos $w $l $nf 0 [expr {$yd_h5 + $w / 2.0}] 0 1
@@ -683,6 +721,10 @@ lane 3 $u_a [level_y h3.a+] [level_y fu.a+] {h3.a+ g2.a+ fl.a+ fu.a+}
 set u_vba 22.5
 lane 3 $u_vba [level_y m28.vba] [level_y h5.vba] {m28.vba h2c.vba h5.vba}
 
+lane 3 9.5 [level_y h2c.t-] [level_y h6.t-] {h2c.t- h6.t-}
+set u_vbl 21.5
+lane 3 $u_vbl [level_y m28.vbl] [level_y h6.vbl] {m28.vbl h6.vbl}
+
 # vbpc on the axis from the M11/M12 bar up to the M13/M14 bar
 via 0 $y_h1_vbpc 1 4
 via 0 $y_h3_vbpc 1 4
@@ -699,7 +741,7 @@ foreach side {-1 1} {
 straps
 
 set u_n [expr {max($u_r1, $u_g2, $u_fl, $u_pull, $u_pl, $u_pu) + 1.34}]
-set u_p [expr {max($u_h1, $u_p1a, $u_p1b, $u_h2c, $u_h3, $u_h4, $u_h5) + 1.34}]
+set u_p [expr {max($u_h1, $u_p1a, $u_p1b, $u_h2c, $u_h3, $u_h4, $u_h5, $u_h6) + 1.34}]
 ring p $u_n $y_vss [expr {$top_r1 + $tie}]
 ring p $u_n $top_r1 [expr {$top_g2 + $tie}]
 ring p $u_n $top_g2 [expr {$top_g3 + $tie}]
@@ -707,7 +749,8 @@ ring p $u_n $top_g3 [expr {$top_g4 + $tie}]
 ring n $u_p $bottom_h1 [expr {$top_h1 + $tie}]
 ring n $u_p $top_h1 [expr {$top_h2 + $tie}]
 ring n $u_p $top_h2 [expr {$top_h2c + 1.3}] 0.44 1.3
-ring n $u_p $top_h2c [expr {$y_vdd + $tie}]
+ring n $u_p $top_h2c [expr {$top_h6 + $tie}]
+ring n $u_p $top_h6 [expr {$y_vdd + $tie}]
 ring n $u_p $y_vdd_low [expr {$top_h4 + $tie}]
 ring n $u_p $top_h4 [expr {$top_h3 + $tie}]
 foreach line $tie_lines {
@@ -763,7 +806,11 @@ foreach side {-1 1} {
     pin [net c+ $side] metal3 [expr {$side * 6.0}] [expr {([level_y h3.c+] + [level_y h4.c+]) / 2.0}] 0
     pin [net s+ $side] metal3 [expr {$side * 9.0}] [expr {[level_y r1.s+] + 1.0}] 0
 }
-foreach side {-1 1} {pin vba metal3 [expr {$side * $u_vba}] [expr {[level_y m28.vba] + 2.0}] 0}
+foreach side {-1 1} {
+    pin vba metal3 [expr {$side * $u_vba}] [expr {[level_y m28.vba] + 2.0}] 0
+    pin vbl metal3 [expr {$side * $u_vbl}] [expr {[level_y m28.vbl] + 2.0}] 0
+    pin [net t- $side] metal3 [expr {$side * 9.5}] [expr {([level_y h2c.t-] + [level_y h6.t-]) / 2.0}] 0
+}
 
 select top cell
 puts "ota bounding box: [box values]"

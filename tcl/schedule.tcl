@@ -151,14 +151,24 @@ switch -- $bench {
     # phases only
     set release 5
     if {$bench eq "settle"} {
+      # output -0.6 and 0 V differential (the first down and up steps),
+      # then 0.6, 1.2 (up to the range end), 0.6, 0, -0.6 and -1.2 V (down
+      # to the other end); only the steps to the ends are stretched
       set list [cycles [expr {$release + 2}]]
+      foreach level {1.2 1.2 -1.2 -1.2 -1.2 -1.2} {lappend list [list 47.5e-9 $level]}
     } else {
       # output -0.6, -1.2, -0.6, 0, 0.6, 1.2 V differential
       set list [cycles $release]
       foreach level {-1.2 -1.2 1.2 1.2 1.2 1.2} {lappend list [list 47.5e-9 $level]}
     }
-    for {set index $release} {$index < [llength $list]} {incr index} {
-      set list [stretch $list $index]
+    if {$bench eq "settle"} {
+      foreach index [list $release [expr {$release + 1}] [expr {$release + 3}] [expr {$release + 7}]] {
+        set list [stretch $list $index]
+      }
+    } else {
+      for {set index $release} {$index < [llength $list]} {incr index} {
+        set list [stretch $list $index]
+      }
     }
     set times [starts $list]
     lappend lines {*}[clock_sources $list] {*}[static_enables $times $release]

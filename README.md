@@ -85,9 +85,9 @@ The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's
 
 ![CMFB layout](doc/cmfb_layout.png)
 
-From the bottom, `ota` holds a VDDA rail and a lower NWell with M9/M10 and M11/M12, then the NMOS groups, each in its own substrate tie ring: M15/M16, the shunts M7/M8 with the sinks M17/M18, the followers M5/M6 with the pulls M19/M20 at their ends, and the input pair with M28 above it. The upper NWell holds M13/M14, M3/M4, M21/M22 with the phase-1 switches M23 to M26, and the vba diode M27 under the top VDDA rail. C1 and C2 sit over the M3/M4 rows, each over the x lane of its own bottom-plate net, and C3 sits over M27. The two VDDA rails are joined along the sides.
+From the bottom, `ota` holds a VDDA rail and a lower NWell with M9/M10 and M11/M12, then the NMOS groups, each in its own substrate tie ring: M15/M16, the shunts M7/M8 with the sinks M17/M18, the followers M5/M6 with the pulls M19/M20 at their ends, and the input pair with M28 and the vbl feed M32 above it. The upper NWell holds M13/M14, M3/M4, M21/M22 with the phase-1 switches M23 to M26, the limiters M29/M30 with the vbl diode M31, and the vba diode M27 under the top VDDA rail. C1 and C2 sit over the M3/M4 rows, each over the x lane of its own bottom-plate net, and C3 sits over M27. The two VDDA rails are joined along the sides.
 
-Each half is the mirror image of the other about the input pair's axis, with every device, strap, lane and via of the p half on the left matched by its n counterpart on the right. The only exceptions are the crossovers on the axis, where each pair of signed straps changes sides: one net steps across on Metal2 and its partner hops over it on Metal3, within 1.2 µm of the axis. A one-off comparison of the GDS with its mirror image (KLayout, not kept in the project) found no other difference on any layer. Shared nets (the supplies, the bias lines, `cmfb`, `vba`, `en`, `en_b`, `p1_b`) run across the axis or as mirrored pairs, and their pins sit on the axis; vgp and outp have theirs on the left edge, vgn and outn on the right. The internal nets qp, qn, vba, xp, xn, ap, an, bp, bn, cp, cn, sp and sn are labelled, so the extracted netlist keeps their names.
+Each half is the mirror image of the other about the input pair's axis, with every device, strap, lane and via of the p half on the left matched by its n counterpart on the right. The only exceptions are the crossovers on the axis, where each pair of signed straps changes sides: one net steps across on Metal2 and its partner hops over it on Metal3, within 1.2 µm of the axis. A one-off comparison of the GDS with its mirror image (KLayout, not kept in the project) found no other difference on any layer. Shared nets (the supplies, the bias lines, `cmfb`, `vba`, `vbl`, `en`, `en_b`, `p1_b`) run across the axis or as mirrored pairs, and their pins sit on the axis; vgp and outp have theirs on the left edge, vgn and outn on the right. The internal nets qp, qn, tp, tn, vba, vbl, xp, xn, ap, an, bp, bn, cp, cn, sp and sn are labelled, so the extracted netlist keeps their names.
 
 The input pair is a two-row common centroid, AABB AABB over BBAA BBAA, each row its own mirror image with A and B exchanged. The followers are AAB ABB over BBA BAA. M7/M8 and M17/M18 form two rows of abutting two-finger units on shared VSS sources, ordered so that each half holds as many units of each side and the two rows balance. That puts M7/M8 on one centroid, and M17/M18 within 0.25 µm of it, since their odd count leaves a lone finger next to the axis. M3/M4 are paired ABBA in each row half with the two rows swapped, which makes them a common centroid too, and M9/M10, M11/M12, M13/M14 and M15/M16 are interleaved. Every row ends in a dummy tied to its ring. The M17/M18 finger count and the M3/M4 unit count are the variables `sink_fingers` and `fold_units` at the top of layout/ota.tcl. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 8.40 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
 

@@ -48,8 +48,11 @@ lfbn vgp vgp_dc 1g
 ecm cm_hold 0 vol='v(vbcm)+10*((v(outp)+v(outn))/2-v(vcm))'
 lcm cm_hold cmfb 1g
 
-* the OTA's second DC solution (outputs near 0.35 V) is avoided as in stb
+* The OTA's second DC solution (outputs near 0.35 V) is avoided as in stb.
+* Without the second line the extracted OTA's operating point fails at
+* slow_hot; its values are the schematic's there.
 .nodeset v(outp)={vcm} v(outn)={vcm} v(vgp)={vcm} v(vgn)={vcm}
+.nodeset v(xota.tp)={vdd} v(xota.tn)={vdd} v(xota.vbl)={vdd-0.9} v(xota.ap)=1.1 v(xota.an)=1.1 v(xota.bp)=0.36 v(xota.bn)=0.36
 .option reltol=1e-6 vntol=1e-9
 
 .control

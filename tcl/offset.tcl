@@ -1,13 +1,14 @@
 # tclsh tcl/offset.tcl RAWFILE...
 # Input-referred offset and static gain error of the integrator from the
-# settled up and down steps of settle bench records, one record a mismatch
-# sample. Each step is the differential output from the PHI2 edge to 1 ns
+# first settled up and down steps of settle bench records, one record a
+# mismatch sample; the later steps to the ends of the output range are not
+# used. Each step is the differential output from the PHI2 edge to 1 ns
 # before the end of its stretched phase, against the differential input
 # 1 ns before the PHI1 edge that sampled it, and settle::offset gives the
 # offset and gain g from the pair; the gain error is g / 0.5 - 1. Prints each
 # record's figures and the mean, sigma and worst of the offset and gain
 # error. Each record's figures are named after the sample in its path
-# (sample_N) or else by its place. A record without one up and one down
+# (sample_N) or else by its place. A record without an up and a down
 # stretched step exits 1.
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
@@ -32,7 +33,7 @@ proc steps {path} {
     set vin [settle::at $times $in [expr {$sampled - 1e-9}]]
     set step [expr {[settle::at $times $out [expr {$time - 1e-9}]] - [settle::at $times $out $rise]}]
     set name [expr {$vin > 0 ? "up" : "down"}]
-    if {[dict exists $result $name]} {error "$path: more than one $name step"}
+    if {[dict exists $result $name]} continue
     dict set result $name [list $vin $step]
   }
   foreach name {up down} {

@@ -6,22 +6,26 @@ set script [file join $root tcl offset.tcl]
 
 # two stretched integrate phases, +1.2 V sampled then -1.2 V, each output
 # step gain (vin + offset) with a 2 ns time constant; stretched 0 leaves
-# the second phase short
-proc offset_record {path gain offset {stretched 1}} {
-  set times [time_axis 410e-9 0.1e-9]
+# the second phase short. A third gain adds a later stretched up step with
+# that gain, as the settle bench's step to the end of the output range.
+proc offset_record {path gain offset {stretched 1} {third ""}} {
+  set times [time_axis [expr {$third eq "" ? 410e-9 : 620e-9}] 0.1e-9]
   set phase2_end [expr {$stretched ? 402.5e-9 : 300e-9}]
   set up [expr {$gain * (1.2 + $offset)}]
   set down [expr {$gain * (-1.2 + $offset)}]
   foreach name {phi1 phi2 inp inn outp outn} {set $name {}}
   foreach time $times {
-    lappend phi1 [expr {($time < 47.5e-9 || ($time > 202.5e-9 && $time < 250e-9)) ? 1.2 : 0.0}]
-    lappend phi2 [expr {(($time > 50e-9 && $time < 200e-9) || ($time > 252.5e-9 && $time < $phase2_end)) ? 1.2 : 0.0}]
-    set level [expr {$time < 100e-9 ? 0.6 : -0.6}]
+    lappend phi1 [expr {($time < 47.5e-9 || ($time > 202.5e-9 && $time < 250e-9) || ($time > 405e-9 && $time < 452.5e-9)) ? 1.2 : 0.0}]
+    lappend phi2 [expr {(($time > 50e-9 && $time < 200e-9) || ($time > 252.5e-9 && $time < $phase2_end) || ($time > 455e-9 && $time < 605e-9)) ? 1.2 : 0.0}]
+    set level [expr {$time < 100e-9 || $time > 300e-9 ? 0.6 : -0.6}]
     lappend inp [expr {1.5 + $level}]
     lappend inn [expr {1.5 - $level}]
     set out 0.0
     if {$time > 51e-9} {set out [expr {$up * (1 - exp(-($time - 51e-9) / 2e-9))}]}
     if {$time > 253.5e-9} {set out [expr {$out + $down * (1 - exp(-($time - 253.5e-9) / 2e-9))}]}
+    if {$third ne "" && $time > 456e-9} {
+      set out [expr {$out + $third * (1.2 + $offset) * (1 - exp(-($time - 456e-9) / 2e-9))}]
+    }
     lappend outp [expr {1.5 + $out / 2}]
     lappend outn [expr {1.5 - $out / 2}]
   }
@@ -76,6 +80,12 @@ test offset-2.2 {a sample's figures carry its number} -body {
   set text [exec tclsh $script [offset_record [scratch slow_cold_sample_7/settle.raw] 0.5 0]]
   list [regexp -line {^sample7_offset_uv = } $text] [regexp -line {^record1_} $text]
 } -result {1 0}
+
+test offset-2.3 {a later up step, of another gain, leaves the first pair's figures} -body {
+  set result [figures [exec tclsh $script [offset_record [scratch ends.raw] 0.501 300e-6 1 0.52]]]
+  list [expr {abs([dict get $result record1_offset_uv] - 300) < 1}] \
+    [expr {abs([dict get $result record1_gain_error_pct] - 0.2) < 0.001}]
+} -result {1 1}
 
 test offset-3.3 {a record without a stretched down step fails} -body {
   catch {exec tclsh $script [offset_record [scratch short.raw] 0.5 0 0]}

@@ -98,7 +98,7 @@ cores).
      - fs_hot_3v0
      - slow_hot_bcs
      - fast_hot_wcs
-   * - settle, ns (at most 40), schematic
+   * - settle, 0 to −0.6 V and back, ns (at most 40), schematic
      - 9.344
      - 11.931
      - 8.894
@@ -156,7 +156,7 @@ schematic (``make crossings``, 492 s on five cores).
      - fs_hot_3v0
      - slow_hot_bcs
      - fast_hot_wcs
-   * - settle, ns (at most 40), extracted
+   * - settle, 0 to −0.6 V and back, ns (at most 40), extracted
      - 10.277
      - 12.824
      - 9.664
@@ -316,7 +316,7 @@ delay chain of the clock generator widened (``make crossings``).
      - fs_hot_3v0
      - slow_hot_bcs
      - fast_hot_wcs
-   * - settle, ns (at most 40), extracted
+   * - settle, 0 to −0.6 V and back, ns (at most 40), extracted
      - 21.216
      - 20.134
      - 22.399
@@ -459,7 +459,7 @@ only and no fast_cold_wcs; on the circuits of run 3 that crossing fails
      - slow_hot_bcs
      - fast_hot_wcs
      - fast_cold_wcs
-   * - settle, ns (at most 40), extracted
+   * - settle, four steps with the range ends, ns (at most 40), extracted
      - 19.546
      - 17.845
      - 17.895

@@ -14,11 +14,12 @@ the gates of the output sinks are tied to the followers' shunt gates, so a
 large input both steers the pair and drives the falling output through its
 sink. Adaptive folding sources, whose gates follow the opposite folding
 node through a capacitor while they float in phase 2, lift the rising
-output in the same way (revision B). A switched-capacitor loop holds the output common mode at VCM, and
-transmission-gate switches, a wide-swing cascode bias, level shifters, a
-clock generator and a wake-up sequencer complete the macro. The analog part
-runs from VDDA on sg13_hv devices, the sequencer from VDDD on
-sg13g2_stdcell.
+output in the same way (revision B), each through a limiter that holds it
+to about 100 µA. A switched-capacitor loop holds the output common mode
+at VCM, and transmission-gate switches, a wide-swing cascode bias, level
+shifters, a clock generator and a wake-up sequencer complete the macro.
+The analog part runs from VDDA on sg13_hv devices, the sequencer from VDDD
+on sg13g2_stdcell.
 
 Block diagram
 -------------
@@ -202,35 +203,52 @@ and every other cell from its schematic, which signoff's own table calls
 
 .. include:: datasheet_table.rst
 
-Further figures printed by the same benches, from the runs of the plots
-below (``make plots`` at commit 0934e2e, extracted OTA and CMFB): the
-differential loop in phase 2 crosses 0 dB at 64.6 MHz at tt (55.9 MHz at
-slow_hot), the phase-1 margin is 62.2° at tt and 59.1° at fast_hot, and at
-tt the macro draws 618.2 µA from VDDA (the reference included) and 2.7 µA
-from VDDD while integrating.
+The settle rows (settle, settle_mismatch, slew, settle_fine) cover the
+settle bench's four steps: 0 to −0.6 V and back, then 0.6 to 1.2 V and
+−0.6 to −1.2 V, each figure the slowest of them. Further figures printed by
+the same benches, from the runs of the plots below (``make plots`` at
+commit 735fdd9, extracted OTA and CMFB): the differential loop in phase 2
+crosses 0 dB at 64.6 MHz at tt (55.9 MHz at slow_hot), the phase-1 margin
+is 62.2° at tt and 59.1° at fast_hot, and at tt the macro draws 632.2 µA
+from VDDA (the reference included) and 2.7 µA from VDDD while
+integrating.
 
 Step response
 -------------
 
 .. figure:: step_response.png
 
-   Differential output during the up step of the settle bench (−0.6 to
-   0 V, 1.2 V sampled) at the four corners, and its distance from the
-   settled value. Runs ``signoff sim signoff/pop_slew.toml settle --corner
-   C --samples 0`` at commit 0934e2e (``make plots``), OTA and CMFB
-   extracted (settle 21.10, 21.87, 20.34 and 20.03 ns at tt, slow_cold,
-   slow_hot and fast_hot, the worse of both polarities, as in the table).
+   Differential output during the first up step of the settle bench
+   (−0.6 to 0 V, 1.2 V sampled) at the four corners, and its distance
+   from the settled value. Runs ``signoff sim signoff/pop_slew.toml settle
+   --corner C --samples 0`` at commit 735fdd9 (``make plots``), OTA and
+   CMFB extracted (settle 19.22, 19.09, 24.10 and 18.74 ns at tt,
+   slow_cold, slow_hot and fast_hot, the slowest of the bench's four
+   steps, which include the two to the ends of the output range, as in
+   the table).
 
 The output first moves against the step for about 2 ns. The charge that Cs
 delivers reaches the output through Ci before the amplifier responds. The
 falling output then slews on its class AB sink and the rising one on the
-folding current and the adaptive folding source, at 111 and 181 V/µs at tt
-in the down step, and the differential slew is 296 V/µs. At tt, slow_cold
-and fast_hot the adaptive sources carry the differential output about
-0.2 V past its final value near 8 ns, and the settling time is the decay
-of that overshoot. At slow_hot, where the rising output moves at 92 V/µs,
-it barely overshoots. The output common mode dips by at most 26 mV during
-a step (1.474 V at slow_hot).
+folding current and the adaptive folding source, which its limiter holds
+to about 100 µA: at tt in the first down step the outputs move at −125
+and 106 V/µs, and the differential slew is 220 V/µs. At tt, slow_cold and
+fast_hot the differential output overshoots by 14% to 20% of the step
+near 8 ns, and the settling time is the decay of that overshoot. At
+slow_hot, where the rising output moves at 65 to 74 V/µs, the overshoot is
+4% to 6%. The slowest step is the mid-range up step at slow_cold (19.09 ns)
+and a step to a range end at the other corners, the largest difference at
+slow_hot, 24.10 against 22.01 ns.
+
+During the settle bench's steps the output common mode lies between 1.450
+and 1.545 V within 40 ns of the PHI2 edge (VCM 1.5 V). It rises by up to
+45 mV in the first 3 ns, the switching kick of the PHI2 edge, and then
+dips by up to 50 mV near 4 to 9 ns, the deepest at slow_cold and slow_hot
+(1.450 and 1.451 V). The steps to the ends of the output range move it no
+further than the mid-range steps, to within 0.4 mV. At the crossing fast_cold_wcs the
+adaptive sources lift it to 1.569 V near 8 ns (settle bench of
+signoff/crossings.toml). These figures are read from the settle records of
+the CI run of commit b1972c7 (OTA and CMFB extracted).
 
 Loop gain
 ---------
@@ -242,7 +260,7 @@ Loop gain
    (voltage and current injected at the same break, combined as
    (Tv·Ti − 1)/(Tv + Ti + 2)). Runs
    ``signoff sim signoff/pop_slew.toml stb --corner C --samples 0``,
-   OTA and CMFB extracted, at commit 0934e2e (``make plots``). Phase
+   OTA and CMFB extracted, at commit 735fdd9 (``make plots``). Phase
    margins 79.3°, 82.0°, 80.2° and 76.9° (differential) and 82.8°, 82.4°,
    80.6° and 83.4° (common mode) at tt, slow_cold, slow_hot and fast_hot.
 
@@ -256,8 +274,8 @@ Gain against output level
    held by an ideal loop (``signoff sim signoff/sweeps/datasheet.toml
    gain_sweep --corner C --samples 0``), and the gains between the gain
    bench's five levels in the clocked macro at tt (``signoff sim
-   signoff/pop_slew.toml gain --corner tt --samples 0``: 74.72, 73.69,
-   73.82 and 72.93 dB). OTA and CMFB extracted, at commit 0934e2e (``make
+   signoff/pop_slew.toml gain --corner tt --samples 0``: 74.69, 73.70,
+   73.82 and 72.93 dB). OTA and CMFB extracted, at commit 735fdd9 (``make
    plots``). The DC sweep holds the coupled gates of the adaptive sources
    at vba, as phase 1 leaves them. The dashed lines bound the
    range of the gain row.
@@ -281,8 +299,8 @@ falling to READY rising takes 1125.3 to 1125.6 ns over the corners.
    PD, READY and PHI1 at the pins, and the outputs, through the wake-up and
    the alternating steps that follow it. Run ``signoff sim
    signoff/pop_slew.toml integrate --corner tt --samples 0`` at commit
-   0934e2e (``make plots``), OTA and CMFB extracted (wake 1125.4 ns, first
-   step settled in 21.11 ns).
+   735fdd9 (``make plots``), OTA and CMFB extracted (wake 1125.4 ns, first
+   step settled in 19.31 ns).
 
 Offset and gain error
 ---------------------
@@ -290,15 +308,17 @@ Offset and gain error
 The macro has no trim. Its offset and static gain error are measured on
 the settle bench's 30 fixed-seed mismatch samples at slow_cold (the
 specification's mismatch run), with the OTA and the CMFB extracted. In each
-sample the settled up and down steps, the differential output from the
+sample the first settled up and down steps (0 to −0.6 V and back; the
+steps to the range ends are not used), the differential output from the
 PHI2 edge at the pin to 1 ns before the end of the 150 ns stretched phase,
 are set against the differential input 1 ns before the PHI1 edge that
 sampled it (+1.2 and −1.2 V). With step = g (vin + Vos) for both
 polarities, g and Vos follow, and the gain error is g/0.5 − 1. The figures
 come from tcl/offset.tcl over the records of the settle bench's 30
 samples and of its run without mismatch at slow_cold in the CI run of
-commit 0934e2e (``make offset`` runs the same), revision B of the OTA. The
-project row on the worst offset magnitude, at most 4.5 mV, is met there.
+commit b1972c7 (``make offset`` runs the same), revision B of the OTA with
+its limiters. The project row on the worst offset magnitude, at most
+4.5 mV, is met there.
 
 .. list-table::
    :header-rows: 1
@@ -309,15 +329,22 @@ project row on the worst offset magnitude, at most 4.5 mV, is met there.
      - Worst of 30
      - Without mismatch
    * - offset, referred to the differential input
-     - +0.39 mV
-     - 2.13 mV
-     - +4.42 mV (sample 4)
+     - +0.38 mV
+     - 1.47 mV
+     - +4.20 mV (sample 14)
      - +0.08 mV
    * - static gain error
-     - −0.018%
+     - −0.017%
      - 0.027%
-     - −0.078% (sample 24)
+     - −0.079% (sample 24)
      - −0.025%
+
+The CI run of commit 0934e2e, before the limiters, gave a sigma of 2.13 mV
+and a worst sample of +4.42 mV (sample 4) with the same seeds. The run
+without mismatch reads +0.08 mV in both, and the limiters carry only the
+coupled devices' 0.3 µA rest current, so the change most likely lies in
+the draws, which now fall on an extracted netlist with the limiters'
+devices in it.
 
 Vos is the offset of the whole integrator. It holds the OTA's own offset,
 which a bottom-plate integrator without offset storage passes to its input
@@ -325,11 +352,11 @@ one to one, the mismatch of the charge that the switches inject when
 phase 1 ends, and the finite-gain leak between the two steps' starting
 levels (0 and −0.6 V), about +85 µV. The charge injected when S3 opens at
 the end of phase 2 falls after the measured window and is left out. The
-gain bench reads the OTA's input offset without mismatch as −12.2 µV at tt (0.02 µV in revision A), in the CI run of commit 0934e2e.
+gain bench reads the OTA's input offset without mismatch as −12.0 µV at tt (0.02 µV in revision A), in the CI run of commit b1972c7.
 
 Note that the benches' step check, which holds each settled step to 0.5
 times the sampled input within 1%, passes an input offset of up to about
-±12 mV at the 1.2 V input. The worst sample's offset uses 37% of that.
+±12 mV at the 1.2 V input. The worst sample's offset uses 35% of that.
 Revision A's sigma was 3.45 mV and its worst sample −7.83 mV (CI run of
 commit b6771b3), against revision B's aim of 1.5 mV sigma.
 
@@ -353,7 +380,7 @@ Cs filters the amplifier's noise above about 100 MHz.
 
 The figures below are estimates from ``.noise`` on the extracted OTA and
 CMFB of revision B, with every other cell from its schematic. They come
-from ``make noise`` at commit e71e08e, which runs ``signoff sim
+from ``make noise`` at commit b1972c7, which runs ``signoff sim
 signoff/sweeps/datasheet.toml noise --corner C --samples 0 -j 1`` at tt,
 slow_cold, slow_hot and fast_hot. The total is the root sum of squares of
 the phase-2 noise and 2kT/Cs.
@@ -372,13 +399,13 @@ the phase-2 noise and 2kT/Cs.
      - 54.2 nV/√Hz
      - 10.8 nV/√Hz
      - 139.5 µV
-     - 130.8 µV
+     - 130.7 µV
      - 91.0 µV
-     - 166.6 µV
+     - 166.5 µV
    * - slow_cold
      - 52.4 nV/√Hz
      - 9.9 nV/√Hz
-     - 126.5 µV
+     - 126.4 µV
      - 114.1 µV
      - 83.6 µV
      - 151.6 µV
@@ -417,7 +444,7 @@ integrated plot do not match those densities for the PSP devices. On the
 schematics of revision B, which carry no wiring capacitance, the phase-2
 noise is 153.7 µV at tt (54.2 and 11.1 nV/√Hz at 10 kHz and 1 MHz) and
 140.3 µV at slow_cold (52.4 and 10.1 nV/√Hz). The shares below come from
-``make noise-shares`` at commit e71e08e (``signoff sim
+``make noise-shares`` at commit b1972c7 (``signoff sim
 signoff/sweeps/datasheet.toml noise --schematic --corner C --samples 0
 -j 1``, then the script on the run's noise_devices.raw and
 noise_total.raw), which writes every group to build/noise_shares.log.
@@ -504,10 +531,11 @@ M7/M8, the follower inputs M5/M6, the current sources M9/M10 and the pair.
 At 1 MHz M9/M10 and M5/M6 lead with over a quarter each. Over the whole
 sweep M5/M6 lead, then M9/M10, the pair and the two phase-2 switches,
 whose noise is white and counts mostly above 1 MHz. The adaptive folding
-sources, at about 0.3 µA each, add 0.1%. The CMFB, the bias and the other
-switches give under 0.1% each. The phase-2 figure includes the whole
-closed-loop bandwidth of about 100 MHz, because nothing but the switches'
-RC with Cs filters the noise before S3 opens.
+sources, at about 0.3 µA each, add 0.1%. Their limiters M29/M30 with the
+vbl line, the CMFB, the bias and the other switches fall among the 46
+smaller groups, which add 0.25% together at tt. The phase-2 figure
+includes the whole closed-loop bandwidth of about 100 MHz, because nothing
+but the switches' RC with Cs filters the noise before S3 opens.
 
 The kit's switches make their thermal noise. The switch_noise bench
 (``make noise``) puts one tgate unit, and its NMOS and PMOS alone, fully on
@@ -522,18 +550,18 @@ Revision B drives both outputs in class AB. The falling output is pulled
 by its sink M17/M18, whose gate is the follower's shunt node, and the
 rising output is lifted by the adaptive folding source M21/M22, whose gate
 follows the opposite folding node down through C1/C2 while it floats in
-phase 2. Both are compared with a copy of the same OTA whose sinks take
-their gates from one ideal source at the quiescent voltage of the
-shunt-gate nodes, measured on the class AB schematic at the same corner,
-and whose adaptive sources take their gates from vba. Both amplifiers then
-draw the same quiescent current (each sink 92.2 µA, each folding source
-196.2 µA, VDDA 551.6 µA in the frozen phase-2 operating point at tt, and
-95.5, 197.4 and 553.0 µA at slow_hot), and only the class AB drive during a
-step differs. The copy is a patch of the netlisted schematic
-(tests/cases/ota_class_a.patch) for this comparison alone. Both are
-simulated from their schematics through the settle bench, so the
-comparison is like for like, and the schematics carry no wiring. Runs
-``make class-a`` at commit e71e08e.
+phase 2, up to the 100 µA of its limiter M29/M30. Both are compared with a
+copy of the same OTA whose sinks take their gates from one ideal source
+at the quiescent voltage of the shunt-gate nodes, measured on the class AB
+schematic at the same corner, and whose adaptive sources take their gates
+from vba. Both amplifiers then draw the same quiescent current (each sink
+92.2 µA, each folding source 196.2 µA, VDDA 565.6 µA in the frozen phase-2
+operating point at tt, and 95.5, 197.4 and 565.5 µA at slow_hot), and only
+the class AB drive during a step differs. The copy is a patch of the
+netlisted schematic (tests/cases/ota_class_a.patch) for this comparison
+alone. Both are simulated from their schematics through the settle bench,
+so the comparison is like for like, and the schematics carry no wiring.
+Runs ``make class-a`` at commit 735fdd9.
 
 .. list-table::
    :header-rows: 1
@@ -543,61 +571,67 @@ comparison is like for like, and the schematics carry no wiring. Runs
      - Held, tt
      - Class AB, slow_hot
      - Held, slow_hot
-   * - slew, down step
-     - 306.5 V/µs
+   * - slew, first down step
+     - 221.5 V/µs
      - 71.5 V/µs
-     - 217.8 V/µs
+     - 192.9 V/µs
      - 58.5 V/µs
-   * - slew, up step
-     - 311.9 V/µs
+   * - slew, first up step
+     - 223.2 V/µs
      - 71.6 V/µs
-     - 222.0 V/µs
+     - 195.7 V/µs
      - 59.3 V/µs
-   * - falling output, down step
-     - −104.7 V/µs
+   * - falling output, first down step
+     - −132.4 V/µs
      - −38.3 V/µs
-     - −126.1 V/µs
+     - −128.8 V/µs
      - −35.6 V/µs
-   * - rising output, down step
-     - 188.9 V/µs
+   * - rising output, first down step
+     - 112.4 V/µs
      - 34.9 V/µs
-     - 99.5 V/µs
+     - 68.0 V/µs
      - 24.5 V/µs
-   * - settle to 0.1%, down step
-     - 20.26 ns
+   * - settle to 0.1%, first down step
+     - 18.24 ns
      - 31.00 ns
-     - 18.48 ns
+     - 21.11 ns
      - 40.53 ns
-   * - settle to 0.1%, up step
-     - 20.15 ns
+   * - settle to 0.1%, first up step
+     - 18.30 ns
      - 30.72 ns
-     - 13.29 ns
+     - 19.50 ns
      - 40.06 ns
-   * - tail time constant, down step
-     - 2.30 ns
+   * - settle to 0.1%, slowest of the four steps
+     - 18.53 ns
+     - 31.33 ns
+     - 22.22 ns
+     - 41.12 ns
+   * - tail time constant, first down step
+     - 2.23 ns
      - 3.81 ns
-     - 5.91 ns
+     - 4.74 ns
      - 5.07 ns
-   * - settle to 0.01%, worse step
-     - 25.65 ns
-     - 39.89 ns
-     - 28.90 ns
-     - 52.35 ns
+   * - settle to 0.01%, slowest of the four steps
+     - 23.74 ns
+     - 40.41 ns
+     - 32.34 ns
+     - 53.24 ns
 
 .. figure:: class_ab_step.png
 
-   The up step of the settle bench with class AB drive and with the
+   The first up step of the settle bench with class AB drive and with the
    sinks and adaptive sources held at their quiescent bias, at tt and
    slow_hot, both from their schematics (``make class-a``).
 
-With both drives held, the OTA slews at 23% of the class AB rate at tt and
-27% at slow_hot. The class AB OTA settles to 0.1% 1.5 times as fast at tt
-and 2.2 times as fast at slow_hot, against revision A's 2.1 times at tt
-and the revision's aim of 3. At tt the adaptive sources lift the rising
-output at 189 V/µs and carry the differential output past its final value,
-and that overshoot, not the slewing, sets the settling time there. At
-slow_hot the rising output moves at 100 V/µs against the falling one's
-126 V/µs. With its drives held the copy misses 40 ns at slow_hot.
+With both drives held, the OTA slews at 32% of the class AB rate at tt and
+30% at slow_hot. The class AB OTA settles to 0.1% 1.7 times as fast at tt
+and 1.9 times as fast at slow_hot (the slowest of the four steps), against
+revision A's 2.1 times at tt and the revision's aim of 3. At tt the
+adaptive sources lift the rising output at 112 V/µs and carry the
+differential output past its final value, and that overshoot, not the
+slewing, sets the settling time there. At slow_hot the rising output moves
+at 68 V/µs against the falling one's 129 V/µs. With its drives held the
+copy misses 40 ns at slow_hot.
 
 Layout
 ------
@@ -606,7 +640,7 @@ The OTA and the CMFB are drawn by one Magic Tcl script each, which places
 the kit's device generators and draws every wire by coordinates. The other
 cells are simulated from their schematics. DRC is the kit's KLayout deck
 and LVS Magic with netgen, both in signoff's runs of signoff/ota.toml and
-signoff/cmfb.toml in the CI run of commit 0934e2e. The wiring capacitance
+signoff/cmfb.toml in the CI run of commit b1972c7. The wiring capacitance
 of each OTA net against its budget is in the README.
 
 .. list-table::
@@ -618,8 +652,8 @@ of each OTA net against its budget is in the README.
      - DRC
      - LVS
    * - ota
-     - 48.9 × 136.8 µm
-     - 6689.0 µm²
+     - 48.9 × 144.3 µm
+     - 7057.7 µm²
      - 0 errors
      - match
    * - cmfb
@@ -635,7 +669,8 @@ of each OTA net against its budget is in the README.
    M7/M8 with M17/M18 and M3/M4 are common centroids, each NMOS group sits
    in a substrate tie ring and each PMOS group in an NWell ring, and the
    coupling capacitors C1/C2 sit over the folding sources, C3 over the
-   vba diode.
+   vba diode. The limiters M29/M30 with the vbl diode M31 have a row of
+   their own between M21/M22 and M27.
 
 .. figure:: cmfb_layout.png
 
@@ -688,10 +723,10 @@ ramps to −1.0 V, dwells again and comes back.
 .. include:: datasheet_model.rst
 
 The gain error of steps with 1.2 V of input differs from that at 0.1 V by
-up to 173 ppm (−28 against +145 ppm at tt), so the small pair sets e_gain;
+up to 163 ppm (190 against 353 ppm at tt), so the small pair sets e_gain;
 the large steps' figures are printed beside it. The amplifier's own input
-offset without mismatch is under 0.01 µV, so Vos is a charge added each
-cycle, most likely by the switches.
+offset without mismatch, read at the gain levels, is −11 to −17 µV, and
+Vos, the charge that the small pair adds each cycle, is under 1 µV.
 
 The tail (tau and a_tail) is fitted to the last 2% to 0.02% of each 0.6 V
 step, which settles more slowly than its start. The model first placed that

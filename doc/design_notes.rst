@@ -868,3 +868,46 @@ Small-signal figures are unchanged (the limiter sits in triode under the
 so the slope row stays open (signoff/pending). The settle bench now also
 steps to both ends of the output range, and the crossing stands as a row
 in signoff/crossings.toml.
+
+CI over 30 minutes with the range-end steps
+-------------------------------------------
+
+The CI run of commit b1972c7 took 2508 s, against the 30 minutes that CI
+aims at, and the settle bench 136 to 183 s a run, over twice its 60 s
+budget. The settle bench now records six more integrate phases (the steps
+to both ends of the output range and the normal phases that reach them),
+1.76 µs instead of 0.93 µs, and it runs 34 times in the models
+configuration (four corners and the 30 mismatch samples of the
+specification's row) and four more times for the IREF fault, about 4000 s
+more CPU time than before. The benches whose decks did not change ran up
+to 80% slower than in the CI run of commit 0934e2e as well (gain 235 to
+259 s against 131 to 153 s), partly because a model bench shared the
+cores for the run's first 10 minutes. Nothing was cut: the mismatch row's
+30 samples are the specification's, and the range-end steps are the case
+that the settle row missed. No shorter order of steps keeps the first
+down and up steps, which the offset row reads, since the output moves
+0.6 V a cycle and going from 0 V to +1.2 V and on to −1.2 V takes six
+phases.
+
+Offset script and the range-end steps
+-------------------------------------
+
+Once the settle bench stepped to the ends of the output range,
+tcl/offset.tcl (``make offset``) stopped at the second up step of every
+record, because it expected exactly one up and one down step. It now takes
+the first of each, as the settle bench's own offset figure does, and the
+test case offset-2.3 adds a later up step of another gain to a record,
+which the old script failed.
+
+Gain sweep operating point with the limiters
+--------------------------------------------
+
+With the limiters drawn, the operating point of the gain sweep deck
+(``make plots``) failed at slow_hot on the extracted OTA: gmin and source
+stepping and the transient fallback all gave up, while the schematic and
+the three other corners solved. More iterations or a larger gmin did not
+help, and neither did nodesets on the limiter nodes and vbl alone. With
+the folding nodes and the coupled gates added slow_hot solved but tt
+failed; with the follower nodes ap, an, bp and bn added instead, at the
+schematic's values at slow_hot, all four corners solve, and the corners
+that solved before print the same end points of the sweep.

@@ -97,6 +97,12 @@ wire loads.
      - The integrate bench averages VDDA and VDDD power over ten whole normal 100 ns cycles after READY, with the full alternating steps and no stretched phase in the window.
      - integrate at tt (row) and at every corner (printed).
      - 1.999 mW at tt (VDDA 605 uA, VDDD 2.7 uA, the reference included), 2.26 mW at fast_hot.
+   * - S3
+     - At ff, 3.6 V, −20 °C, wcs the adaptive sources latch; settle steps fail.
+     - blocks settle
+     - Limiters M29/M30, about 100 uA each.
+     - settle at fast_cold_wcs, range-end steps, in CI.
+     - 20.66 ns, CI run of commit b1972c7.
    * - R11
      - The model's d_cosim input has no clock and reads the next cycle's input; e_gain taken from the settle step counts the 1/A term twice.
      - blocks model

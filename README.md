@@ -23,33 +23,33 @@ pop-slew is a fully differential switched-capacitor integrator macro on IHP SG13
 
 | Row | Limit | Typical (tt) | Worst corner | Bench |
 |---|---|---|---|---|
-| model: 100 integrate phases of a ramp over ±1.0 V, model against transistors | ≤ 1 mV | 0.34 mV | 0.43 mV (slow_hot) | model |
-| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 21.11 ns | 21.88 ns (slow_cold) | integrate |
-| settle: both polarities, analog core | ≤ 40 ns | 21.10 ns | 21.87 ns (slow_cold) | settle |
-| settle_mismatch: worst of 30 samples at slow_cold | ≤ 45 ns | | 23.40 ns (sample 25) | settle |
+| model: 100 integrate phases of a ramp over ±1.0 V, model against transistors | ≤ 1 mV | 0.34 mV | 0.42 mV (slow_hot) | model |
+| function_tt, function: 0.6 V step to 0.1%, whole macro after wake-up | ≤ 40 ns | 19.31 ns | 21.33 ns (slow_hot) | integrate |
+| settle: slowest of four steps (0 to −0.6 V and back, 0.6 to 1.2 V, −0.6 to −1.2 V), analog core | ≤ 40 ns | 19.22 ns | 24.10 ns (slow_hot) | settle |
+| settle_mismatch: worst of 30 samples at slow_cold, the same four steps | ≤ 45 ns | | 20.39 ns (sample 16) | settle |
 | gain: lowest over Vod −0.6 to 0.6 V | ≥ 66 dB | 73.7 dB | 70.3 dB (slow_hot) | gain |
 | phase_margin: differential loop, phase 2 | ≥ 60° | 79.3° | 76.9° (fast_hot) | stb |
 | cm_phase_margin: common-mode loop through the CMFB | ≥ 60° | 82.8° | 80.6° (slow_hot) | stb |
 | wake: PD release to READY, first step checked | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | integrate |
 | startup: both supply ramp orders | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | startup |
-| power: 10 normal cycles after READY | ≤ 3 mW | 2.04 mW | | integrate |
+| power: 10 normal cycles after READY | ≤ 3 mW | 2.09 mW | | integrate |
 | pd_current: fast_hot, clocks and reference running | ≤ 2 µA | | 0.67 µA (fast_hot) | pdcur |
 | sequencer_bench: self-checking sequencer bench around the model | 0 failures | 0 | | sequencer |
 | sequencer_reset: outputs unknown after PD from an unknown state, RTL and cell netlist | 0 | 0 | | sequencer |
 | flow_setup_slack: worst over the slow and fast Liberty, 5% derate, routed | ≥ 0 ns | | 9.263 ns | flow |
 | flow_hold_slack: as above | ≥ 0 ns | | 0.121 ns | flow |
 | flow_violations: route DRC | 0 | | 0 | flow |
-| slew (stretch): worse polarity | ≥ 150 V/µs | 296 V/µs | 209 V/µs (slow_hot) | settle |
-| settle_fine (stretch): 0.6 V step to 0.01% | ≤ 40 ns | 26.8 ns | | settle |
+| slew (stretch): slowest of the four steps | ≥ 150 V/µs | 219 V/µs | 188 V/µs (slow_hot) | settle |
+| settle_fine (stretch): the four steps to 0.01% | ≤ 40 ns | 24.6 ns | | settle |
 | recover_wake (project): as wake, from OUTP, OUTN and vg forced to VDDA | ≤ 2000 ns | 1125.4 ns | 1125.6 ns (slow_cold) | recover |
-| offset (project): worst magnitude of 30 samples at slow_cold | ≤ 4.5 mV | | 4.42 mV (sample 4) | settle |
+| offset (project): worst magnitude of 30 samples at slow_cold | ≤ 4.5 mV | | 4.20 mV (sample 14) | settle |
 | phase1_margin (project): differential loop, phase 1 | ≥ 55° | 62.2° | 59.1° (fast_hot) | stb |
 | open_loop_gain (project): OTA alone, phase-1 switch open, right sign | ≥ 66 dB | 74.9 dB | 73.4 dB (slow_hot) | ota_ac |
-| coupled_loop (project): positive loop of the adaptive sources | ≤ 1 | 0.108 | 0.120 (slow_cold) | ota_ac |
-| slope (project, open): slowest of the four single-ended slopes | ≥ 100 V/µs | 108.3 V/µs | 92.1 V/µs (slow_hot) | settle |
+| coupled_loop (project): positive loop of the adaptive sources | ≤ 1 | 0.106 | 0.118 (slow_cold) | ota_ac |
+| slope (project, open): slowest single-ended slope of the four steps | ≥ 100 V/µs | 104.1 V/µs | 64.5 V/µs (slow_hot) | settle |
 | second_state (project, open): cycles back to 0.1% after a forced second state | ≤ 10 | 21 | 21 (every corner) | second_state |
 
-Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit 0934e2e (`.ci/run` on a clean clone: signoff/ota.toml, signoff/cmfb.toml and signoff/crossings.toml SIGNOFF PASS, signoff/pop_slew.toml SIGNOFF OPEN with the two open rows of signoff/pending), with revision B of the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). Every row of the specification is met on the extracted cells. The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners. The sequencer bench's ten checks all passed. The two open rows are listed with their best figures and three recorded attempts each in doc/design_notes.rst. doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
+Figures from `signoff run signoff/pop_slew.toml` in the CI run of commit b1972c7 (`.ci/run` on a clean clone: signoff/ota.toml, signoff/cmfb.toml and signoff/crossings.toml SIGNOFF PASS, signoff/pop_slew.toml SIGNOFF OPEN with the two open rows of signoff/pending), with revision B of the OTA and the CMFB extracted from their drawn layouts (Magic) and every other cell simulated from its schematic, at the corners of the specification (tt; slow_cold ss −20 °C 3.0 V; slow_hot ss 85 °C 3.0 V; fast_hot ff 85 °C 3.6 V; VDDD 1.2, 1.08, 1.08 and 1.32 V). Every row of the specification is met on the extracted cells. The model row compares the real-number model with those transistors. signoff's own table calls the transistor rows "met on the schematic", because part of each netlist is a schematic. A blank corner cell means the row is set at one corner only. The flow's slacks are the worse of its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners. The sequencer bench's ten checks all passed. The two open rows are listed with their best figures and three recorded attempts each in doc/design_notes.rst. The crossing of fast MOS, 3.6 V and −20 °C with wcs passives has its own settle row in signoff/crossings.toml: 20.66 ns in the same CI run. doc/datasheet.rst gives every row at every corner, the model's parameters, offset, noise and the class AB comparison.
 
 ### Revision B of the OTA
 
@@ -57,14 +57,14 @@ Revision B adds margin where revision A was weakest. Each figure below names its
 
 | Figure | Revision A | Revision B | Run (revision B) |
 |---|---|---|---|
-| phase-2 noise at vg, referred to the input, tt | 196.5 µV | 139.5 µV (2kT/Cs 91.0 µV) | `make noise` at commit e71e08e, extracted |
-| offset, 30 samples at slow_cold: sigma, worst | 3.45 mV, 7.83 mV | 2.13 mV, 4.42 mV | CI run of commit 0934e2e, extracted |
-| slowest single-ended slope | 34.9 V/µs (slow_hot) | 92.1 V/µs (slow_hot) | CI run of commit 0934e2e, extracted |
-| phase-1 margin, worst corner | 46.2° (fast_hot) | 59.1° (fast_hot) | CI run of commit 0934e2e, extracted |
-| 0.1% settling against the copy with its class AB drives held, tt | 2.1 times | 1.5 times (2.2 at slow_hot) | `make class-a` at commit e71e08e, schematics |
-| power at tt | 2.00 mW | 2.04 mW | CI run of commit 0934e2e, extracted |
+| phase-2 noise at vg, referred to the input, tt | 196.5 µV | 139.5 µV (2kT/Cs 91.0 µV) | `make noise` at commit 735fdd9, extracted |
+| offset, 30 samples at slow_cold: sigma, worst | 3.45 mV, 7.83 mV | 1.47 mV, 4.20 mV | CI run of commit b1972c7, extracted |
+| slowest single-ended slope | 34.9 V/µs (slow_hot, mid-range steps) | 64.5 V/µs (slow_hot, four steps with the range ends) | CI run of commit b1972c7, extracted |
+| phase-1 margin, worst corner | 46.2° (fast_hot) | 59.1° (fast_hot) | CI run of commit b1972c7, extracted |
+| 0.1% settling against the copy with its class AB drives held, tt | 2.1 times | 1.7 times (1.9 at slow_hot) | `make class-a` at commit 735fdd9, schematics |
+| power at tt | 2.00 mW | 2.09 mW | CI run of commit b1972c7, extracted |
 
-The phase-2 noise is still 1.4 to 1.6 times the 2kT/Cs share (aim: at most that share), the offset sigma is over the aim of 1.5 mV, and the class AB settling ratio is under the aim of 3; the datasheet says why. Settling at tt is slower than revision A's (21.1 against 9.8 ns): the input pair runs at a lower transconductance for the phase-1 margin, and at tt the adaptive sources carry the output past its final value.
+The phase-2 noise is still 1.4 to 1.6 times the 2kT/Cs share (aim: at most that share), and the class AB settling ratio is under the aim of 3; the datasheet says why. The offset sigma of this run is under the aim of 1.5 mV, but the run of commit 0934e2e, with the same seeds and without the limiters, gave 2.13 mV; the datasheet discusses the difference. Settling at tt is slower than revision A's (19.2 against 9.8 ns): the input pair runs at a lower transconductance for the phase-1 margin, and at tt the adaptive sources carry the output about 18% past its final value. Each adaptive source is held to about 100 µA by a limiter (M29/M30 on a line of its own, vbl), without which the two coupled sources latched at fast MOS, 3.6 V, −20 °C and wcs passives; the limiter also costs the rising output its drive at slow_hot, so the slope row stays open.
 
 The cells still simulated from their schematics carry estimated wire loads: `bias`, `clkgen` and, since commit 0dc1303, `tgate`, `lshift` and the sampling and integrating capacitors' plates and the vg and output routes of spice/integrator.spice, each argued there from a wire length and the kit's Magic capacitance rules. Those of commit 0dc1303 moved settle at tt from 9.781 to 9.797 ns, the slew rate from 233.2 to 226.8 V/µs and the phase margin from 74.7° to 75.0° (`signoff sim signoff/pop_slew.toml settle` and `stb --corner tt`, before and after that commit).
 
@@ -76,10 +76,10 @@ The settle bench takes its largest time step at 0.25 ns since commit 3454bb4 (0.
 
 | Cell | Size | Area | DRC | LVS | Row on the extracted cell (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
-| ota | 48.9 × 136.8 µm | 6689.0 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 74.9, 74.9, 74.7 dB (signoff/ota.toml) |
+| ota | 48.9 × 144.3 µm | 7057.7 µm² | 0 errors | match | open-loop gain ≥ 66 dB: 74.9, 74.9, 74.6 dB (signoff/ota.toml) |
 | cmfb | 93.0 × 38.9 µm | 3617.7 µm² | 0 errors | match | common-mode sense error ≤ 20 mV: 11.6, 10.8, 13.4 mV (signoff/cmfb.toml) |
 
-The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout. The table's DRC, LVS and row figures come from `signoff run` of signoff/ota.toml and signoff/cmfb.toml in the CI run of commit 0934e2e (DRC by the kit's KLayout deck, LVS by Magic and netgen). The wiring figures below come from the extraction of the OTA's layout at commit 771565d; commit e71e08e lengthened M28 from 1 to 2 µm, which changes only vbn and vba locally.
+The open-loop bench of the drawn OTA takes its bias lines from the `bias` cell's schematic, which the deck includes itself because a configuration of kind analog fails a row whose listed cell has no layout. The table's DRC, LVS and row figures come from `signoff run` of signoff/ota.toml and signoff/cmfb.toml in the CI run of commit b1972c7 (DRC by the kit's KLayout deck, LVS by Magic and netgen), and so do the wiring figures below.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -91,20 +91,20 @@ Each half is the mirror image of the other about the input pair's axis, with eve
 
 The input pair is a two-row common centroid, AABB AABB over BBAA BBAA, each row its own mirror image with A and B exchanged. The followers are AAB ABB over BBA BAA. M7/M8 and M17/M18 form two rows of abutting two-finger units on shared VSS sources, ordered so that each half holds as many units of each side and the two rows balance. That puts M7/M8 on one centroid, and M17/M18 within 0.25 µm of it, since their odd count leaves a lone finger next to the axis. M3/M4 are paired ABBA in each row half with the two rows swapped, which makes them a common centroid too, and M9/M10, M11/M12, M13/M14 and M15/M16 are interleaved. Every row ends in a dummy tied to its ring. The M17/M18 finger count and the M3/M4 unit count are the variables `sink_fingers` and `fold_units` at the top of layout/ota.tcl. The rule script (`tclsh tcl/layout_rules.tcl build/layout/ota.gds build/layout/cmfb.gds`, run in CI) prints the worst LU.b distance, 8.40 µm in `ota` and 3.15 µm in `cmfb` (at most 20 µm), and no wide-metal spacing violation in either.
 
-Wiring capacitance of each net in the extracted `ota`, summed over every capacitor on it in build/extracted/ota.spice (to the supplies and to other nets), against twice the schematic's estimate (the wiring budget). The extraction is that of `signoff extract signoff/ota.toml ota` on commit 771565d. The devices' own share is what the kit's Magic rules count inside the transistors themselves: the gate over its well or the substrate at 87 aF/µm², the poly ends and the coupling from the gate to each contact strip, all on top of the transistor model's capacitances. It was summed over each net's devices from every device size extracted alone, in a one-off Magic run not kept in the project.
+Wiring capacitance of each net in the extracted `ota`, summed over every capacitor on it in build/extracted/ota.spice (to the supplies and to other nets), against twice the schematic's estimate (the wiring budget). The extraction is that of `signoff extract signoff/ota.toml ota` on commit b1972c7. The devices' own share is what the kit's Magic rules count inside the transistors themselves: the gate over its well or the substrate at 87 aF/µm², the poly ends and the coupling from the gate to each contact strip, all on top of the transistor model's capacitances. It was summed over each net's devices from every device size extracted alone, in a one-off Magic run not kept in the project.
 
 | Net | Budget | Sum | Devices' own share | Rest |
 |---|---|---|---|---|
-| xp/xn | 30 fF | 38.3/38.1 fF | 10.7 fF | 27.6/27.5 fF |
-| vgp/vgn | 40 fF | 34.9/35.0 fF | 22.4 fF | 12.5 fF |
-| outp/outn | 60 fF | 19.4/19.4 fF | 4.3 fF | 15.2 fF |
+| xp/xn | 30 fF | 38.8/38.7 fF | 10.7 fF | 28.1/28.0 fF |
+| vgp/vgn | 40 fF | 34.9/35.0 fF | 22.4 fF | 12.5/12.6 fF |
+| outp/outn | 60 fF | 19.5/19.5 fF | 4.3 fF | 15.2 fF |
 | ap/an | 20 fF | 29.6/29.7 fF | 10.2 fF | 19.4/19.5 fF |
-| bp/bn | 20 fF | 34.1/34.1 fF | 3.3 fF | 30.9 fF |
-| cmfb | 30 fF | 43.4 fF | 38.1 fF | 5.3 fF |
-| qp/qn | 16 fF | 11.6/11.6 fF | 4.9 fF | 6.7 fF |
-| vba | 20 fF | 98.6 fF | 69.6 fF | 29.0 fF |
+| bp/bn | 20 fF | 34.1/34.2 fF | 3.3 fF | 30.8/30.9 fF |
+| cmfb | 30 fF | 43.5 fF | 38.1 fF | 5.4 fF |
+| qp/qn | 16 fF | 11.8/11.8 fF | 4.9 fF | 6.9 fF |
+| vba | 20 fF | 103.4 fF | 69.6 fF | 33.8 fF |
 
-By the sum, vg, out and q meet their budgets and x, a, b, `cmfb` and vba do not. Of `cmfb`'s 43.4 fF, 38.1 fF is the M3/M4 gates (17.5 fF of it their channel area), and 69.6 fF of vba's is M27. Without the devices' share x, a and `cmfb` are within budget, while b and vba still miss it after three attempts (design notes). The phase-1 margin that the budget protects is 62.2°, 64.6°, 59.2° and 59.1° at tt, slow_cold, slow_hot and fast_hot in the CI run of commit 0934e2e.
+By the sum, vg, out and q meet their budgets and x, a, b, `cmfb` and vba do not. Of `cmfb`'s 43.5 fF, 38.1 fF is the M3/M4 gates (17.5 fF of it their channel area), and 69.6 fF of vba's is M27. Without the devices' share x, a and `cmfb` are within budget, while b and vba still miss it after three attempts (design notes); vba's sum rose by 4.8 fF since commit 771565d, with M28 lengthened (commit e71e08e) and the vbl lane laid beside vba's. The limiter nodes tp and tn carry 8.8 fF each and vbl 33.6 fF, none of which had a schematic estimate. The phase-1 margin that the budget protects is 62.2°, 64.6°, 59.2° and 59.1° at tt, slow_cold, slow_hot and fast_hot in the CI run of commit b1972c7.
 
 In `cmfb` the two halves are routed as mirror images: outp leaves at the left edge and outn at the right, each on a 34.3 µm Metal3 track with a 4.3 µm Metal4 drop to its sense capacitor, and the `VCM` track runs under both. Their extracted wiring is 22.1 fF on outp and 22.1 fF on outn, 1.3 fF of each to the `cmfb` net. Up to commit f5ff8da both outputs left at the right edge, so the outp track crossed the whole cell (80.3 µm of Metal3 against 34.3 µm) and carried 28.6 fF against 23.2 fF on outn. Both pairs of figures are read from the extracted netlists of `signoff sim signoff/cmfb.toml cmfb_sense --corner tt` on commits f5ff8da and a038ddd; the row figures in the table come from the same command at each corner on commit a038ddd.
 
@@ -158,24 +158,25 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspic
 
 ## Run time
 
-The CI run of commit 0934e2e (`.ci/run` on a clean clone, empty HOME) took 1545 s on 8 cores. `signoff run signoff/pop_slew.toml` took 1532 s of that (its spec stage 1472 s, its two faults 59 s), and the drawn cells' and the crossings' configurations ran beside it in 12 to 21 s each (DRC, LVS, extraction, the cell's row and, for the OTA, its two faults). The tcltest suite and the rule script take a few seconds. Each simulation run is one ngspice thread, or one command bench, and the runs shared the 8 cores. Their wall times in that run:
+The CI run of commit b1972c7 (`.ci/run` on a clean clone, empty HOME) took 2508 s on 8 cores, over the 30 minutes that CI aims at (design notes, CI over 30 minutes with the range-end steps). `signoff run signoff/pop_slew.toml` took 2490 s of that (its spec stage 2326 s, its two faults 163 s), and the drawn cells' configurations ran beside it in 19 and 33 s (DRC, LVS, extraction, the cell's row and, for the OTA, its two faults) and the crossings' in 181 s. The tcltest suite and the rule script take a few seconds. Each simulation run is one ngspice thread, or one command bench, and the runs shared the 8 cores; for about its first 10 minutes the run also shared them with one model bench started before it. Their wall times in that run:
 
 | Bench | Time a corner | Budget |
 |---|---|---|
-| model | 733 to 820 s | 1000 s |
-| startup | 300 to 325 s an order | 300 s |
-| second_state | 247 to 284 s | (as recover) 300 s |
-| integrate | 230 to 255 s | 300 s |
-| recover | 178 to 213 s | (as integrate) 300 s |
-| gain | 131 to 153 s | 100 s |
-| pdcur | 118 s | 90 s |
-| settle | 42 to 63 s, mismatch samples included | 60 s |
-| stb | 4 to 8 s | 5 s |
-| ota_ac | 1 to 2 s | |
-| flow | 50 s, once | 300 s |
+| model | 913 to 1063 s | 1000 s |
+| startup | 299 to 361 s an order | 300 s |
+| second_state | 319 to 418 s | (as recover) 300 s |
+| integrate | 301 to 350 s | 300 s |
+| recover | 247 to 290 s | (as integrate) 300 s |
+| gain | 235 to 259 s | 100 s |
+| pdcur | 158 s | 90 s |
+| settle | 157 to 183 s, mismatch samples 136 to 166 s | 60 s |
+| stb | 8 to 12 s | 5 s |
+| ota_ac | 1 to 3 s | |
+| flow | 60 s, once | 300 s |
 | sequencer | under 1 s, once | |
-| ota_ac (signoff/ota.toml) | 2 to 6 s | |
-| cmfb_sense (signoff/cmfb.toml) | 7 to 8 s | |
-| clocks (crossings) | 14 to 19 s | |
+| ota_ac (signoff/ota.toml) | 6 to 9 s | |
+| cmfb_sense (signoff/cmfb.toml) | 11 to 13 s | |
+| clocks (crossings) | 25 to 28 s | |
+| settle (crossings, fast_cold_wcs) | 176 s | |
 
-The second-state bench, new with revision B, starts among the last runs because its row is the project's own. The CI run of commit 7447b9c, with the same benches, took 1789 s, 14 s under 30 minutes: every bench ran 10 to 50% slower than in the run above (gain 187 to 224 s, pdcur 176 s, the flow 87 s), so run times vary by more than the 15% seen with revision A, whose CI runs of commits b6771b3, dee18ee and 1e9fc61 took 1539, 1342 and 1336 s. Revision B leaves little room under 30 minutes: about 206 minutes of CPU time on 8 cores. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add about 250 capacitors, which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.
+The settle bench now steps to both ends of the output range as well, so its record is 1.76 µs long instead of 0.93 µs, and it runs 34 times a CI run (four corners, 30 mismatch samples) besides the crossing and the IREF fault's four runs; that took the CI run from 1338 and 1789 s (the landings of commits c2e2b19 and 7447b9c) to 2508 s, on about 294 minutes of CPU time. The second-state bench starts among the last runs because its row is the project's own. The CI run of commit 46267d6, the first with the model bench, took 2065 s, over 30 minutes; the design notes hold that failure and its fixes. The extracted OTA and CMFB add 348 capacitors (236 and 112 at commit b1972c7), which slowed every transient bench: the settle deck at tt alone on an idle core took 95 s with the extracted cells and 56 s with the schematics, at its former 0.1 ns step and with its two former steps. The gain bench runs at a relative tolerance of 1e-5 to resolve 150 µV at the virtual ground, and the model deck at 1e-4 with the same result as 1e-5 within 3 µV. pdcur simulates two macros, one with the clocks running and one with them held, for the power-down comparison. `.ci/run` prints every run's time.

@@ -147,29 +147,24 @@ switch -- $bench {
     set stop [lindex $times end]
   }
   settle - gain {
-    # static enables, rst released in phase 1 of cycle 5, then stretched
-    # phases only
+    # static enables, rst released in phase 1 of cycle 5, then the
+    # measured phases stretched
     set release 5
     if {$bench eq "settle"} {
       # output -0.6 and 0 V differential (the first down and up steps),
       # then 0.6, 1.2 (up to the range end), 0.6, 0, -0.6 and -1.2 V (down
-      # to the other end); only the steps to the ends are stretched
+      # to the other end); the normal phases between are not measured
       set list [cycles [expr {$release + 2}]]
       foreach level {1.2 1.2 -1.2 -1.2 -1.2 -1.2} {lappend list [list 47.5e-9 $level]}
+      set measured [list $release [expr {$release + 1}] [expr {$release + 3}] [expr {$release + 7}]]
     } else {
       # output -0.6, -1.2, -0.6, 0, 0.6, 1.2 V differential
       set list [cycles $release]
       foreach level {-1.2 -1.2 1.2 1.2 1.2 1.2} {lappend list [list 47.5e-9 $level]}
+      set measured {}
+      for {set index $release} {$index < [llength $list]} {incr index} {lappend measured $index}
     }
-    if {$bench eq "settle"} {
-      foreach index [list $release [expr {$release + 1}] [expr {$release + 3}] [expr {$release + 7}]] {
-        set list [stretch $list $index]
-      }
-    } else {
-      for {set index $release} {$index < [llength $list]} {incr index} {
-        set list [stretch $list $index]
-      }
-    }
+    foreach index $measured {set list [stretch $list $index]}
     set times [starts $list]
     lappend lines {*}[clock_sources $list] {*}[static_enables $times $release]
     set stop [lindex $times end]

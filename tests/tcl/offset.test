@@ -15,15 +15,16 @@ proc offset_record {path gain offset {stretched 1} {third ""}} {
   set down [expr {$gain * (-1.2 + $offset)}]
   foreach name {phi1 phi2 inp inn outp outn} {set $name {}}
   foreach time $times {
-    lappend phi1 [expr {($time < 47.5e-9 || ($time > 202.5e-9 && $time < 250e-9) || ($time > 405e-9 && $time < 452.5e-9)) ? 1.2 : 0.0}]
-    lappend phi2 [expr {(($time > 50e-9 && $time < 200e-9) || ($time > 252.5e-9 && $time < $phase2_end) || ($time > 455e-9 && $time < 605e-9)) ? 1.2 : 0.0}]
-    set level [expr {$time < 100e-9 || $time > 300e-9 ? 0.6 : -0.6}]
+    set late [expr {$third ne "" && $time > 300e-9}]
+    lappend phi1 [expr {($time < 47.5e-9 || ($time > 202.5e-9 && $time < 250e-9) || ($late && $time > 405e-9 && $time < 452.5e-9)) ? 1.2 : 0.0}]
+    lappend phi2 [expr {(($time > 50e-9 && $time < 200e-9) || ($time > 252.5e-9 && $time < $phase2_end) || ($late && $time > 455e-9 && $time < 605e-9)) ? 1.2 : 0.0}]
+    set level [expr {$time < 100e-9 || $late ? 0.6 : -0.6}]
     lappend inp [expr {1.5 + $level}]
     lappend inn [expr {1.5 - $level}]
     set out 0.0
     if {$time > 51e-9} {set out [expr {$up * (1 - exp(-($time - 51e-9) / 2e-9))}]}
     if {$time > 253.5e-9} {set out [expr {$out + $down * (1 - exp(-($time - 253.5e-9) / 2e-9))}]}
-    if {$third ne "" && $time > 456e-9} {
+    if {$late && $time > 456e-9} {
       set out [expr {$out + $third * (1.2 + $offset) * (1 - exp(-($time - 456e-9) / 2e-9))}]
     }
     lappend outp [expr {1.5 + $out / 2}]
